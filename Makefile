@@ -1,0 +1,49 @@
+# julpeakchannel build and checks
+
+PYTHON ?= python3
+CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONTROL := build/control/channel_control.spice
+
+.PHONY: all deps control event test pytest logic signoff readback phase-sweep wake-kick clean
+
+all: control
+
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# synthesise the control logic and turn it into kit cells
+control: $(CONTROL)
+
+build/control/cells.lib: $(CELLS_LIB)
+	mkdir -p build/control
+	cp $< $@
+
+build/control/channel_control.json: rtl/channel_control.sv rtl/synth_control.ys build/control/cells.lib
+	TMPDIR=/tmp yosys -q -l build/control/synth.log -s rtl/synth_control.ys
+
+$(CONTROL): build/control/channel_control.json tools/control_spice.py
+	$(PYTHON) tools/control_spice.py $< $(CELLS_SPICE) $@
+
+# one 4.9 fC event through the whole channel at tt
+event: control
+	mkdir -p build/event
+	cd build/event && ngspice -b ../../sim/event.sp | tee event.log | grep -E '^(flag_delay_ns|vout_held_v|vout_step_mv) *='
+
+# reset test of the control logic in Icarus
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_tb rtl/channel_control.sv tests/control/reset_tb.sv
+	for start in zeros ones unknown; do vvp -n build/logic/reset_tb +start=$$start || exit 1; done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: control
+	signoff run signoff/julpeakchannel.toml | tee build/signoff.log
+	tail -n 1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)$$'
+
+test: deps control pytest logic signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""julpeakchannel measurement code."""

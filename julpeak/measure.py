@@ -1,0 +1,113 @@
+"""Peak finding, the fitted line and worst-case picks"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy import stats
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class MeasureError(ValueError):
+    """A waveform or report that cannot give the figure asked for."""
+
+
+def read_waveforms(path, names):
+    """Columns of an ngspice wrdata file as {name: array}, with the shared time first under 'time'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled waveform file ({error})") from None
+    if table.shape[0] < 3 or table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected {2 * len(names)} columns")
+    time = table[:, 0]
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: the file holds a value that is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    found = {"time": time}
+    for index, name in enumerate(names):
+        found[name] = table[:, 2 * index + 1]
+    return found
+
+
+def peak(time, value):
+    """Time and value of a pulse's maximum, refined by a parabola through the highest sample and its neighbours."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 3:
+        raise MeasureError("a peak needs at least three samples of equal-length time and value")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise from sample to sample")
+    top = int(np.argmax(value))
+    if top == 0 or top == value.size - 1:
+        raise MeasureError("the waveform is truncated: its maximum is at an end")
+
+    # fit the parabola on the three samples around the maximum
+    window = slice(top - 1, top + 2)
+    curve, slope, offset = np.polyfit(time[window] - time[top], value[window], 2)
+    if curve >= 0:
+        return float(time[top]), float(value[top])
+    shift = -slope / (2 * curve)
+    return float(time[top] + shift), float(offset - slope * slope / (4 * curve))
+
+
+def fit_line(charge, reading):
+    """Slope and intercept of the least-squares line through the readings."""
+    charge, reading = np.asarray(charge, float), np.asarray(reading, float)
+    if charge.size < 3 or charge.shape != reading.shape:
+        raise MeasureError("a line needs at least three pairs of charge and reading")
+    if not (np.all(np.isfinite(charge)) and np.all(np.isfinite(reading))):
+        raise MeasureError("a charge or a reading is not a number")
+    if np.ptp(charge) == 0:
+        raise MeasureError("the charges are all equal")
+    fit = stats.linregress(charge, reading)
+    return float(fit.slope), float(fit.intercept)
+
+
+def error_pct_of_reading(charge, reading):
+    """The largest distance from the fitted line, in percent of the fitted reading at that charge."""
+    slope, intercept = fit_line(charge, reading)
+    line = slope * np.asarray(charge, float) + intercept
+    if np.any(line <= 0):
+        raise MeasureError("the fitted line is not positive over the charges, so a percentage of reading means nothing")
+    return float(np.max(np.abs(np.asarray(reading, float) - line) / line) * 100)
+
+
+def worst(figures, higher_is_worse=True):
+    """The corner and value of the worst figure in {corner: value}."""
+    if not figures:
+        raise MeasureError("no figures to pick from")
+    for corner, value in figures.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"corner {corner} has no numeric figure ({value!r})")
+    pick = max if higher_is_worse else min
+    corner = pick(figures, key=figures.get)
+    return corner, figures[corner]
+
+
+def read_figures(text, names=None):
+    """The 'name = number' lines of a simulator log, as {name: last value}. A named figure that is missing or garbled fails."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name = match[1].lower()
+        if names is not None and name not in names:
+            continue
+        try:
+            found[name] = float(match[2].rstrip(","))
+        except ValueError:
+            raise MeasureError(f"figure {name} is not a number: {line.strip()!r}") from None
+    if names is not None:
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise MeasureError(f"figures missing from the log: {', '.join(missing)}")
+    return found
