@@ -111,3 +111,36 @@ def read_figures(text, names=None):
         if missing:
             raise MeasureError(f"figures missing from the log: {', '.join(missing)}")
     return found
+
+
+def crossing(time, value, level, after=0.0, before=math.inf, rising=True):
+    """First time after `after` and before `before` at which the waveform crosses `level`, or None."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    above = value > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    for index in edges:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if after <= t < before:
+            return float(t)
+    return None
+
+
+def value_at(time, value, moment):
+    """The waveform's value at one moment, by linear interpolation; a moment outside the record fails."""
+    time = np.asarray(time, float)
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment * 1e9:.1f} ns lies outside the record")
+    return float(np.interp(moment, time, np.asarray(value, float)))
+
+
+def high_time(time, value, level, start, stop):
+    """Total time within [start, stop] that the waveform stays above `level`."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        return 0.0
+    t, v = time[inside], value[inside]
+    high = (v[:-1] > level) & (v[1:] > level)
+    return float(np.sum(np.diff(t)[high]))

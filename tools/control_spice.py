@@ -62,7 +62,11 @@ def convert(netlist, kit_text, top="channel_control"):
             if not isinstance(bits[0], int):
                 raise SystemExit(f"control_spice: pin {pin} of {name} is tied to a constant; map constants to tie cells")
             nodes.append(names[bits[0]])
-        lines.append(f"X{number} " + " ".join(nodes) + f" {kind}")
+        # name each flip-flop after its output, so that benches can reach its state
+        label = f"X{number}"
+        if "__df" in kind and "Q" in ports[kind]:
+            label = f"XQ_{nodes[ports[kind].index('Q')]}"
+        lines.append(f"{label} " + " ".join(nodes) + f" {kind}")
     # drive each port that shares its net with an earlier port through a buffer
     for name, port in module["ports"].items():
         for bit in port["bits"]:

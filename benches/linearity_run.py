@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Linearity bench: stored peak from 1.0 to 7.0 fC against the fitted line."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from julpeak.decks import run_decks  # noqa: E402
+from julpeak.measure import MeasureError, crossing, error_pct_of_reading, fit_line, read_waveforms, value_at  # noqa: E402
+from julpeak.schedule import linearity_decks  # noqa: E402
+
+NAMES = ["flag", "vout", "shout"]
+PROBES = "v(flag) v(vout) v(xch.shout)"
+NS = 1e-9
+READ_AFTER_NS = 50.0
+LOGIC_V = 0.9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    decks = linearity_decks()
+    print(f"linearity: {len(decks)} events in {folder}", flush=True)
+    files = run_decks(decks, PROBES, folder)
+
+    # read each event 50 ns after its FLAG
+    charges, readings = [], []
+    for deck, path in zip(decks, files):
+        event = deck.events[0]
+        wave = read_waveforms(path, NAMES)
+        t = wave["time"]
+        t0 = event.time_ns * NS
+        flag = crossing(t, wave["flag"], LOGIC_V, after=t0)
+        if flag is None or flag + READ_AFTER_NS * NS > t[-1]:
+            raise MeasureError(f"{event.charge_fc:g} fC: no FLAG in time to read VOUT")
+        reading = value_at(t, wave["vout"], flag + READ_AFTER_NS * NS) - value_at(t, wave["shout"], t0)
+        charges.append(event.charge_fc)
+        readings.append(reading)
+        print(f"linearity: {event.charge_fc:.1f} fC reads {reading * 1e3:.3f} mV, FLAG {(flag - t0) / NS:.1f} ns after charge")
+
+    slope, intercept = fit_line(charges, readings)
+    print(f"gain_mv_per_fc = {slope * 1e3:.4f}")
+    print(f"intercept_mv = {intercept * 1e3:.4f}")
+    print(f"peak_error_pct = {error_pct_of_reading(charges, readings):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,80 @@
+* phase_clock: relaxation oscillator and phase sequencer
+.subckt phase_clock VDDE VSS IB RUN CLR N1 N2 N3 P1 P2 P3 AZ CMP STROBE
+
+* terminate the bias
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; keeps the line at its usual level, the oscillator itself needs no bias
+
+* buffer the controls
+XBR RUN VSS VSS VDDE VDDE RUNI sky130_fd_sc_hd__buf_2
+XBC CLR VSS VSS VDDE VDDE CLRB sky130_fd_sc_hd__inv_2
+
+* time the body of each tick, S high
+XGM RUNI S VSS VSS VDDE VDDE GM sky130_fd_sc_hd__nand2_1
+XMPM RM GM VDDE VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on-resistance far below the resistor
+XRM RM CM VSS sky130_fd_pr__res_high_po_0p35 L=280 ; about 280 kOhm, same resistor kind as the shaper so that Ts tracks its RC
+XCM CM VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7 ; 15 fF, five times the inverter input, small for power
+XMNM CM GM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empties the capacitor within 0.2 ns
+
+* time the gap at the end of each tick, S low
+* The gap timer takes the inverse of S rather than SB, because with SB both timers could sit
+* charged with S and SB high, a state that a transient started with RUN high never leaves.
+XIS S VSS VSS VDDE VDDE SN sky130_fd_sc_hd__inv_1
+XGG RUNI SN VSS VSS VDDE VDDE GG sky130_fd_sc_hd__nand2_1
+XMPG RG GG VDDE VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on-resistance far below the resistor
+XRG RG CG VSS sky130_fd_pr__res_high_po_0p35 L=180 ; about 180 kOhm, gap near 1.5 ns
+XCG CG VSS sky130_fd_pr__cap_mim_m3_1 W=1.9 L=1.9 ; 8 fF, the gap needs no close tracking
+XMNG CG GG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empties the capacitor within 0.2 ns
+
+* hold S in a latch, RUN low forces the gap state
+XIM CM VSS VSS VDDE VDDE CMB sky130_fd_sc_hd__inv_1
+XIG CG VSS VSS VDDE VDDE SETB sky130_fd_sc_hd__inv_1
+XRS CMB RUNI VSS VSS VDDE VDDE RSTB sky130_fd_sc_hd__and2_1
+XLS SETB SB VSS VSS VDDE VDDE S sky130_fd_sc_hd__nand2_1
+XLSB RSTB S VSS VSS VDDE VDDE SB sky130_fd_sc_hd__nand2_1
+XCK S VSS VSS VDDE VDDE CK sky130_fd_sc_hd__buf_1
+
+* count ticks A B C at each rise of S
+* CLR leaves the ring at tick C of phase 3, so the first rise of S opens phase 1.
+* Tick A is loaded with neither A nor B, so a ring that powers up empty or doubled recovers in three ticks.
+XNT TA TB VSS VSS VDDE VDDE NTA sky130_fd_sc_hd__nor2_1
+XTA CK NTA CLRB VSS VSS VDDE VDDE TA sky130_fd_sc_hd__dfrtp_1
+XTB CK TA CLRB VSS VSS VDDE VDDE TB sky130_fd_sc_hd__dfrtp_1
+XTC CK TB CLRB VSS VSS VDDE VDDE TC sky130_fd_sc_hd__dfstp_1
+
+* step the phase ring at the start of tick A
+XNQ Q1 Q2 VSS VSS VDDE VDDE NQ1 sky130_fd_sc_hd__nor2_1
+XQ1 TA NQ1 CLRB VSS VSS VDDE VDDE Q1 sky130_fd_sc_hd__dfrtp_1
+XQ2 TA Q1 CLRB VSS VSS VDDE VDDE Q2 sky130_fd_sc_hd__dfrtp_1
+XQ3 TA Q2 CLRB VSS VSS VDDE VDDE Q3 sky130_fd_sc_hd__dfstp_1
+
+* mark tick B of the first phase
+* F masks P3 and STROBE of the start state, and rises long after both have gone.
+XF TB VDDE CLRB VSS VSS VDDE VDDE F sky130_fd_sc_hd__dfrtp_1
+
+* end AZ at the gap of tick A
+* The latch is open only in the gap, and TA moves after it has closed, so AZ = TA and not TAE never glitches.
+* The cell change on Y follows AZ, so it falls in that gap, after the auto-zero has let go.
+XAZE TA CK VSS VSS VDDE VDDE TAE sky130_fd_sc_hd__dlxtn_1
+
+* gate the outputs with RUN
+* Cell k is written in ticks B and C, so the sample is taken at the end of phase k and PEAK,
+* latched at the same edge, has tick A of the next phase to stop the next write.
+XON1 TA Q1 RUNI VSS VSS VDDE VDDE N1 sky130_fd_sc_hd__and3b_1
+XON2 TA Q2 RUNI VSS VSS VDDE VDDE N2 sky130_fd_sc_hd__and3b_1
+* F keeps N3 low in the start state, where Q3 is already high.
+XON3 TA Q3 RUNI F VSS VSS VDDE VDDE N3 sky130_fd_sc_hd__and4b_1
+
+* hold the phase while stopped, so that the frozen cell stays selected
+XOP1 Q1 VSS VSS VDDE VDDE P1 sky130_fd_sc_hd__buf_1
+XOP2 Q2 VSS VSS VDDE VDDE P2 sky130_fd_sc_hd__buf_1
+XOP3 Q3 F VSS VSS VDDE VDDE P3 sky130_fd_sc_hd__and2_1
+
+* auto-zero on the earlier sample in tick A, up to its gap
+XOAZ TAE TA RUNI VSS VSS VDDE VDDE AZ sky130_fd_sc_hd__and3b_1
+
+* compare in ticks B and C, count phases on tick B
+* F rises just after the first tick B starts, so the first STROBE is short but whole.
+XOCT TB TC VSS VSS VDDE VDDE TBC sky130_fd_sc_hd__or2_1
+XOCM TBC RUNI VSS VSS VDDE VDDE CMP sky130_fd_sc_hd__and2_1
+XOST TB F RUNI VSS VSS VDDE VDDE STROBE sky130_fd_sc_hd__and3_1
+.ends phase_clock
