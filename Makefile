@@ -5,7 +5,7 @@ CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__t
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONTROL := build/control/channel_control.spice
 
-.PHONY: all deps control event test pytest logic signoff readback phase-sweep wake-kick clean
+.PHONY: all deps control benches event test pytest logic signoff clean
 
 all: control
 
@@ -25,10 +25,13 @@ build/control/channel_control.json: rtl/channel_control.sv rtl/synth_control.ys 
 $(CONTROL): build/control/channel_control.json tools/control_spice.py
 	$(PYTHON) tools/control_spice.py $< $(CELLS_SPICE) $@
 
+# regenerate the whole-channel decks from their schedules
+benches:
+	$(PYTHON) tools/make_benches.py
+
 # one 4.9 fC event through the whole channel at tt
 event: control
-	mkdir -p build/event
-	cd build/event && ngspice -b ../../sim/event.sp | tee event.log | grep -E '^(flag_delay_ns|vout_held_v|vout_step_mv) *='
+	signoff sim signoff/julpeakchannel.toml event --corner tt
 
 # reset test of the control logic in Icarus
 logic:

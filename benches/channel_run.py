@@ -40,10 +40,9 @@ class Case:
 
 
 def frozen_cell(wave, moment, logic):
+    """The one cell whose read switch is on, or None."""
     cells = [k for k in (1, 2, 3) if value_at(wave["time"], wave[f"rd{k}"], moment) > logic]
-    if len(cells) != 1:
-        raise MeasureError(f"{len(cells)} cells read at {moment / NS:.0f} ns, expected one")
-    return cells[0]
+    return cells[0] if len(cells) == 1 else None
 
 
 def judge_hold(case, wave, logic, clear_rise):
@@ -78,6 +77,9 @@ def judge_hold(case, wave, logic, clear_rise):
         case.fail("no PEAK before FLAG")
         return
     cell = frozen_cell(wave, flag, logic)
+    if cell is None:
+        case.fail("not exactly one cell read at FLAG")
+        return
     gate = wave[f"g{cell}"]
     written = value_at(t, gate, peak) - value_at(t, gate, t0)
     moved = value_at(t, gate, clear_rise) - value_at(t, gate, peak)
@@ -89,10 +91,11 @@ def judge_hold(case, wave, logic, clear_rise):
 
 def judge_cleared(case, wave, logic, clear_rise):
     t = wave["time"]
+    stop = min(case.stop, t[-1])
     for name in ("flag", "hold_on"):
-        if value_at(t, wave[name], min(clear_rise + CLEAR_NS * NS, case.stop)) > logic:
+        if value_at(t, wave[name], min(clear_rise + CLEAR_NS * NS, stop)) > logic:
             case.fail(f"{name.upper()} still high {CLEAR_NS:.0f} ns after the clearing RESET")
-        if value_at(t, wave[name], case.stop) > logic:
+        if value_at(t, wave[name], stop) > logic:
             case.fail(f"{name.upper()} high when the next case starts")
 
 
@@ -190,5 +193,5 @@ if __name__ == "__main__":
     try:
         main()
     except MeasureError as error:
-        print(f"channel_post: {error}", file=sys.stderr)
+        print(f"channel: {error}", file=sys.stderr)
         sys.exit(1)

@@ -35,30 +35,11 @@ RPD IB_PD 0 100k
 RHB IB_HB 0 100k
 RRF IB_REF 0 100k
 
-* poly body twin of the shaper network
-* The kit's poly resistor body is a behavioural resistor, which ngspice treats as noiseless.
-* Its thermal noise is taken from this linear copy of the shaper network, with the body
-* values read from kit resistors of the same length. The CSA output is taken as AC ground.
-VRDM RDM 0 1
-XRDM RDM 0 0 sky130_fd_pr__res_high_po_0p35 L=500
-VRIM RIM 0 1
-XRIM RIM 0 0 sky130_fd_pr__res_high_po_0p35 L=350
-CDT 0 AT 1.2p
-RDT AT 0 500k
-RIT AT BT 350k
-CIT BT 0 90f
-
 .control
 set num_threads=1
 
 * operating point and block currents
 op
-let rd_body = 1/abs(i(vrdm))
-let ri_body = 1/abs(i(vrim))
-alter RDT = rd_body
-alter RIT = ri_body
-echo "rd_body_kohm = $&rd_body"
-let i_csa = @m.xcsa.xcore.xm2a.msky130_fd_pr__pfet_01v8[id]
 let shout_mv = 1000*v(shout)
 echo "shout_baseline_mv = $&shout_mv"
 let base_mv = 1000*(v(shout) - v(vbl))
@@ -88,28 +69,20 @@ let step_volt_per_electron = (peak - base)/6241.5
 * This is a .noise estimate of a circuit that is static between events.
 noise v(shout) IQ dec 40 1k 1g 1
 setplot noise1
-display
 let power = integ(onoise_spectrum^2)
 let total = sqrt(power[length(power)-1])
 let total_uv = 1e6*total
 echo "noise_rms_uv = $&total_uv"
 
-* add the body noise of the twin
-noise v(bt) IQ dec 40 1k 1g 1
-setplot noise3
-let twin_power = integ(onoise_spectrum^2)
-let body = sqrt(twin_power[length(twin_power)-1])
-let body_uv = 1e6*body
-echo "poly_body_noise_uv = $&body_uv"
-let rdt_part = integ(onoise_rdt^2)
-if rdt_part[length(rdt_part)-1] <= 0
-  echo "error: the twin resistors gave no noise"
-  let body = 1
+* check that the shaper's poly resistors make noise
+let body = integ(onoise_r.xsha.xrd.x0.rbody_thermal^2)
+let ok_body = 1
+if body[length(body)-1] <= 0
+  echo "error: the poly resistor bodies gave no noise"
+  let ok_body = 0
 end
-let enc = sqrt(noise1.power[length(noise1.power)-1] + body^2)/tran1.step_volt_per_electron
-let enc_devices = noise1.total/tran1.step_volt_per_electron
-echo "enc_devices_electrons = $&enc_devices"
-if tran1.ok > 0
+let enc = total/tran1.step_volt_per_electron
+if tran1.ok > 0 & ok_body > 0
   echo "enc_electrons = $&enc"
 end
 .endc

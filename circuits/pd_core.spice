@@ -6,7 +6,7 @@
 XIPK PEAK VSS VSS VDDE VDDE PEAKB sky130_fd_sc_hd__inv_1
 XRUN ENABLE PEAKB SEQUENCE VSS VSS VDDE VDDE RUN sky130_fd_sc_hd__a21o_1
 XCLR ENABLE SEQUENCE VSS VSS VDDE VDDE CLR sky130_fd_sc_hd__nor2_1
-XCLK VDDE VSS VSS RUN CLR N1 N2 N3 P1 P2 P3 AZ CMP STROBE phase_clock
+XCLK VDDE VSS VSS RUN CLR N1 N2 N3 P1 P2 P3 SEL AZ CMP STROBE phase_clock
 
 * transconductor, idle while no cell is written
 * The reset sequence runs it too, so that every cell holds the clamped baseline when the next event starts.
@@ -14,11 +14,11 @@ XIDL N1 N2 N3 PEAK VSS VSS VDDE VDDE IDLE sky130_fd_sc_hd__nor4_1
 XAWK ENABLE SEQUENCE VSS VSS VDDE VDDE AWAKE sky130_fd_sc_hd__or2_1
 XV2I VDDE VSS IB_REF AWAKE PEAK SHOUT VOUT IDLE VI v2i
 
-* connect cell k-1 from the end of AZ in phase k to the end of AZ in phase k+1
+* connect cell k-1 from the end of SEL in phase k to the end of SEL in phase k+1
 * It is the later sample in the compare of phase k and the earlier one in the auto-zero that
 * follows, so it stays on Y without a break and only one cell change per phase kicks Y.
-* The change waits for a delayed AZ, so that the comparator has let Y go before it.
-XDAZ AZ VSS VSS VDDE VDDE AZD sky130_fd_sc_hd__dlygate4sd3_1
+* The change waits for a delayed SEL, so that the comparator has let Y go before it.
+XDAZ SEL VSS VSS VDDE VDDE AZD sky130_fd_sc_hd__dlygate4sd3_1
 XCN1 P2 P3 AZD VSS VSS VDDE VDDE CONS1 sky130_fd_sc_hd__mux2_1
 XCN2 P3 P1 AZD VSS VSS VDDE VDDE CONS2 sky130_fd_sc_hd__mux2_1
 XCN3 P1 P2 AZD VSS VSS VDDE VDDE CONS3 sky130_fd_sc_hd__mux2_1
@@ -57,6 +57,7 @@ CWR1 RD1 VSS 4f
 CWR2 RD2 VSS 4f
 CWR3 RD3 VSS 4f
 CWAZ AZ VSS 6f
+CWSL SEL VSS 4f
 CWCM CMP VSS 6f
 CWPK PEAK VSS 8f
 CWST STROBE VSS 4f

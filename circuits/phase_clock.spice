@@ -1,5 +1,5 @@
 * phase_clock: relaxation oscillator and phase sequencer
-.subckt phase_clock VDDE VSS IB RUN CLR N1 N2 N3 P1 P2 P3 AZ CMP STROBE
+.subckt phase_clock VDDE VSS IB RUN CLR N1 N2 N3 P1 P2 P3 SEL AZ CMP STROBE
 
 * terminate the bias
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; keeps the line at its usual level, the oscillator itself needs no bias
@@ -53,12 +53,12 @@ XF TB VDDE CLRB VSS VSS VDDE VDDE F sky130_fd_sc_hd__dfrtp_1
 
 * end AZ at the gap of tick A
 * The latch is open only in the gap, and TA moves after it has closed, so AZ = TA and not TAE never glitches.
-* The cell change on Y follows AZ, so it falls in that gap, after the auto-zero has let go.
+* The cell change on Y follows SEL, so it falls in that gap, after the auto-zero has let go.
 XAZE TA CK VSS VSS VDDE VDDE TAE sky130_fd_sc_hd__dlxtn_1
 
 * gate the outputs with RUN
-* Cell k is written in ticks B and C, so the sample is taken at the end of phase k and PEAK,
-* latched at the same edge, has tick A of the next phase to stop the next write.
+* Cell k is written in ticks B and C, so the sample is taken at the end of phase k. PEAK is
+* latched at the end of tick B and has ticks C and A to stop the next write.
 XON1 TA Q1 RUNI VSS VSS VDDE VDDE N1 sky130_fd_sc_hd__and3b_1
 XON2 TA Q2 RUNI VSS VSS VDDE VDDE N2 sky130_fd_sc_hd__and3b_1
 * F keeps N3 low in the start state, where Q3 is already high.
@@ -69,12 +69,17 @@ XOP1 Q1 VSS VSS VDDE VDDE P1 sky130_fd_sc_hd__buf_1
 XOP2 Q2 VSS VSS VDDE VDDE P2 sky130_fd_sc_hd__buf_1
 XOP3 Q3 F VSS VSS VDDE VDDE P3 sky130_fd_sc_hd__and2_1
 
-* auto-zero on the earlier sample in tick A, up to its gap
-XOAZ TAE TA RUNI VSS VSS VDDE VDDE AZ sky130_fd_sc_hd__and3b_1
+* select the earlier cell in tick A, up to its gap
+XOSL TAE TA RUNI VSS VSS VDDE VDDE SEL sky130_fd_sc_hd__and3b_1
 
-* compare in ticks B and C, count phases on tick B
+* auto-zero through tick C and tick A
+* The gain stages need the whole of both ticks to come back from the last decision at a few uA.
+XIAE TAE VSS VSS VDDE VDDE TAEB sky130_fd_sc_hd__inv_1
+XAZT TC F TA TAEB VSS VSS VDDE VDDE AZT sky130_fd_sc_hd__a22o_1
+XOAZ AZT RUNI VSS VSS VDDE VDDE AZ sky130_fd_sc_hd__and2_1
+
+* compare in tick B and count phases on it, PEAK is latched when it ends
 * F rises just after the first tick B starts, so the first STROBE is short but whole.
-XOCT TB TC VSS VSS VDDE VDDE TBC sky130_fd_sc_hd__or2_1
-XOCM TBC RUNI VSS VSS VDDE VDDE CMP sky130_fd_sc_hd__and2_1
+XOCM TB RUNI VSS VSS VDDE VDDE CMP sky130_fd_sc_hd__and2_1
 XOST TB F RUNI VSS VSS VDDE VDDE STROBE sky130_fd_sc_hd__and3_1
 .ends phase_clock

@@ -34,7 +34,7 @@ class Schedule:
 
 def lone(name, charge_fc, clear=True):
     resets = [(EVENT_NS + 450, EVENT_NS + 470)] if clear else []
-    stop = EVENT_NS + 800 if clear else EVENT_NS + 300
+    stop = EVENT_NS + 800 if clear else EVENT_NS + 400
     return Schedule(name, stop, [Event(name, charge_fc, EVENT_NS, resets)])
 
 

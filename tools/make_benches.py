@@ -24,6 +24,18 @@ echo "held_mv = $&held"
 echo "droop_pct_fs = $&droop"
 """
 
+# one event read the way a readout would: FLAG delay from the charge, VOUT 50 ns after FLAG
+EVENT_CONTROL = f"""meas tran baseline FIND v(xch.shout) AT={EVENT_NS - 10:g}n
+meas tran tflag WHEN v(flag)=0.9 RISE=1
+let tread = tflag + 50n
+meas tran vread FIND v(vout) AT=$&tread
+let delay = 1e9 * tflag - {EVENT_NS:g}
+let held = 1000 * (vread - baseline)
+echo "flag_delay_ns = $&delay"
+echo "vout_held_v = $&vread"
+echo "vout_step_mv = $&held"
+"""
+
 POWER_CONTROL = "wrdata power.txt v(xch.enable) v(xch.strobe) v(xch.peak) v(flag) i(va) i(ve) i(vd)\n"
 
 # ENABLE is forced high from the start and the first RESET must bring VDDE back to leakage
@@ -42,6 +54,8 @@ end
 """
 
 BENCHES = [
+    ("event", "event: one 4.9 fC event through the whole channel", Schedule("event", EVENT_NS + 300, [Event("event", 4.9, EVENT_NS)]),
+     EVENT_CONTROL, ""),
     ("droop", "droop: 7 fC held for 5 us", Schedule("droop", EVENT_NS + 5600, [Event("droop", 7.0, EVENT_NS)]),
      DROOP_CONTROL, ""),
     ("power", "power: whole channel awake on a 4.9 fC event", Schedule("power", EVENT_NS + 400, [Event("power", 4.9, EVENT_NS)]),
