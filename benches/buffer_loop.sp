@@ -1,11 +1,11 @@
 * buffer_loop: read-back loop gain of the hold buffer with 2 pF
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supplies and the two 5 uA bias lines
+* supplies, the buffer's bias line and the baseline
 VE VDDE 0 {vdd}
 VA VDDA 0 {vdd}
 IBH VDDA IBH 5u
-IBV VDDA VREF 5u
+VREF VREF 0 0.9
 
 * controls and the follower output through source resistors
 VPK PEAKS 0 0

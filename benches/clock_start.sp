@@ -7,7 +7,6 @@ VPD VDDE 0 {vdd}
 VLOG VDDD 0 {vdd}
 VBIAS VDDA 0 {vdd}
 IBC VDDA IBC 5u
-IBR VDDA IBR 5u
 
 * follower output and VOUT stand-ins through their source impedances
 VSH SHS 0 0.9
@@ -22,7 +21,7 @@ XISQ VDDD 0 0 VDDD VDDD SEQUENCE sky130_fd_sc_hd__inv_1
 XIBL 0 0 0 VDDD VDDD BLANK sky130_fd_sc_hd__inv_1
 
 * pd_core with the clock under test, STROBE into a logic input
-XPD VDDE 0 IBC IBR ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE pd_core
+XPD VDDE 0 IBC VOS ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE pd_core
 XSTL STROBE 0 0 VDDD VDDD STROBEL sky130_fd_sc_hd__inv_1
 
 .control

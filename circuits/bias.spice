@@ -1,5 +1,5 @@
 * bias: reference current mirror
-.subckt bias VDDA VSS IREF IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB IB_REF
+.subckt bias VDDA VSS IREF IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB
 
 * reference input
 XMN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long L for matching
@@ -13,6 +13,5 @@ XMP3 IB_DIS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.5
 XMP4 IB_TRIM VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMP0, 5 uA
 XMP5 IB_PD VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMP0, 5 uA
 XMP6 IB_HB VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMP0, 5 uA
-XMP7 IB_REF VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMP0, 5 uA into the read-back reference
 
 .ends bias

@@ -2,7 +2,7 @@
 .subckt channel VDDA VDDE VDDD VSS IN IREF VBL VTHR TRIM2 TRIM1 TRIM0 RESET FLAG VOUT
 
 * bias
-XBIAS VDDA VSS IREF IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB IB_REF bias
+XBIAS VDDA VSS IREF IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB bias
 
 * front end
 XCSA VDDA VSS IB_CSA IN CSAOUT CSA_RESET csa
@@ -13,9 +13,9 @@ XDIS VDDA VSS IB_DIS SHOUT VTHR TRIMP TRIMN HIT discriminator
 XTRM VDDA VSS IB_TRIM TRIM2 TRIM1 TRIM0 TRIMP TRIMN trim_dac
 
 * peak detector and read-back
-* The v2i's reference diode sets the read-back balance point, so the hold buffer takes IB_REF as its reference input.
-XPD VDDE VSS IB_PD IB_REF ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE pd_core
-XHB VDDE VSS IB_HB HOLD_ON IB_REF VI VOUT hold_buffer
+* The read-back balances at VBL, so the hold buffer takes VBL as its reference input.
+XPD VDDE VSS IB_PD VBL ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE pd_core
+XHB VDDE VSS IB_HB HOLD_ON VBL VI VOUT hold_buffer
 
 * control
 XCTL VDDD VSS HIT RESET PEAK STROBE ENABLE HOLD_ON FLAG CLAMP CSA_RESET SEQUENCE BLANK channel_control
@@ -35,7 +35,6 @@ CWCR CSA_RESET VSS 6f
 CWPK PEAK VSS 8f
 CWST STROBE VSS 8f
 CWVI VI VSS 10f
-CWRF IB_REF VSS 10f
 CWBC IB_CSA VSS 10f
 CWBS IB_SHA VSS 10f
 CWBD IB_DIS VSS 10f

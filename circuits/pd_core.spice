@@ -1,5 +1,5 @@
 * pd_core: event-clocked sampled peak detector
-.subckt pd_core VDDE VSS IB_CMP IB_REF ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE
+.subckt pd_core VDDE VSS IB_CMP VBL ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE
 
 * run and clear the clock
 * A PEAK stops the clock in the phase that froze the cell, so the read select below stays on it.
@@ -12,13 +12,14 @@ XCLK VDDE VSS VSS RUN CLR N1 N2 N3 P1 P2 P3 SEL AZ CMP STROBE phase_clock
 * The reset sequence runs it too, so that every cell holds the clamped baseline when the next event starts.
 XIDL N1 N2 N3 PEAK VSS VSS VDDE VDDE IDLE sky130_fd_sc_hd__nor4_1
 XAWK ENABLE SEQUENCE VSS VSS VDDE VDDE AWAKE sky130_fd_sc_hd__or2_1
-XV2I VDDE VSS IB_REF AWAKE PEAK SHOUT VOUT IDLE VI v2i
+XV2I VDDE VSS VBL AWAKE PEAK SHOUT VOUT IDLE VI v2i
 
 * connect cell k-1 from the end of SEL in phase k to the end of SEL in phase k+1
 * It is the later sample in the compare of phase k and the earlier one in the auto-zero that
 * follows, so it stays on Y without a break and only one cell change per phase kicks Y.
 * The change waits for a delayed SEL, so that the comparator has let Y go before it.
-XDAZ SEL VSS VSS VDDE VDDE AZD sky130_fd_sc_hd__dlygate4sd3_1
+XDAZ SEL VSS VSS VDDE VDDE SELD sky130_fd_sc_hd__dlygate4sd3_1
+XDAY SELD VSS VSS VDDE VDDE AZD sky130_fd_sc_hd__dlygate4sd3_1
 XCN1 P2 P3 AZD VSS VSS VDDE VDDE CONS1 sky130_fd_sc_hd__mux2_1
 XCN2 P3 P1 AZD VSS VSS VDDE VDDE CONS2 sky130_fd_sc_hd__mux2_1
 XCN3 P1 P2 AZD VSS VSS VDDE VDDE CONS3 sky130_fd_sc_hd__mux2_1
@@ -58,6 +59,7 @@ CWR2 RD2 VSS 4f
 CWR3 RD3 VSS 4f
 CWAZ AZ VSS 6f
 CWSL SEL VSS 4f
+CWSD SELD VSS 2f
 CWCM CMP VSS 6f
 CWPK PEAK VSS 8f
 CWST STROBE VSS 4f

@@ -1,5 +1,5 @@
 * v2i: degenerated transconductor with read-back input
-.subckt v2i VDDE VSS IB EN PEAK SHOUT VOUT IDLE VI
+.subckt v2i VDDE VSS VREF EN PEAK SHOUT VOUT IDLE VI
 
 * select input
 XMPI PEAKB PEAK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
@@ -21,12 +21,10 @@ XMUP NM EN VDDE VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.
 XMIS VI IDLE NL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 XMIL NL NL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the cell device
 
-* terminate the bias in the reference replica
-* The IB net is VREF for the hold buffer's INP, so the bias current sets the read-back balance point.
-XMREF IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the cell device, 5 uA matches mid-scale 20 uA
-XCREF IB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ holds VREF against the load resistor current
-
-* switch the read-back load
+* switch the read-back load to the baseline
+* VREF is VBL, which the hold buffer also takes as its reference, so the load carries no current
+* once the v2i current equals the frozen cell's. A bias diode there collapsed under the first
+* mismatch of the hold, when VOUT starts far from the peak.
 XMLS VI PEAK NR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load switch, 1 kOhm in series with 20 kOhm
-XRL NR IB VSS sky130_fd_pr__res_high_po_0p35 L=20 $ 20 kOhm read-back load
+XRL NR VREF VSS sky130_fd_pr__res_high_po_0p35 L=20 $ 20 kOhm read-back load
 .ends v2i
