@@ -44,7 +44,7 @@ pytest:
 
 signoff: control
 	signoff run signoff/julpeakchannel.toml | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)$$'
+	tail -n 1 build/signoff.log | grep -E '^SIGNOFF (PASS|OPEN)( |$$)'
 
 test: deps control pytest logic signoff
 
