@@ -6,7 +6,10 @@ Each finding below has a failing case, a severity, the fix taken into the design
 the run that covers it. The runs named here are the sign-off benches in
 ``signoff/julpeakchannel.toml`` and the Icarus test behind ``make logic``. A run that
 does not exist yet says so. Figures are from the schematic at the typical corner unless
-a row says otherwise.
+a row says otherwise. The channel bench at tt printed function_ok = 0: the 1 fC event
+froze early, the 7 fC event had not settled 50 ns after FLAG, and the event under a held
+RESET raised no FLAG. Most of the channel cases below are therefore built but not yet
+passed.
 
 First review
 ------------
@@ -29,16 +32,16 @@ First review
        ticks after the latch.
      - The channel bench measures the frozen gate from PEAK to RESET and fails on a move
        of 0.05% of reading. The planted fault ``write_gate_removed`` removes the cell's
-       gate. Because RUN still stops N(k+1), that fault is expected to leave the cells
-       unwritten and is listed as not caught.
+       gate. function_typical fails without it, so the fault cannot be judged yet, and
+       because RUN also stops N(k+1) it may stay uncaught once it can.
    * - 2
      - Reading VOUT from the frozen cell's gate adds that cell's threshold, about 2% of
        reading per sigma at 1 fC.
      - serious
      - In hold the v2i input moves to VOUT, and the hold buffer servos VOUT until the v2i
        current equals the frozen cell's, through a 20 kOhm load to VBL.
-     - ``buffer_loop`` closes that loop at tt (61.2 degrees, VOUT 1.0443 V for 1.05 V
-       written). The read-back spread make target and the linearity bench under
+     - ``buffer_loop`` closes that loop: 62.0 degrees at tt, 59.2 at ff and 8.1 at ss,
+       VOUT 1.0443 V for 1.05 V written at tt. The read-back spread make target and the linearity bench under
        mismatch are not built yet.
    * - 3
      - A gain mismatch between the comparator's inputs shifts the decision at every
@@ -124,11 +127,12 @@ Second review
        feedback factor nears 1.
      - moderate
      - The reset switch is W=2 with a W=1 dummy and the folding current is 60 uA.
-     - ``csa_loop`` runs both states and prints the lower margin: 106.5 degrees open and
-       71.4 degrees closed at tt.
+     - ``csa_loop`` runs both states and prints the lower margin: 106.8 degrees open and
+       70.8 degrees closed at tt, 77.6 at ff. At ss the CSA finds no operating point.
    * - 13
      - Power was averaged over a window in which the clock stops at PEAK.
      - moderate
      - None needed in the circuit.
      - ``power`` averages VDDA, VDDE and VDDD over whole phases, from the end of wake-up
-       (the third STROBE) to the STROBE that latched PEAK, with the hold buffer on.
+       (the third STROBE) to the STROBE that latched PEAK, with the hold buffer on:
+       0.821 mW at tt.
