@@ -122,5 +122,5 @@ configuration:
     make test
 
 `make test` installs numpy, scipy and pytest from `requirements.txt` first. The whole
-sign-off run takes about 50 minutes on 8 cores, most of it in the channel and
+sign-off run took 39 minutes on 8 cores in a clean clone, most of it in the channel and
 linearity benches.
