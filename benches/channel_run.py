@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from julpeak.decks import run_decks  # noqa: E402
@@ -17,9 +19,9 @@ PROBES = ("v(flag) v(xch.hold_on) v(xch.hit) v(xch.peak) v(vout) v(xch.shout) v(
 NS = 1e-9
 FLAG_LIMIT_NS = 450.0
 READ_AFTER_NS = 50.0
-HELD_PCT = 1.0
+HELD_PCT = 0.25
 FROZEN_PCT = 0.05
-READ_PCT = 10.0
+READ_PCT = 3.0
 AFTER_OVERLOAD_PCT = 0.5
 CLEAR_NS = 30.0
 
@@ -71,9 +73,7 @@ def judge_hold(case, wave, logic, clear_rise):
     if abs(last - read) > HELD_PCT / 100 * abs(case.reading):
         case.fail(f"VOUT moved {(last - read) * 1e3:.3f} mV while held")
 
-    # frozen storage node from the read to RESET
-    # The frozen cell's drain follows VI until the read-back settles, and its gate follows the
-    # drain through the channel capacitance, so the node is taken from the moment VOUT is read.
+    # frozen storage node from PEAK to RESET
     peak = crossing(t, wave["peak"], logic, after=t0, before=flag + 1 * NS)
     if peak is None:
         case.fail("no PEAK before FLAG")
@@ -83,9 +83,8 @@ def judge_hold(case, wave, logic, clear_rise):
         case.fail("not exactly one cell read at FLAG")
         return
     gate = wave[f"g{cell}"]
-    read_at = flag + READ_AFTER_NS * NS
-    written = value_at(t, gate, read_at) - value_at(t, gate, t0)
-    moved = value_at(t, gate, clear_rise) - value_at(t, gate, read_at)
+    written = value_at(t, gate, peak) - value_at(t, gate, t0)
+    moved = value_at(t, gate, clear_rise) - value_at(t, gate, peak)
     if written == 0 or abs(moved / written) * 100 >= FROZEN_PCT:
         case.fail(f"frozen cell {cell} moved {moved * 1e6:.1f} uV against {written * 1e3:.2f} mV written")
     if written != 0:
@@ -167,7 +166,7 @@ def main():
 
         # FLAG is never high while HOLD_ON is low
         both = (wave["flag"] > logic) & (wave["hold_on"] < logic)
-        flag_alone_ns += float(sum(t[i + 1] - t[i] for i in range(len(t) - 1) if both[i] and both[i + 1])) / NS
+        flag_alone_ns += float(np.sum(np.diff(t)[both[:-1] & both[1:]])) / NS
 
     for case in cases:
         judge(case, logic, cases)

@@ -31,7 +31,8 @@ First review
        not PEAK. N_k is also gated by RUN, which falls with PEAK, and N(k+1) starts two
        ticks after the latch.
      - The channel bench measures the frozen gate from PEAK to RESET and fails on a move
-       of 0.05% of reading. The planted fault ``write_gate_removed`` removes the cell's
+       of 0.05% of reading. At tt it moved about 12 mV, 17% of what was written, because
+       the gate follows the drain as VI settles in the read-back. The planted fault ``write_gate_removed`` removes the cell's
        gate. function_typical fails without it, so the fault cannot be judged yet, and
        because RUN also stops N(k+1) it may stay uncaught once it can.
    * - 2

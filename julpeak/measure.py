@@ -134,13 +134,3 @@ def value_at(time, value, moment):
         raise MeasureError(f"{moment * 1e9:.1f} ns lies outside the record")
     return float(np.interp(moment, time, np.asarray(value, float)))
 
-
-def high_time(time, value, level, start, stop):
-    """Total time within [start, stop] that the waveform stays above `level`."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        return 0.0
-    t, v = time[inside], value[inside]
-    high = (v[:-1] > level) & (v[1:] > level)
-    return float(np.sum(np.diff(t)[high]))

@@ -101,3 +101,20 @@ def test_figures_from_a_log():
         measure.read_figures(text, ["flag_delay_ns", "function_ok"])
     with pytest.raises(measure.MeasureError, match="not a number"):
         measure.read_figures("held_1 = failed\n", ["held_1"])
+
+
+def test_crossing_finds_the_first_edge_of_the_asked_sense():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossing(time, value, 0.5) == pytest.approx(0.5)
+    assert measure.crossing(time, value, 0.5, rising=False) == pytest.approx(1.5)
+    assert measure.crossing(time, value, 0.5, after=1.0) == pytest.approx(2.5)
+    assert measure.crossing(time, value, 0.5, after=3.0) is None
+
+
+def test_value_at_interpolates_and_refuses_a_moment_outside_the_record():
+    time = np.array([0.0, 2.0])
+    value = np.array([1.0, 3.0])
+    assert measure.value_at(time, value, 0.5) == pytest.approx(1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(time, value, 2.5)

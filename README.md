@@ -35,8 +35,9 @@ IN -> CSA -> SHAPER + FOLLOWER -+-> DISCRIMINATOR -HIT-> CHANNEL_CONTROL <- RESE
 This is a first cut at the typical corner, from the schematic, with no layout. The
 whole channel runs in ngspice with its logic as kit cells, and it catches, holds and
 clears events, but the main function row is not met yet. The comparator decides about
-2 mV from the follower's peak instead of 0.15 mV, so small events freeze early, and
-VOUT has not settled 50 ns after FLAG at 7 fC. Every unmet row and every part that is
+2 mV from the follower's peak instead of 0.15 mV, so small events freeze early,
+VOUT has not settled 50 ns after FLAG at 7 fC, and the frozen cell's gate moves about
+12 mV between PEAK and RESET while its drain follows the read-back node. Every unmet row and every part that is
 not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Results
