@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 PULSE_NS = 5.0        # detector current pulse: 1 ns rise, 3 ns flat, 1 ns fall
 INIT_RESET = (40.0, 60.0)
 EVENT_NS = 500.0      # first charge, after the reset sequence of the first RESET has ended
-HIT_DELAY_NS = 16.0   # charge to HIT at tt with 4.9 fC, used by the 2 ns race case
+HIT_DELAY_NS = 17.5   # charge to HIT at tt with 4.9 fC in the channel bench, used by the 2 ns race case
 
 
 @dataclass

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the droop and power bench decks from their event schedules."""
+"""Write the event, droop, power and standby bench decks from their schedules."""
 
 import argparse
 import sys
