@@ -37,7 +37,8 @@ event: control
 logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/reset_tb rtl/channel_control.sv tests/control/reset_tb.sv
-	for start in zeros ones unknown; do vvp -n build/logic/reset_tb +start=$$start || exit 1; done
+	for start in zeros ones unknown; do for held in 0 1; do \
+		vvp -n build/logic/reset_tb +start=$$start +held=$$held || exit 1; done; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

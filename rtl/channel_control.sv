@@ -21,6 +21,7 @@ module channel_control (
     localparam int BLANK_PHASES = 3;
 
     logic       request;
+    logic       start;
     logic       done;
     logic       count_clear;
     logic [3:0] count;
@@ -33,10 +34,17 @@ module channel_control (
         else if (!hit)
             request <= 1'b1;
 
-    // hold the count while an accepted RESET is high
-    // Clearing on the RESET level gives the counter a known start from any power-up state; the
-    // sequence therefore counts its phases from the falling edge of an accepted RESET.
-    assign count_clear = !request || (reset && !hit);
+    // mark the accepted edge until the next STROBE
+    // STROBE clears the mark asynchronously, and the count below takes its first step one
+    // STROBE later, so the sequence starts from zero whatever state the count powered up in.
+    always_ff @(posedge reset or posedge strobe)
+        if (strobe)
+            start <= 1'b0;
+        else if (!hit)
+            start <= 1'b1;
+
+    // count the sequence on STROBE from the accepted edge
+    assign count_clear = start || !request;
 
     always_ff @(posedge strobe or posedge count_clear)
         if (count_clear)
@@ -60,11 +68,11 @@ module channel_control (
         else if (blank_count != BLANK_PHASES[1:0])
             blank_count <= blank_count + 2'd1;
 
-    assign blank     = (blank_count != BLANK_PHASES[1:0]);
-    assign hold_on   = enable;
+    assign blank          = (blank_count != BLANK_PHASES[1:0]);
+    assign hold_on        = enable;
     assign reset_sequence = request;
-    assign flag      = peak && enable && !request;
-    assign clamp     = flag || request;
-    assign csa_reset = request && (count < SWITCH_PHASES[3:0]);
+    assign flag           = peak && enable && !request;
+    assign clamp          = flag || request;
+    assign csa_reset      = request && (count < SWITCH_PHASES[3:0]);
 
 endmodule

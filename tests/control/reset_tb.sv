@@ -7,6 +7,7 @@ module reset_tb;
     int failures = 0;
     int checks = 0;
     string start;
+    int held;
 
     channel_control dut (.*);
 
@@ -33,25 +34,31 @@ module reset_tb;
     initial begin
         if (!$value$plusargs("start=%s", start))
             start = "unknown";
-        $display("control reset test: start state %s", start);
+        if (!$value$plusargs("held=%d", held))
+            held = 0;
+        $display("control reset test: start state %s, first RESET %s", start, held ? "held high" : "3 ns");
 
         // force the start state
         #1;
         if (start == "zeros") begin
-            dut.request = 1'b0; dut.count = '0; dut.enable = 1'b0; dut.blank_count = '0;
+            dut.request = 1'b0; dut.start = 1'b0; dut.count = '0; dut.enable = 1'b0; dut.blank_count = '0;
         end else if (start == "ones") begin
-            dut.request = 1'b1; dut.count = '1; dut.enable = 1'b1; dut.blank_count = '1;
+            dut.request = 1'b1; dut.start = 1'b1; dut.count = '1; dut.enable = 1'b1; dut.blank_count = '1;
         end else if (start != "unknown") begin
             $fatal(1, "unknown start state %s", start);
         end
 
         // issue the first RESET with HIT low
+        // Held high, it must not stretch the sequence, which counts from the accepted edge.
         #20 reset = 1'b1;
-        #3 reset = 1'b0;
+        if (!held)
+            #3 reset = 1'b0;
         repeat (400) begin
             #1 expect_known("after the first RESET");
         end
         expect_value("sequence ended", reset_sequence, 1'b0);
+        expect_value("reset still as driven", reset, held ? 1'b1 : 1'b0);
+        reset = 1'b0;
         expect_value("enable cleared", enable, 1'b0);
         expect_value("flag low", flag, 1'b0);
         expect_value("clamp released", clamp, 1'b0);
