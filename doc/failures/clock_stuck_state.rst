@@ -9,3 +9,6 @@ stayed high.
 
 The gap timer now takes the inverse of S from an inverter instead of SB, so exactly one
 timer charges at a time and the state cannot hold. Found in a pd_core scratch run at tt.
+
+The scratch deck is not committed, so the run cannot be repeated from the tree.
+``clock_start`` starts the clock from ENABLE and prints ``started``.

@@ -9,3 +9,7 @@ gate line now has an RC filter of 3 MOhm and 3.4 pF. The shaper's first values l
 the CSA output with about 100 kOhm, which cut the loop gain, so the network is now
 1.2 pF and 500 kOhm, then 350 kOhm and 90 fF. The follower's PMOS loads were widened to
 bring the baseline within 2 mV of VBL.
+
+The figures above come from scratch decks of the CSA and shaper that are not committed,
+so they cannot be re-run from the tree. The ``noise`` and ``csa_loop`` benches cover the
+front end as it is now.

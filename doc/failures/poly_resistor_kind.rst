@@ -8,3 +8,6 @@ started at -1 V, the buffer never turned on, and VOUT stayed at ground in hold. 
 poly resistor is now res_high_po_0p35, about 1 kOhm per um at W=0.35, with its length
 scaled to keep its value. res_high_po makes body noise in .noise, so the noise bench no
 longer needs a separate estimate for the resistor bodies.
+
+The runs that showed the false operating point used the first netlists, which are not
+in the tree, so they cannot be repeated.
