@@ -5,7 +5,7 @@ CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__t
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONTROL := build/control/channel_control.spice
 
-.PHONY: all deps control benches event test pytest logic signoff clean
+.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual clean
 
 all: control
 
@@ -32,6 +32,16 @@ benches:
 # one 4.9 fC event through the whole channel at tt
 event: control
 	signoff sim signoff/julpeakchannel.toml event --corner tt
+
+# runs outside CI, recorded in the design review
+wake_kick: control
+	$(PYTHON) benches/wake_kick.py
+
+tail_settling: control
+	$(PYTHON) benches/tail_settling.py
+
+csa_residual:
+	$(PYTHON) benches/csa_residual.py
 
 # reset test of the control logic in Icarus
 logic:

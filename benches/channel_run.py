@@ -10,15 +10,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from julpeak.decks import run_decks  # noqa: E402
-from julpeak.measure import MeasureError, crossing, read_waveforms, value_at  # noqa: E402
-from julpeak.schedule import channel_decks  # noqa: E402
+from julpeak.measure import MeasureError, crossing, high_at, read_waveforms, value_at  # noqa: E402
+from julpeak.schedule import FLAG_LIMIT_NS, READ_AFTER_NS, channel_decks  # noqa: E402
 
-NAMES = ["flag", "hold_on", "hit", "peak", "vout", "shout", "reset", "g1", "g2", "g3", "rd1", "rd2", "rd3"]
-PROBES = ("v(flag) v(xch.hold_on) v(xch.hit) v(xch.peak) v(vout) v(xch.shout) v(reset) "
-          "v(xch.xpd.xc1.g) v(xch.xpd.xc2.g) v(xch.xpd.xc3.g) v(xch.xpd.rd1) v(xch.xpd.rd2) v(xch.xpd.rd3)")
+NAMES = ["flag", "hold_on", "hit", "peak", "vout", "shout", "reset", "sequence", "enable",
+         "g1", "g2", "g3", "rd1", "rd2", "rd3"]
+ARMED = ["flag", "enable", "sequence"]
 NS = 1e-9
-FLAG_LIMIT_NS = 450.0
-READ_AFTER_NS = 50.0
+START_NS = 0.5
 HELD_PCT = 0.25
 FROZEN_PCT = 0.05
 READ_PCT = 3.0
@@ -83,7 +82,12 @@ def judge_hold(case, wave, logic, clear_rise):
         case.fail("not exactly one cell read at FLAG")
         return
     gate = wave[f"g{cell}"]
-    written = value_at(t, gate, peak) - value_at(t, gate, t0)
+    # A run starts armed with empty cells, so the baseline is read when the case ends, after the
+    # clearing RESET's sequence has written the clamped follower into every cell. The median of
+    # the three is taken, because the cell written last in the sequence can end at another level.
+    end = min(case.stop, t[-1])
+    baseline_gate = float(np.median([value_at(t, wave[f"g{k}"], end) for k in (1, 2, 3)]))
+    written = value_at(t, gate, peak) - baseline_gate
     moved = value_at(t, gate, clear_rise) - value_at(t, gate, peak)
     if written == 0 or abs(moved / written) * 100 >= FROZEN_PCT:
         case.fail(f"frozen cell {cell} moved {moved * 1e6:.1f} uV against {written * 1e3:.2f} mV written")
@@ -113,8 +117,11 @@ def judge(case, logic, cases):
         if value_at(t, wave["hit"], edge) < logic:
             case.fail("HIT was low at the RESET edge, so the case did not run")
     if event.case == "reset_held":
+        edge = event.resets[0][0] * NS
         if value_at(t, wave["reset"], t0) < logic:
             case.fail("RESET was not high when the charge arrived")
+        if crossing(t, wave["sequence"], logic, after=edge, before=t0) is None or value_at(t, wave["sequence"], t0) > logic:
+            case.fail("the held RESET's sequence had not run and ended when the charge arrived, so the case did not run")
 
     if event.expect == "hold":
         judge_hold(case, wave, logic, clear_rise)
@@ -151,8 +158,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     logic = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
     decks = channel_decks()
-    print(f"channel: {len(decks)} decks in {folder}", flush=True)
-    files = run_decks(decks, PROBES, folder)
+    print(f"channel: {len(decks)} runs in {folder}", flush=True)
+    files = run_decks("channel", decks, NAMES, folder)
 
     cases = []
     flag_alone_ns = 0.0
@@ -161,6 +168,8 @@ def main():
         t = wave["time"]
         if t[-1] < deck.stop_ns * NS * 0.999:
             raise MeasureError(f"{deck.name}: the run ended before the schedule")
+        if high := high_at(wave, ARMED, START_NS * NS, logic):
+            raise MeasureError(f"{deck.name}: {', '.join(high).upper()} high at the start, so the channel did not start armed")
         stops = [e.time_ns for e in deck.events[1:]] + [deck.stop_ns]
         cases += [Case(event, stop * NS, wave) for event, stop in zip(deck.events, stops)]
 

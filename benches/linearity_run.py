@@ -8,21 +8,22 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from julpeak.decks import run_decks  # noqa: E402
-from julpeak.measure import MeasureError, crossing, error_pct_of_reading, fit_line, read_waveforms, value_at  # noqa: E402
-from julpeak.schedule import linearity_decks  # noqa: E402
+from julpeak.measure import (MeasureError, crossing, error_pct_of_reading, fit_line, high_at,  # noqa: E402
+                             read_waveforms, value_at)
+from julpeak.schedule import READ_AFTER_NS, linearity_decks  # noqa: E402
 
-NAMES = ["flag", "vout", "shout"]
-PROBES = "v(flag) v(vout) v(xch.shout)"
+NAMES = ["flag", "vout", "shout", "enable", "sequence"]
+ARMED = ["flag", "enable", "sequence"]
 NS = 1e-9
-READ_AFTER_NS = 50.0
-LOGIC_V = 0.9
+START_NS = 0.5
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    logic = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
     decks = linearity_decks()
     print(f"linearity: {len(decks)} events in {folder}", flush=True)
-    files = run_decks(decks, PROBES, folder)
+    files = run_decks("linearity", decks, NAMES, folder)
 
     # read each event 50 ns after its FLAG
     charges, readings = [], []
@@ -31,7 +32,9 @@ def main():
         wave = read_waveforms(path, NAMES)
         t = wave["time"]
         t0 = event.time_ns * NS
-        flag = crossing(t, wave["flag"], LOGIC_V, after=t0)
+        if high := high_at(wave, ARMED, START_NS * NS, logic):
+            raise MeasureError(f"{event.charge_fc:g} fC: {', '.join(high).upper()} high at the start, so the channel did not start armed")
+        flag = crossing(t, wave["flag"], logic, after=t0)
         if flag is None or flag + READ_AFTER_NS * NS > t[-1]:
             raise MeasureError(f"{event.charge_fc:g} fC: no FLAG in time to read VOUT")
         reading = value_at(t, wave["vout"], flag + READ_AFTER_NS * NS) - value_at(t, wave["shout"], t0)

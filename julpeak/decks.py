@@ -1,17 +1,56 @@
-"""Whole-channel decks built from a schedule, and their runs"""
+"""Whole-channel decks built from schedules, and their runs"""
 
 import os
+import re
+import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+import time
 from pathlib import Path
 
 from .measure import MeasureError
-from .schedule import PULSE_NS
+from .schedule import PULSE_NS, READ_AFTER_NS, Schedule
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VTHR_V = 0.9185
 STEP_NS = 0.2
+MARK = "julpeak:"
+
+# probed nodes of the channel, by the names the benches use
+PROBES = {
+    "flag": "v(flag)",
+    "vout": "v(vout)",
+    "reset": "v(reset)",
+    "hit": "v(xch.hit)",
+    "hold_on": "v(xch.hold_on)",
+    "enable": "v(xch.enable)",
+    "sequence": "v(xch.sequence)",
+    "peak": "v(xch.peak)",
+    "strobe": "v(xch.strobe)",
+    "shout": "v(xch.shout)",
+    "g1": "v(xch.xpd.xc1.g)",
+    "g2": "v(xch.xpd.xc2.g)",
+    "g3": "v(xch.xpd.xc3.g)",
+    "rd1": "v(xch.xpd.rd1)",
+    "rd2": "v(xch.xpd.rd2)",
+    "rd3": "v(xch.xpd.rd3)",
+    "n1": "v(xch.xpd.n1)",
+    "n2": "v(xch.xpd.n2)",
+    "n3": "v(xch.xpd.n3)",
+    "hold_tail": "@m.xch.xhb.xmt1.msky130_fd_pr__nfet_01v8[id]",
+    "hold_output_tail": "@m.xch.xhb.xmo1.msky130_fd_pr__nfet_01v8[id]",
+    "v2i_branch": "@m.xch.xpd.xv2i.xmc.msky130_fd_pr__nfet_01v8[id]",
+}
+
+# Registers of channel_control that keep their state while the channel is idle, so the
+# operating point alone cannot choose it. With these low, every other register is held
+# clear by its own asynchronous reset, and so are the PEAK latch and the phase clock.
+ARMED_REGISTERS = ("reset_sequence", "start", "enable")
+
+# storage of the kit's dfrtp_1: the slave latch follows Q, the node after it drives Q's inverter
+FLOP = "sky130_fd_sc_hd__dfrtp_1"
+FLOP_SLAVE = "a_1108_47#"
+FLOP_SLAVE_BAR = "a_1283_21#"
 
 FIXTURE = """* supplies
 VA VDDA 0 {{vdd}}
@@ -42,10 +81,27 @@ CDET IN 0 1p
 XRS RESETB 0 0 VDDD VDDD RESET sky130_fd_sc_hd__inv_1
 
 * channel and its loads
-XCH VDDA VDDE VDDD 0 IN IREF VBL VTHR TRIM2 TRIM1 TRIM0 RESET FLAG VOUT channel
+{channel}
 XFL FLAG 0 0 VDDD VDDD FLAGBUF sky130_fd_sc_hd__buf_1
 CVO VOUT 0 2p
 """
+CHANNEL = "XCH VDDA VDDE VDDD 0 IN IREF VBL VTHR TRIM2 TRIM1 TRIM0 RESET FLAG VOUT channel"
+
+# The channel with the control's HIT input, the clamp, the CSA reset and the blanking brought
+# out to the bench, so that the bench wakes pd_core with or without a charge.
+WAKE_SUBCKT = "channel_wake"
+WAKE_REWIRES = {"XCTL": ("HIT", "WAKE"), "XSHA": ("CLAMP", "CLAMP_SHAPER"),
+                "XCSA": ("CSA_RESET", "RESET_CSA"), "XPD": ("BLANK", "BLANK_CORE")}
+WAKE_CHANNEL = """XCH VDDA VDDE VDDD 0 IN IREF VBL VTHR TRIM2 TRIM1 TRIM0 RESET FLAG VOUT WAKE CLAMP_SHAPER RESET_CSA BLANK_CORE channel_wake
+
+* wake from the bench
+VWK WAKEI 0 PWL(0 0)
+XWK WAKEI 0 0 VDDD VDDD WAKE sky130_fd_sc_hd__buf_1
+
+* clamp and CSA reset held low, blanking held on so that PEAK never latches
+XCL VDDD 0 0 VDDD VDDD CLAMP_SHAPER sky130_fd_sc_hd__inv_1
+XCR VDDD 0 0 VDDD VDDD RESET_CSA sky130_fd_sc_hd__inv_1
+XBL 0 0 0 VDDD VDDD BLANK_CORE sky130_fd_sc_hd__inv_1"""
 
 
 def charge_pwl(events):
@@ -59,11 +115,11 @@ def charge_pwl(events):
     return points
 
 
-def reset_pwl(schedule):
+def reset_pwl(schedule, high="{vdd}"):
     """RESET before the bench's inverter, so high means RESET low."""
-    points = ["0 {vdd}"]
+    points = [f"0 {high}"]
     for rise, fall in schedule.reset_pulses():
-        points += [f"{rise - 0.5:g}n {{vdd}}", f"{rise + 0.5:g}n 0", f"{fall - 0.5:g}n 0", f"{fall + 0.5:g}n {{vdd}}"]
+        points += [f"{rise - 0.5:g}n {high}", f"{rise + 0.5:g}n 0", f"{fall - 0.5:g}n 0", f"{fall + 0.5:g}n {high}"]
     return points
 
 
@@ -71,9 +127,34 @@ def wrap(name, points):
     return "\n".join([f"{name} PWL("] + [f"+ {point}" for point in points] + ["+ )"])
 
 
-def fixture(schedule):
+def fixture(schedule, channel=CHANNEL):
     return FIXTURE.format(vthr=VTHR_V, charge=wrap("IQ IN 0", charge_pwl(schedule.events)),
-                          reset=wrap("VRS RESETB 0", reset_pwl(schedule)))
+                          reset=wrap("VRS RESETB 0", reset_pwl(schedule)), channel=channel)
+
+
+def wake_channel(channel_text):
+    """The channel subcircuit renamed channel_wake, with the nets of WAKE_REWIRES cut and brought out as ports."""
+    lines = channel_text.splitlines()
+    head = next((index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+channel\s", line)), None)
+    if head is None:
+        raise MeasureError("the channel netlist has no .subckt channel")
+    lines[head] = re.sub(r"(?i)^\.subckt\s+channel\s", f".subckt {WAKE_SUBCKT} ", lines[head]) + " " + " ".join(
+        new for _, new in WAKE_REWIRES.values())
+    for instance, (old, new) in WAKE_REWIRES.items():
+        index = next((i for i, line in enumerate(lines) if line.split()[:1] == [instance]), None)
+        if index is None:
+            raise MeasureError(f"the channel has no instance {instance}")
+        parts = lines[index].split()
+        found = [i for i, part in enumerate(parts[1:-1], 1) if part.upper() == old]
+        if len(found) != 1:
+            raise MeasureError(f"{instance} of the channel has {len(found)} connections to {old}, not one")
+        parts[found[0]] = new
+        lines[index] = " ".join(parts)
+    ends = [i for i, line in enumerate(lines) if re.match(r"(?i)\.ends\b", line)]
+    if not ends:
+        raise MeasureError("the channel netlist has no .ends")
+    lines[ends[-1]] = f".ends {WAKE_SUBCKT}"
+    return "\n".join(lines) + "\n"
 
 
 def schedule_comment(schedule):
@@ -81,48 +162,203 @@ def schedule_comment(schedule):
                      for event in schedule.events)
 
 
-def command_deck(schedule, probes, header, netlist):
-    """A deck for a command bench: signoff's header and netlist, the levels above the leaves, and the schedule."""
-    return f"""* {schedule.name}: whole channel at one corner
+def probe_list(names):
+    try:
+        return " ".join(PROBES[name] for name in names)
+    except KeyError as error:
+        raise MeasureError(f"no probe is named {error}") from None
+
+
+def check_flop(kit_text):
+    """Fail unless the kit's flop still has the storage nodes that the armed state sets."""
+    body = re.search(rf"(?ims)^\.subckt\s+{FLOP}\s.*?^\.ends", kit_text)
+    if not body:
+        raise MeasureError(f"the kit's cell library has no {FLOP}")
+    devices = [line.split() for line in body[0].splitlines() if line[:1].upper() == "X"]
+    drives_q = any(len(parts) > 3 and parts[2] == FLOP_SLAVE_BAR and "Q" in (parts[1], parts[3]) for parts in devices)
+    drives_bar = any(len(parts) > 3 and parts[2] == FLOP_SLAVE and FLOP_SLAVE_BAR in (parts[1], parts[3]) for parts in devices)
+    if not (drives_q and drives_bar):
+        raise MeasureError(f"{FLOP} no longer drives Q from {FLOP_SLAVE} through {FLOP_SLAVE_BAR}")
+
+
+def armed_ic(control_text, instance="xch.xctl"):
+    """An .ic line that powers the control up idle and armed, every register of ARMED_REGISTERS low.
+
+    The flops are found in the generated control netlist, which names each after its output
+    net (XQ_<port> for a port, XQ_n_<register> for an inner register).
+    """
+    body = re.search(r"(?ims)^\.subckt\s+channel_control\s.*?^\.ends", control_text)
+    if not body:
+        raise MeasureError("the netlist has no channel_control")
+    flops = {}
+    for line in body[0].splitlines():
+        parts = line.split()
+        if parts and parts[0].upper().startswith("XQ_"):
+            flops[parts[0][3:].lower()] = (parts[0].lower(), parts[-1])
+    nodes = []
+    for register in ARMED_REGISTERS:
+        found = flops.get(register) or flops.get(f"n_{register}")
+        if found is None:
+            raise MeasureError(f"the control netlist has no flop for register {register}")
+        name, cell = found
+        if cell != FLOP:
+            raise MeasureError(f"register {register} is a {cell}, and the armed state knows only {FLOP}")
+        nodes += [f"v({instance}.{name}.{FLOP_SLAVE})=0", f"v({instance}.{name}.{FLOP_SLAVE_BAR})={{vdd}}"]
+    return ".ic " + " ".join(nodes)
+
+
+def armed_block(control_text):
+    return f"""* start idle and armed
+* The cells start empty from the operating point, not at the baseline that a reset sequence
+* writes. The blanking of the first decisions covers them, as it covers old cells.
+{armed_ic(control_text)}
+"""
+
+
+def alter_pwl(source, points):
+    return f"alter @{source}[pwl] = [ " + " ".join(points) + " ]"
+
+
+def run_block(schedule, probes, vdd, alters=()):
+    """Control lines of one transient run: the schedule's sources, the run, and its waveform file."""
+    lines = ["", f"* run {schedule.name}", *(f"* {line[2:]}" for line in schedule_comment(schedule).splitlines()),
+             "delete all", f"save {probes}",
+             alter_pwl("iq", charge_pwl(schedule.events)),
+             alter_pwl("vrs", reset_pwl(schedule, f"{vdd:g}")), *alters]
+    if schedule.stop_after_read:
+        # halt at FLAG, then run on to just past the read
+        lines += [f"stop when v(flag) > {vdd / 2:g}",
+                  f"tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n",
+                  "let halted = time[length(time) - 1]",
+                  f"if halted < {schedule.stop_ns * 1e-9:g}",
+                  f"  let read_end = halted + {READ_AFTER_NS + 10:g}n",
+                  "  delete all",
+                  "  stop when time > $&read_end",
+                  "  resume",
+                  "end"]
+    else:
+        lines.append(f"tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n")
+    lines += [f"wrdata {schedule.name}.txt {probes}", f"echo {MARK} ran {schedule.name}", "destroy all"]
+    return "\n".join(lines)
+
+
+def command_deck(title, schedules, names, header, netlist, armed, vdd):
+    """One deck that runs every schedule in turn on one netlist, so that the kit's models are read once."""
+    probes = probe_list(names)
+    runs = "\n".join(run_block(schedule, probes, vdd) for schedule in schedules)
+    return f"""* {title}: whole channel at one corner
 .include {header}
 .include {CELLS}
 .include {netlist}
 .include {ROOT / 'circuits' / 'pd_core.spice'}
 .include {ROOT / 'circuits' / 'channel.spice'}
 
-* schedule
-{schedule_comment(schedule)}
-
-{fixture(schedule)}
-.option klu
+{fixture(Schedule("idle", 0, []))}
+{armed}
+.option klu noinit
 .control
 set num_threads=1
-tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n
-wrdata {schedule.name}.txt {probes}
+echo {MARK} loaded
+{runs}
 .endc
 .end
 """
 
 
-def run_decks(schedules, probes, folder, workers=None):
-    """Write and run one deck per schedule in folder, side by side; a failed run raises."""
+def wake_deck(title, header, netlist, runs, names, vdd):
+    """The channel with its wake brought out, CLAMP held low and PEAK held clear.
+
+    runs holds (schedule, wake_ns) pairs. The bench raises the control's HIT for 20 ns at wake_ns,
+    or never for None, whatever the discriminator does.
+    """
+    blocks = []
+    for schedule, wake_ns in runs:
+        wake = ["0 0"]
+        if wake_ns is not None:
+            wake += [f"{wake_ns - 0.5:g}n 0", f"{wake_ns + 0.5:g}n {vdd:g}", f"{wake_ns + 19.5:g}n {vdd:g}", f"{wake_ns + 20.5:g}n 0"]
+        blocks.append(run_block(schedule, probe_list(names), vdd, [alter_pwl("vwk", wake)]))
+    runs_text = "\n".join(blocks)
+    return f"""* {title}: the channel woken by the bench
+{header}.include {CELLS}
+.include {netlist}
+
+{fixture(Schedule("idle", 0, []), WAKE_CHANNEL)}
+{armed_block(Path(netlist).read_text())}
+.option klu noinit
+.control
+set num_threads=1
+echo {MARK} loaded
+{runs_text}
+.endc
+.end
+"""
+
+
+def check_log(text, deck):
+    """Fail on an ngspice error, on an operating point that only the transient fallback found, and on a lost .ic."""
+    errors = [line for line in text.splitlines()
+              if line.lower().startswith("error") or "Timestep too small" in line or "simulation(s) aborted" in line]
+    if errors:
+        raise MeasureError(f"ngspice failed on {deck}: {errors[0].strip()}")
+    if "Transient op" in text:
+        raise MeasureError(f"{deck}: an operating point converged only by ngspice's transient fallback, so the channel may not start armed")
+    if "IC on non-existent node" in text:
+        raise MeasureError(f"{deck}: an .ic names a node that the netlist does not have, so the channel may not start armed")
+
+
+def run_ngspice(title, text, runs, folder):
+    """Run one deck whose control block echoes MARK ran NAME after each run; report each as it ends.
+
+    The deck's log is kept in folder. An ngspice error, a fallback operating point or a run
+    that never ended raises.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{title}.sp"
+    deck.write_text(text)
+    command = ["ngspice", "-b", deck.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL"] + command
+    output = []
+    finished = []
+    start = last = time.monotonic()
+    with subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            output.append(line)
+            if not line.startswith(MARK):
+                continue
+            now = time.monotonic()
+            if line.split()[1] == "loaded":
+                print(f"{title}: netlist read in {now - last:.0f} s", flush=True)
+            else:
+                finished.append(line.split()[-1])
+                print(f"{title}: run {len(finished)} of {len(runs)}, {finished[-1]}: {now - last:.0f} s", flush=True)
+            last = now
+    log = "".join(output)
+    (folder / f"{title}.log").write_text(log)
+    if process.returncode != 0:
+        raise MeasureError(f"ngspice exited with {process.returncode} on {deck}, see {title}.log")
+    check_log(log, deck.name)
+    if finished != list(runs):
+        raise MeasureError(f"{deck} finished {len(finished)} of its {len(runs)} runs, see {title}.log")
+    print(f"{title}: {len(runs)} runs in {time.monotonic() - start:.0f} s", flush=True)
+    return log
+
+
+def run_decks(title, schedules, names, folder):
+    """Run every schedule in one ngspice process, one after the other, and return their waveform files.
+
+    Each schedule is its own transient run from the armed operating point.
+    """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
-    folder = Path(folder)
-    workers = workers or int(os.environ.get("JULPEAK_WORKERS", "4"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    def run(schedule):
-        deck = folder / f"{schedule.name}.sp"
-        deck.write_text(command_deck(schedule, probes, header, netlist))
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        (folder / f"{schedule.name}.log").write_text(result.stdout + result.stderr)
-        errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
-        if result.returncode != 0 or errors:
-            raise MeasureError(f"ngspice failed on {deck.name}, see {schedule.name}.log")
-        print(f"ran {schedule.name}", flush=True)
-        return folder / f"{schedule.name}.txt"
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(run, schedules))
+    # take the armed state from the control netlist that is simulated
+    check_flop(Path(CELLS).read_text())
+    armed = armed_block(Path(netlist).read_text())
+    text = command_deck(title, schedules, names, header, netlist, armed, vdd)
+    run_ngspice(title, text, [schedule.name for schedule in schedules], folder)
+    return [Path(folder) / f"{schedule.name}.txt" for schedule in schedules]

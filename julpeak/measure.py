@@ -71,13 +71,18 @@ def fit_line(charge, reading):
     return float(fit.slope), float(fit.intercept)
 
 
-def error_pct_of_reading(charge, reading):
-    """The largest distance from the fitted line, in percent of the fitted reading at that charge."""
+def residual_pct(charge, reading):
+    """Each reading's distance from the fitted line, in percent of the fitted reading at its charge."""
     slope, intercept = fit_line(charge, reading)
     line = slope * np.asarray(charge, float) + intercept
     if np.any(line <= 0):
         raise MeasureError("the fitted line is not positive over the charges, so a percentage of reading means nothing")
-    return float(np.max(np.abs(np.asarray(reading, float) - line) / line) * 100)
+    return (np.asarray(reading, float) - line) / line * 100
+
+
+def error_pct_of_reading(charge, reading):
+    """The largest distance from the fitted line, in percent of the fitted reading at that charge."""
+    return float(np.max(np.abs(residual_pct(charge, reading))))
 
 
 def worst(figures, higher_is_worse=True):
@@ -127,6 +132,31 @@ def crossing(time, value, level, after=0.0, before=math.inf, rising=True):
     return None
 
 
+def edges(time, value, level, after=0.0, before=math.inf, rising=True):
+    """Every crossing of level in one sense between after and before, in order."""
+    found = []
+    while (edge := crossing(time, value, level, after=after, before=before, rising=rising)) is not None:
+        found.append(edge)
+        after = np.nextafter(edge, math.inf)
+    return found
+
+
+def window_means(time, value, bounds):
+    """The time average of the waveform between each pair of neighbouring bounds."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(bounds) < 2:
+        raise MeasureError("window means need at least two bounds")
+    means = []
+    for start, stop in zip(bounds, bounds[1:]):
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns is empty or outside the record")
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        samples = np.interp(grid, time, value)
+        means.append(float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start)))
+    return np.array(means)
+
+
 def value_at(time, value, moment):
     """The waveform's value at one moment, by linear interpolation; a moment outside the record fails."""
     time = np.asarray(time, float)
@@ -134,3 +164,11 @@ def value_at(time, value, moment):
         raise MeasureError(f"{moment * 1e9:.1f} ns lies outside the record")
     return float(np.interp(moment, time, np.asarray(value, float)))
 
+
+
+def high_at(wave, names, moment, level):
+    """The named waveforms of {name: values, 'time': times} that are above level at one moment."""
+    missing = [name for name in ["time", *names] if name not in wave]
+    if missing:
+        raise MeasureError(f"no waveform {', '.join(missing)}")
+    return [name for name in names if value_at(wave["time"], wave[name], moment) > level]

@@ -118,3 +118,51 @@ def test_value_at_interpolates_and_refuses_a_moment_outside_the_record():
     assert measure.value_at(time, value, 0.5) == pytest.approx(1.5)
     with pytest.raises(measure.MeasureError):
         measure.value_at(time, value, 2.5)
+
+
+def test_high_at_names_the_high_waveforms():
+    print("waveforms above a level at one moment")
+    time = np.array([0.0, 1e-9, 2e-9])
+    wave = {"time": time, "flag": np.array([0.0, 0.0, 1.8]), "enable": np.array([1.8, 1.8, 0.0])}
+    assert measure.high_at(wave, ["flag", "enable"], 0.5e-9, 0.9) == ["enable"]
+    assert measure.high_at(wave, ["flag", "enable"], 1.9e-9, 0.9) == ["flag"]
+    with pytest.raises(measure.MeasureError, match="sequence"):
+        measure.high_at(wave, ["flag", "sequence"], 0.5e-9, 0.9)
+
+
+def test_residuals_follow_a_bent_reading():
+    print("residual of each reading from the fitted line")
+    charge = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    reading = 0.035 * charge + 0.9
+    reading[2] += 0.00105
+    line = 0.035 * charge + 0.9 + 0.00105 / 5
+    expected = (reading - line) / line * 100
+    assert measure.residual_pct(charge, reading) == pytest.approx(expected, rel=1e-6)
+    assert measure.residual_pct(charge, reading)[2] > 0 > measure.residual_pct(charge, reading)[0]
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        measure.residual_pct(charge, -reading)
+
+
+def test_edges_lists_every_crossing_of_one_sense():
+    print("every rising and falling edge of a square wave")
+    time = np.arange(1001) * 0.1e-9
+    value = np.where((np.arange(1001) // 100) % 2 == 1, 1.8, 0.0)
+    rises = measure.edges(time, value, 0.9)
+    falls = measure.edges(time, value, 0.9, rising=False)
+    assert rises == pytest.approx([9.95e-9, 29.95e-9, 49.95e-9, 69.95e-9, 89.95e-9], abs=1e-12)
+    assert falls == pytest.approx([19.95e-9, 39.95e-9, 59.95e-9, 79.95e-9, 99.95e-9], abs=1e-12)
+    assert measure.edges(time, value, 0.9, after=31e-9, before=71e-9) == pytest.approx([49.95e-9, 69.95e-9], abs=1e-12)
+    assert measure.edges(time, value, 2.0) == []
+
+
+def test_window_means_of_a_ramp_and_a_step():
+    print("means of a ramp and a step over windows that split samples")
+    time = np.array([0.0, 10e-9, 20e-9, 30e-9])
+    ramp = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.window_means(time, ramp, [0.0, 10e-9, 25e-9]) == pytest.approx([0.5, 1.75])
+    step = np.array([1e-6, 1e-6, 3e-6, 3e-6])
+    assert measure.window_means(time, step, [20e-9, 30e-9]) == pytest.approx([3e-6])
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.window_means(time, ramp, [10e-9, 40e-9])
+    with pytest.raises(measure.MeasureError, match="two bounds"):
+        measure.window_means(time, ramp, [10e-9])

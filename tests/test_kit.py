@@ -1,0 +1,56 @@
+"""Tests of the corner headers for runs outside signoff"""
+
+from pathlib import Path
+
+import pytest
+
+from julpeak import kit
+from julpeak.measure import MeasureError
+
+
+@pytest.fixture
+def pdk(monkeypatch, tmp_path):
+    (tmp_path / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return tmp_path / "sky130A" / "libs.tech" / "combined"
+
+
+def test_slow_corner_takes_slow_devices_and_high_passives(pdk):
+    print("the ss header names the slow, high-R and high-C files")
+    text = kit.header(kit.corner("ss"))
+    includes = [line.split()[1] for line in text.splitlines() if line.startswith(".include")]
+    assert str(pdk / "continuous/parameters_fet_ss.spice") in includes
+    assert str(pdk / "continuous/parameters_res_high.spice") in includes
+    assert str(pdk / "continuous/parameters_cap_high.spice") in includes
+    assert str(pdk / "rescap/res_high__cap_high.spice") in includes
+    files = [Path(name).name for name in includes]
+    assert not any("_tt" in name or "_ff" in name or "low" in name for name in files)
+    assert ".temp 0" in text and ".param vdd=1.7" in text
+    assert ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0" in text
+
+
+def test_corner_changes_only_what_is_asked(pdk):
+    print("fast and hot at low supply keeps the fast files")
+    at = kit.corner("ff", vdd=1.7)
+    assert (at.process, at.res_cap, at.temp, at.vdd) == ("ff", "low", 70.0, 1.7)
+    text = kit.header(at)
+    assert "parameters_fet_ff.spice" in text and "res_low__cap_low.spice" in text
+    assert ".temp 70" in text and ".param vdd=1.7" in text
+    assert kit.corner("tt").vdd == 1.8
+
+
+def test_unknown_corner_and_missing_kit_fail(monkeypatch, tmp_path):
+    print("an unknown corner or a missing kit must fail")
+    with pytest.raises(MeasureError, match="no corner nokit"):
+        kit.corner("nokit")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(MeasureError, match="not there"):
+        kit.header(kit.corner("tt"))
+
+
+def test_netlist_needs_the_control(tmp_path):
+    print("a run that needs the control netlist fails without it")
+    with pytest.raises(MeasureError, match="make control"):
+        kit.netlist(tmp_path, control=tmp_path / "absent.spice")
+    path = kit.netlist(tmp_path, control=None, extra=".subckt extra A\n.ends\n")
+    assert ".subckt extra A" in path.read_text()
