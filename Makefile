@@ -5,7 +5,7 @@ CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__t
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONTROL := build/control/channel_control.spice
 
-.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual clean
+.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual recovery clean
 
 all: control
 
@@ -42,6 +42,12 @@ tail_settling: control
 
 csa_residual:
 	$(PYTHON) benches/csa_residual.py
+
+recovery:
+	mkdir -p build/recovery
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/recovery/.spiceinit
+	cd build/recovery && ngspice -b ../../benches/recovery.sp > recovery.log 2>&1; status=$$?; \
+		grep -E '^(recovery:|[a-z0-9_]+ = )' recovery.log; exit $$status
 
 # reset test of the control logic in Icarus
 logic:

@@ -9,12 +9,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from julpeak.decks import run_decks  # noqa: E402
-from julpeak.measure import MeasureError, crossing, high_at, read_waveforms, value_at  # noqa: E402
-from julpeak.schedule import FLAG_LIMIT_NS, READ_AFTER_NS, channel_decks  # noqa: E402
+from julpeak.decks import Session  # noqa: E402
+from julpeak.measure import MeasureError, crossing, edges, high_at, read_waveforms, value_at  # noqa: E402
+from julpeak.schedule import (CLEAR_NS, FLAG_LIMIT_NS, LONE, RACE_NS, READ_AFTER_NS, TAIL_NS,  # noqa: E402
+                              channel_decks, channel_groups, race_deck)
 
 NAMES = ["flag", "hold_on", "hit", "peak", "vout", "shout", "reset", "sequence", "enable",
-         "g1", "g2", "g3", "rd1", "rd2", "rd3"]
+         "g1", "g2", "g3", "rd1", "rd2", "rd3", "n1", "n2", "n3"]
 ARMED = ["flag", "enable", "sequence"]
 NS = 1e-9
 START_NS = 0.5
@@ -22,14 +23,18 @@ HELD_PCT = 0.25
 FROZEN_PCT = 0.05
 READ_PCT = 3.0
 AFTER_OVERLOAD_PCT = 0.5
-CLEAR_NS = 30.0
+RACE_TOLERANCE_NS = 0.5
+FLAG_ALONE_NS = 1.0
+PENDING = "pending"  # a baseline that the baseline runs will give, so the frozen-node check waits
 
 
 class Case:
-    def __init__(self, event, stop, wave):
+    def __init__(self, event, stop, wave, baseline=None, clear_ns=None):
         self.event = event
         self.wave = wave
         self.stop = stop
+        self.baseline = baseline
+        self.clear_ns = event.resets[-1][0] if clear_ns is None else clear_ns
         self.faults = []
         self.flag_ns = None
         self.reading = None
@@ -44,6 +49,29 @@ def frozen_cell(wave, moment, logic):
     """The one cell whose read switch is on, or None."""
     cells = [k for k in (1, 2, 3) if value_at(wave["time"], wave[f"rd{k}"], moment) > logic]
     return cells[0] if len(cells) == 1 else None
+
+
+def baseline_gate(wave, moment, logic):
+    """Median cell gate at a moment after a finished reset sequence, or None if no sequence had ended.
+
+    The median is taken because the cell written last in the sequence can end at another level.
+    """
+    t = wave["time"]
+    if not edges(t, wave["sequence"], logic, before=moment, rising=False) or value_at(t, wave["sequence"], moment) > logic:
+        return None
+    return float(np.median([value_at(t, wave[f"g{k}"], moment) for k in (1, 2, 3)]))
+
+
+def race_fault(wave, event, logic):
+    """Why the race case's first RESET edge did not come RACE_NS after HIT rose, or None."""
+    t = wave["time"]
+    t0 = event.time_ns * NS
+    edge = event.resets[0][0] * NS
+    hit = crossing(t, wave["hit"], logic, after=t0, before=edge + 5 * NS)
+    if hit is not None and abs(edge - hit - RACE_NS * NS) <= RACE_TOLERANCE_NS * NS:
+        return None
+    lead = "no HIT" if hit is None else f"HIT at {(hit - t0) / NS:.1f} ns"
+    return f"{lead} against the RESET edge at {(edge - t0) / NS:.1f} ns, so the case did not run"
 
 
 def judge_hold(case, wave, logic, clear_rise):
@@ -62,7 +90,14 @@ def judge_hold(case, wave, logic, clear_rise):
     baseline = value_at(t, wave["shout"], t0)
     read = value_at(t, wave["vout"], flag + READ_AFTER_NS * NS)
     case.reading = read - baseline
-    window = (t >= t0) & (t <= flag)
+    # Take the follower's peak from the first sample on, because waking pd_core kicks the
+    # follower for a few nanoseconds before any cell is written.
+    writes = [crossing(t, wave[name], logic, after=t0, before=flag, rising=False) for name in ("n1", "n2", "n3")]
+    writes = [moment for moment in writes if moment is not None]
+    if not writes:
+        case.fail("no cell written before FLAG")
+        return
+    window = (t >= min(writes)) & (t <= flag)
     top = float(wave["shout"][window].max()) - baseline
     if top <= 0 or abs(case.reading - top) > READ_PCT / 100 * top:
         case.fail(f"VOUT reads {case.reading * 1e3:.2f} mV against a follower peak of {top * 1e3:.2f} mV")
@@ -82,12 +117,12 @@ def judge_hold(case, wave, logic, clear_rise):
         case.fail("not exactly one cell read at FLAG")
         return
     gate = wave[f"g{cell}"]
-    # A run starts armed with empty cells, so the baseline is read when the case ends, after the
-    # clearing RESET's sequence has written the clamped follower into every cell. The median of
-    # the three is taken, because the cell written last in the sequence can end at another level.
-    end = min(case.stop, t[-1])
-    baseline_gate = float(np.median([value_at(t, wave[f"g{k}"], end) for k in (1, 2, 3)]))
-    written = value_at(t, gate, peak) - baseline_gate
+    if case.baseline is PENDING:
+        return
+    if case.baseline is None:
+        case.fail("no cell baseline, because no baseline run had finished its reset sequence")
+        return
+    written = value_at(t, gate, peak) - case.baseline
     moved = value_at(t, gate, clear_rise) - value_at(t, gate, peak)
     if written == 0 or abs(moved / written) * 100 >= FROZEN_PCT:
         case.fail(f"frozen cell {cell} moved {moved * 1e6:.1f} uV against {written * 1e3:.2f} mV written")
@@ -110,12 +145,14 @@ def judge(case, logic, cases):
     t = wave["time"]
     event = case.event
     t0 = event.time_ns * NS
-    clear_rise = event.resets[-1][0] * NS
+    clear_rise = case.clear_ns * NS
 
     if event.case == "reset_during_hit":
         edge = event.resets[0][0] * NS
         if value_at(t, wave["hit"], edge) < logic:
             case.fail("HIT was low at the RESET edge, so the case did not run")
+    if event.case == "reset_at_hit" and (fault := race_fault(wave, event, logic)):
+        case.fail(fault)
     if event.case == "reset_held":
         edge = event.resets[0][0] * NS
         if value_at(t, wave["reset"], t0) < logic:
@@ -137,9 +174,9 @@ def judge(case, logic, cases):
         hit_rise = crossing(t, wave["hit"], logic, after=t0, before=case.stop)
         hit_fall = crossing(t, wave["hit"], logic, after=t0, before=case.stop, rising=False)
         flag = crossing(t, wave["flag"], logic, after=t0, before=case.stop)
-        edge = event.resets[0][0] * NS
-        case.exercised = (hit_rise is not None and hit_fall is not None and hit_fall < edge
-                          and (flag is None or edge < flag))
+        edge = crossing(t, wave["reset"], logic, after=t0, before=clear_rise - 1 * NS)
+        case.exercised = (hit_rise is not None and hit_fall is not None and edge is not None
+                          and hit_fall < edge and (flag is None or edge < flag))
 
     if event.case == "after_overload":
         lone = next(c for c in cases if c.event.case == "full")
@@ -154,24 +191,56 @@ def judge(case, logic, cases):
                 case.fail(f"7 fC after 20 fC reads {shift:+.3f}% from the lone 7 fC")
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    logic = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
-    decks = channel_decks()
-    print(f"channel: {len(decks)} runs in {folder}", flush=True)
-    files = run_decks("channel", decks, NAMES, folder)
+def clear_edge(deck, wave, logic):
+    """The last case's clearing RESET edge in ns: the scheduled one, or the one that the run placed after FLAG."""
+    scheduled = deck.reset_pulses()[-1][0]
+    if deck.clear_after_flag_ns is None:
+        return scheduled
+    before = deck.reset_pulses()[-2][1] if len(deck.reset_pulses()) > 1 else 0.0
+    t = wave["time"]
+    found = edges(t, wave["reset"], logic, after=(max(before, deck.events[-1].time_ns) + 0.5) * NS)
+    if len(found) != 1:
+        raise MeasureError(f"{deck.name}: {len(found)} RESET edges after the last charge, expected the clearing one")
 
+    # keep the scheduled time when the run kept the scheduled pulse, so that such a run is judged as before
+    return scheduled if abs(found[0] / NS - scheduled) < 1.0 else found[0] / NS
+
+
+def load(deck, path, logic):
+    wave = read_waveforms(path, NAMES)
+    stop_ns = deck.stop_ns
+    if deck.clear_after_flag_ns is not None:
+        stop_ns = min(stop_ns, clear_edge(deck, wave, logic) + CLEAR_NS + TAIL_NS)
+    if wave["time"][-1] < stop_ns * NS * 0.999:
+        raise MeasureError(f"{deck.name}: the run ended before the schedule")
+    if high := high_at(wave, ARMED, START_NS * NS, logic):
+        raise MeasureError(f"{deck.name}: {', '.join(high).upper()} high at the start, so the channel did not start armed")
+    return wave
+
+
+def cell_baseline(decks, waves, logic, report=False):
+    """The median cell gate over the runs that mark a baseline moment, or None."""
+    levels = []
+    for deck, wave in zip(decks, waves):
+        if deck.baseline_ns is not None:
+            level = baseline_gate(wave, deck.baseline_ns * NS, logic)
+            if report:
+                state = "no finished reset sequence" if level is None else f"{level * 1e3:.3f} mV"
+                print(f"channel: cell baseline in {deck.name} at {deck.baseline_ns:g} ns: {state}")
+            if level is not None:
+                levels.append(level)
+    return float(np.median(levels)) if levels else None
+
+
+def judge_runs(decks, waves, logic, baseline):
+    """Every case of the runs judged, and the time FLAG spent high while HOLD_ON was low."""
     cases = []
     flag_alone_ns = 0.0
-    for deck, path in zip(decks, files):
-        wave = read_waveforms(path, NAMES)
+    for deck, wave in zip(decks, waves):
         t = wave["time"]
-        if t[-1] < deck.stop_ns * NS * 0.999:
-            raise MeasureError(f"{deck.name}: the run ended before the schedule")
-        if high := high_at(wave, ARMED, START_NS * NS, logic):
-            raise MeasureError(f"{deck.name}: {', '.join(high).upper()} high at the start, so the channel did not start armed")
         stops = [e.time_ns for e in deck.events[1:]] + [deck.stop_ns]
-        cases += [Case(event, stop * NS, wave) for event, stop in zip(deck.events, stops)]
+        clears = [None] * (len(deck.events) - 1) + [clear_edge(deck, wave, logic)]
+        cases += [Case(event, stop * NS, wave, baseline, clear) for event, stop, clear in zip(deck.events, stops, clears)]
 
         # FLAG is never high while HOLD_ON is low
         both = (wave["flag"] > logic) & (wave["hold_on"] < logic)
@@ -179,9 +248,79 @@ def main():
 
     for case in cases:
         judge(case, logic, cases)
+    return cases, flag_alone_ns
+
+
+def report_cases(cases):
+    for case in cases:
         state = "ok" if not case.faults else "FAIL " + "; ".join(case.faults)
         extra = f", FLAG at {case.flag_ns:.1f} ns, VOUT {case.reading * 1e3:.2f} mV" if case.flag_ns and case.reading else ""
         print(f"case {case.event.case} ({case.event.charge_fc:g} fC){extra}: {state}")
+
+
+def report_lone(cases):
+    """The lone events' figures, and flag_delay_ns if all three gave a FLAG; the delays found."""
+    delays = [c.flag_ns for c in cases if c.event.case in LONE and c.flag_ns is not None]
+    for c in cases:
+        if c.event.case in LONE and c.reading is not None:
+            print(f"vout_{c.event.case}_mv = {c.reading * 1e3:.3f}")
+            if c.baseline is not PENDING:
+                print(f"frozen_move_{c.event.case}_pct = {c.frozen_pct:.4f}")
+    if len(delays) == len(LONE):
+        print(f"flag_delay_ns = {max(delays):.2f}")
+    return delays
+
+
+def stop_early(cases, flag_alone_ns, remaining):
+    """Report a failed group and the runs that it leaves out; function_ok is then 0."""
+    report_cases(cases)
+    failed = [case.event.case for case in cases if case.faults]
+    why = f"case {', '.join(failed)} failed" if failed else f"FLAG was high for {flag_alone_ns:.3f} ns while HOLD_ON was low"
+    left = [case for deck in remaining for case in ([deck] if isinstance(deck, str) else [event.case for event in deck.events])]
+    print(f"channel: {why}, so function_ok is 0 and these cases were not run: {', '.join(left)}")
+    delays = report_lone(cases)
+    if len(delays) < len(LONE):
+        print("channel: no flag_delay_ns, because a lone event gave no FLAG")
+    print("function_ok = 0")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    logic = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+    groups = channel_groups(channel_decks())
+    planned = sum(len(group) for group in groups) + 1
+    print(f"channel: {planned - 1} runs and the race in {folder}, in {len(groups) + 1} groups", flush=True)
+
+    decks, waves = [], []
+    with Session("channel", NAMES, folder, planned) as session:
+        for index, group in enumerate(groups):
+            waves += [load(deck, path, logic) for deck, path in zip(group, session.run(group))]
+            decks += group
+
+            # time the race from the typical case, which runs the same charge from the same start
+            if index == 0:
+                typical = next(k for k, deck in enumerate(decks) if deck.name == "typical")
+                charge = decks[typical].events[0].time_ns * NS
+                hit = crossing(waves[typical]["time"], waves[typical]["hit"], logic, after=charge)
+                race = "reset_at_hit" if hit is None else race_deck(hit / NS)
+                if hit is not None:
+                    print(f"channel: typical HIT at {hit / NS - decks[typical].events[0].time_ns:.1f} ns after charge, "
+                          f"race edge {RACE_NS:g} ns later", flush=True)
+                groups.insert(3, [race])
+
+            # judge every run so far, the lone events before the baseline runs have given their level
+            baseline = PENDING if index == 0 else cell_baseline(decks, waves, logic)
+            cases, flag_alone_ns = judge_runs(decks, waves, logic, baseline)
+            if any(case.faults for case in cases) or flag_alone_ns >= FLAG_ALONE_NS:
+                stop_early(cases, flag_alone_ns, [deck for later in groups[index + 1:] for deck in later])
+                return
+            if index == 0 and hit is None:
+                raise MeasureError("typical: no HIT, so the race case cannot be timed")
+
+    # judge the whole bench
+    baseline = cell_baseline(decks, waves, logic, report=True)
+    cases, flag_alone_ns = judge_runs(decks, waves, logic, baseline)
+    report_cases(cases)
 
     # the staircase must have put a RESET edge between HIT falling and FLAG at least once
     stairs = [c for c in cases if c.event.case.startswith("near_threshold")]
@@ -189,14 +328,9 @@ def main():
     print(f"near-threshold steps with a RESET edge after HIT fell and before FLAG: {exercised} of {len(stairs)}")
     print(f"flag_without_hold_ns = {flag_alone_ns:.3f}")
 
-    delays = [c.flag_ns for c in cases if c.event.case in ("one", "typical", "full") and c.flag_ns is not None]
-    ok = all(not c.faults for c in cases) and exercised >= 1 and flag_alone_ns < 1.0 and len(delays) == 3
-    for c in cases:
-        if c.event.case in ("one", "typical", "full") and c.reading is not None:
-            print(f"vout_{c.event.case}_mv = {c.reading * 1e3:.3f}")
-            print(f"frozen_move_{c.event.case}_pct = {c.frozen_pct:.4f}")
-    if delays:
-        print(f"flag_delay_ns = {max(delays):.2f}")
+    delays = [c.flag_ns for c in cases if c.event.case in LONE and c.flag_ns is not None]
+    ok = all(not c.faults for c in cases) and exercised >= 1 and flag_alone_ns < FLAG_ALONE_NS and len(delays) == 3
+    report_lone(cases)
     print(f"function_ok = {int(ok)}")
 
 

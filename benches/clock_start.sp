@@ -15,7 +15,8 @@ VVO VOS 0 0.9
 RVO VOS VOUT 1k
 
 * ENABLE through a kit inverter, BLANK held high so that PEAK stays clear
-VENI ENI 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 210n 0 210.2n {vdd})
+* ENABLE stays high for 300 ns, so that three N1 edges fit at ss, where Ts is near 33 ns.
+VENI ENI 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 310n 0 310.2n {vdd})
 XIEN ENI 0 0 VDDD VDDD ENABLE sky130_fd_sc_hd__inv_1
 XISQ VDDD 0 0 VDDD VDDD SEQUENCE sky130_fd_sc_hd__inv_1
 XIBL 0 0 0 VDDD VDDD BLANK sky130_fd_sc_hd__inv_1
@@ -26,7 +27,7 @@ XSTL STROBE 0 0 VDDD VDDD STROBEL sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-tran 20p 300n
+tran 20p 400n
 
 * find the edges, every figure starts as a failure marker
 let vh = 0.5*v(vdde)[0]
@@ -71,8 +72,8 @@ meas tran n3lf when v(xpd.n3)=vl fall=1
 meas tran n1lr2 when v(xpd.n1)=vl rise=2
 meas tran n1lf2 when v(xpd.n1)=vl fall=2
 meas tran n2lr2 when v(xpd.n2)=vl rise=2
-meas tran i_run avg i(vpd) from=40n to=200n
-meas tran i_stop avg i(vpd) from=260n to=300n
+meas tran i_run avg i(vpd) from=40n to=300n
+meas tran i_stop avg i(vpd) from=360n to=400n
 
 * judge the start: N1 first, then N2, N3, N1, each gap 1.5 ns or more
 let gap1 = n2lr - n1lf

@@ -13,9 +13,18 @@ XDIS VDDA VSS IB_DIS SHOUT VTHR TRIMP TRIMN HIT discriminator
 XTRM VDDA VSS IB_TRIM TRIM2 TRIM1 TRIM0 TRIMP TRIMN trim_dac
 
 * peak detector and read-back
-* The read-back balances at VBL, so the hold buffer takes VBL as its reference input.
+* The hold buffer follows SHOUT until PEAK, then servos VI to VBL, where the read-back balances.
 XPD VDDE VSS IB_PD VBL ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE pd_core
-XHB VDDE VSS IB_HB HOLD_ON VBL VI VOUT hold_buffer
+XHB VDDE VSS IB_HB HOLD_EN PEAK SHOUT VBL VI VOUT VOUT hold_buffer
+
+* park VOUT on VBL between events
+* An idle VOUT floated to about 1.7 V, and the buffer's slew from there at the next wake kicked
+* the follower by 44 mV. The buffer also follows through the reset sequence, where CLAMP holds
+* SHOUT at the baseline, so VOUT is already near VBL when the park switch closes.
+XHEN HOLD_ON SEQUENCE VSS VSS VDDE VDDE HOLD_EN sky130_fd_sc_hd__or2_1
+XHEI HOLD_EN VSS VSS VDDE VDDE HOLD_ENB sky130_fd_sc_hd__inv_1
+XPKN VOUT HOLD_ENB VBL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, VOUT is idle
+XPKP VOUT HOLD_EN VBL VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, passes 0.9 V at ss with the n device
 
 * control
 XCTL VDDD VSS HIT RESET PEAK STROBE ENABLE HOLD_ON FLAG CLAMP CSA_RESET SEQUENCE BLANK channel_control
@@ -28,6 +37,7 @@ CWTN TRIMN VSS 5f
 CWHT HIT VSS 8f
 CWEN ENABLE VSS 10f
 CWHO HOLD_ON VSS 8f
+CWHE HOLD_EN VSS 4f
 CWSQ SEQUENCE VSS 8f
 CWBL BLANK VSS 6f
 CWCL CLAMP VSS 8f
@@ -35,6 +45,7 @@ CWCR CSA_RESET VSS 6f
 CWPK PEAK VSS 8f
 CWST STROBE VSS 8f
 CWVI VI VSS 10f
+CWVO VOUT VSS 10f
 CWBC IB_CSA VSS 10f
 CWBS IB_SHA VSS 10f
 CWBD IB_DIS VSS 10f

@@ -2,8 +2,10 @@
 .subckt discriminator VDDA VSS IB INP INN TRIMP TRIMN HIT
 
 * bias
-XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long L for a quiet 5 uA reference
-XMT TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1.5:1 tail, 7.5 uA for 20 ns at 1 mV
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long L for a quiet 2.5 uA reference
+XMTA TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; three units of XMB: about 7 uA, for 20 ns at 1 mV
+XMTB TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMTA
+XMTC TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMTA
 
 * input pair
 XM1 TRIMP INP TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; large area for offset, weak inversion for gm
@@ -16,8 +18,8 @@ XMP3 TRIMP TRIMN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.
 XMP4 TRIMN TRIMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XMP3
 
 * mirror output stage
-XMP5 X TRIMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 3x the diode current, short L keeps TRIMP light
-XMP6 OUT2 TRIMN VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as XMP5
+XMP5 X TRIMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; about 1.5x the diode current, short L keeps TRIMP light
+XMP6 OUT2 TRIMN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.5 L=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as XMP5
 XMN5 X X VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; L=1 for mirror offset, still a fast node
 XMN6 OUT2 X VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMN5
 

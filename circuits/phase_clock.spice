@@ -1,5 +1,5 @@
 * phase_clock: relaxation oscillator and phase sequencer
-.subckt phase_clock VDDE VSS IB RUN CLR N1 N2 N3 P1 P2 P3 SEL AZ CMP STROBE
+.subckt phase_clock VDDE VSS IB RUN CLR N1 N2 N3 P1 P2 P3 SEL AZ MZ CMP STROBE
 
 * terminate the bias
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; keeps the line at its usual level, the oscillator itself needs no bias
@@ -11,7 +11,7 @@ XBC CLR VSS VSS VDDE VDDE CLRB sky130_fd_sc_hd__inv_2
 * time the body of each tick, S high
 XGM RUNI S VSS VSS VDDE VDDE GM sky130_fd_sc_hd__nand2_1
 XMPM RM GM VDDE VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on-resistance far below the resistor
-XRM RM CM VSS sky130_fd_pr__res_high_po_0p35 L=280 ; about 280 kOhm, same resistor kind as the shaper so that Ts tracks its RC
+XRM RM CM VSS sky130_fd_pr__res_high_po_0p35 L=360 ; about 360 kOhm, Ts near 25 ns so that the comparator's steps fit a phase at ff, same resistor kind as the shaper so that Ts tracks its RC
 XCM CM VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7 ; 15 fF, five times the inverter input, small for power
 XMNM CM GM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empties the capacitor within 0.2 ns
 
@@ -77,6 +77,11 @@ XOSL TAE TA RUNI VSS VSS VDDE VDDE SEL sky130_fd_sc_hd__and3b_1
 XIAE TAE VSS VSS VDDE VDDE TAEB sky130_fd_sc_hd__inv_1
 XAZT TC F TA TAEB VSS VSS VDDE VDDE AZT sky130_fd_sc_hd__a22o_1
 XOAZ AZT RUNI VSS VSS VDDE VDDE AZ sky130_fd_sc_hd__and2_1
+
+* sample the memory in the body of tick C
+* TC is latched in the gap like TA, so MZ cannot glitch when the ring steps at the next tick.
+XCZE TC CK VSS VSS VDDE VDDE TCE sky130_fd_sc_hd__dlxtn_1
+XOMZ TCE TC F RUNI VSS VSS VDDE VDDE MZ sky130_fd_sc_hd__and4b_1
 
 * compare in tick B and count phases on it, PEAK is latched when it ends
 * F rises just after the first tick B starts, so the first STROBE is short but whole.

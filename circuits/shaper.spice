@@ -2,28 +2,42 @@
 .subckt shaper VDDA VSS IB VBL IN SHOUT CLAMP
 
 * differentiator
-XCD IN A sky130_fd_pr__cap_mim_m3_1 W=24.1 L=24.1  $ 1.2 pF, large against XCI
+XCD IN A sky130_fd_pr__cap_mim_m3_1 W=24.49 L=24.49  $ 1.2 pF, large against XCI
 XRD A VBL VSS sky130_fd_pr__res_high_po_0p35 L=500  $ 500 kOhm, long 600 ns differentiator keeps the gain above 0.7 of the CSA step
 
 * integrator
-XRI A B VSS sky130_fd_pr__res_high_po_0p35 L=350  $ 350 kOhm, sets the peaking time with XCI
-XCI B VBL sky130_fd_pr__cap_mim_m3_1 W=6.6 L=6.6  $ 90 fF, kT/C noise near 210 uV
+XRI A B VSS sky130_fd_pr__res_high_po_0p35 L=110  $ 110 kOhm, sets the peaking time with XCI
+XCI B VBL sky130_fd_pr__cap_mim_m3_1 W=11.1 L=11.1  $ 250 fF, large against the follower's input capacitance, which varies with the level
 
 * clamp switches
 XMCA A CLAMP VBL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ few kOhm against MOhm
 XMCB B CLAMP VBL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMCA
 
 * follower bias
-XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long L for matching, takes 5 uA
-XMTA T IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 units of XMB: 20 uA tail
+XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long L for matching, takes 2.5 uA
+XMTA T IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two units of XMB: 5 uA tail
 XMTB T IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMTA
-XMTC T IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMTA
-XMTD T IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMTA
+XMNPB VBPS IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit of XMB: 2.5 uA into the source diode
+XMPB VBPS VBPS VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ unit of the fold sources
+XMNCB VCPS IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 1 uA into the cascode diode
+XMPCB VCPS VCPS VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak diode, leaves the fold sources about 0.2 V
 
-* follower amplifier
-XMNP D1 B T VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ wide for low Vgs and low noise, L=1 for offset
-XMNM SHOUT SHOUT T VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ as XMNP
-XMPD D1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, so D1 sits near SHOUT and the systematic offset stays small
-XMPO SHOUT D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ as XMPD
+* follower input pair
+* B is the integrator's high-impedance node, and the gate-to-body capacitance of standard devices
+* changes with their source level enough to bend the follower's peak. The low-threshold pair
+* changes less.
+XMNP FP B T VSS sky130_fd_pr__nfet_01v8_lvt W=14 L=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ area for offset
+XMNM FM SHOUT T VSS sky130_fd_pr__nfet_01v8_lvt W=14 L=1.4 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ as XMNP
+
+* folded cascode
+XMPF1 FP VBPS VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 3 units of XMPB: about 7 uA, 4.5 uA left for the fold
+XMPF2 FM VBPS VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ as XMPF1
+XMPC1 MD VCPS FP VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds the pair's drains, so both see the same Vds at every level
+XMPC2 SHOUT VCPS FM VDDA sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMPC1
+XMNC1 MD VBL NB1 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gate on VBL leaves the mirror about 0.2 V
+XMNC2 SHOUT VBL NB2 VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as XMNC1
+XMNB1 NB1 MD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror, area for offset, small gate for its pole
+XMNB2 NB2 MD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as XMNB1
+XCL SHOUT VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14  $ 400 fF: the follower's noise is about kT/C at its output
 
 .ends shaper

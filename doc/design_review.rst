@@ -100,8 +100,12 @@ First review
      - VOUT is read 50 ns after FLAG.
      - The channel and linearity benches read VOUT 50 ns after FLAG.
 
-Second review
--------------
+Review of the first cut
+-----------------------
+
+The first cut was reviewed after its first full run. Its findings are numbered on from
+the first review. Runs named ``make`` are outside CI and their results are given here. A
+figure marked "scratch" comes from a deck that is not committed.
 
 .. list-table::
    :header-rows: 1
@@ -113,6 +117,111 @@ Second review
      - Fix
      - Covering run and what it showed
    * - 11
+     - The comparator's decision moved with the level, from 0.55 mV above the earlier
+       sample at 1 fC to 3.5 mV at 4.9 fC, a gain mismatch near 1%. The memory switch's
+       charge grows with the stored current, and its dummy matched one level.
+     - serious
+     - The memory is released a tick before the first stage stores Y, so the stored level
+       holds whatever the switch left on the memory gate, and the decision falls at equal
+       cell currents. The first stage is a differential pair against a twin input on a copy
+       of Y, so its own release is common to both sides.
+     - ``compare`` at tt: @COMPARE_TT@. Once at ff and 70 C (signoff's ff header, outside
+       CI): thresholds 0.084, 0.119 and 0.102 mV, offset 0.091 mV, gain mismatch 0.0062%.
+   * - 12
+     - The read-back error depended on the level, +5.2 mV at 40 mV and +3.4 mV at
+       197 mV, because the memory drain sat at different voltages in write and read.
+     - serious
+     - Each cell and the V2I output are cascoded, and every cell's outer terminal is kept
+       near 0.9 V by a keep switch while it is connected to nothing else. The cascodes share
+       one bias line from a replica branch in the V2I.
+     - ``readback`` at tt: @READBACK_TT@.
+   * - 13
+     - VOUT started each hold from about 0.1 V and was still 190 mV low 50 ns after FLAG
+       at 7 fC.
+     - serious
+     - The hold buffer follows the follower output while sampling and turns to the
+       read-back at PEAK. @HOLD_FIX@
+     - The channel bench's read 50 ns after FLAG and its held check. ``buffer_loop``
+       prints the lowest margin over following and the read-back at 1 and 7 fC:
+       @BUFFER_LOOP@.
+   * - 14
+     - The reset sequence waited for RESET to fall, so an event under a held RESET raised
+       no FLAG.
+     - serious
+     - The sequence is counted from the accepted edge. A flop set by that edge holds the
+       count clear until the first STROBE.
+     - ``make logic`` runs the reset test from zeros, ones and unknown state, with RESET
+       pulsed and held: 520 checks each, no failure (the old control failed 9 with RESET
+       held). The channel bench's ``reset_held`` case: @RESET_HELD@.
+   * - 15
+     - A full CI run produced no channel or linearity figure. Whole-channel runs of about
+       1 GB ran side by side and were killed for memory or hit their time limit.
+     - serious
+     - A command bench runs its schedules one after the other in one ngspice process,
+       from an armed channel, saving only its probes.
+     - .ci/run on a clean clone: @CI_TIME@.
+   * - 16
+     - With the write gate removed, RUN still stops the next write, so
+       ``write_gate_removed`` is a fault that no row can show.
+     - serious
+     - It stays listed as a miss. ``decision_inverted`` hands the PEAK latch the inverted
+       decision, a real slip aimed at function_typical.
+     - @FAULTS@
+   * - 17
+     - The read-back loop's gain carries the V2I's gm times the VI load, 1.3 to 2.2 over
+       the range, so a buffer compensated as a follower could lose most of its margin.
+     - serious
+     - Each mode has its own input pair and degeneration, and ``buffer_loop`` runs both
+       modes at the 1 and 7 fC levels.
+     - ``buffer_loop``: @BUFFER_LOOP@.
+   * - 18
+     - The droop budget ignored the read-back's gain of about 3 from the frozen gate to
+       VOUT.
+     - serious
+     - The frozen cell must leak under 30 pA at ff and 70 C, or its storage must grow.
+     - ``droop`` at ff and 70 C: @DROOP@. The row stays open in ``signoff/pending``.
+   * - 19
+     - The comparator's sub-phases might not fit a tick at ff, where Ts was about 15 ns.
+     - serious
+     - The body timer of the phase clock grew from 280 to 360 kOhm, so Ts is 24.7 ns at
+       tt, 0.18 of the peaking time.
+     - ``clock_start`` at tt: @CLOCK_START@. ``compare`` at ff, as in finding 11.
+   * - 20
+     - The power margin was 16 uA, and the cascodes and the new comparator add to it.
+     - serious
+     - @POWER_FIX@
+     - ``power`` at tt: @POWER@.
+   * - 21
+     - VOUT's start error at PEAK: PEAK latches 1 to 2.5 Ts after the true peak, and VI sat
+       below VBL while cells were written.
+     - moderate
+     - The VI load and the buffer's VI input connect only from PEAK.
+     - The linearity bench at ss is not run yet (issue of the corners). At tt the channel
+       bench reads VOUT 50 ns after FLAG.
+   * - 22
+     - An edge-counted sequence has no known start at power-up.
+     - moderate
+     - The flop set by the accepted edge clears the count until the first STROBE.
+     - ``make logic``, as in finding 14.
+   * - 23
+     - Serial command benches made the model the longest CI job.
+     - moderate
+     - The model is not built yet. Its searches are to be single staircase decks.
+     - Not covered yet. ``signoff/pending`` lists ``model_agreement``.
+
+Project review of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and what it showed
+   * - 24
      - Blanking was counted in the control, but PEAK is latched inside pd_core. A first
        decision on old, nearly equal cells could freeze the event and stop the clock.
      - serious
@@ -123,14 +232,14 @@ Second review
        differ by -1.6 mV and +21.2 mV at the two events. PEAK comes 10.1 ns and 9.4 ns
        after the follower's maximum (blank_ok = 1). It is a row of the project's own,
        ``blanking_both_orders``.
-   * - 12
+   * - 25
      - CSA stability was checked only with the reset switch open. With it closed the
        feedback factor nears 1.
      - moderate
      - The reset switch is W=2 with a W=1 dummy and the folding current is 60 uA.
      - ``csa_loop`` runs both states and prints the lower margin: 106.8 degrees open and
        70.8 degrees closed at tt, 77.6 at ff. At ss the CSA finds no operating point.
-   * - 13
+   * - 26
      - Power was averaged over a window in which the clock stops at PEAK.
      - moderate
      - None needed in the circuit.

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from .measure import MeasureError
-from .schedule import PULSE_NS, READ_AFTER_NS, Schedule
+from .schedule import CLEAR_NS, PULSE_NS, READ_AFTER_NS, TAIL_NS, Schedule
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -115,11 +115,28 @@ def charge_pwl(events):
     return points
 
 
-def reset_pwl(schedule, high="{vdd}"):
-    """RESET before the bench's inverter, so high means RESET low."""
+def pulse_points(rise, fall, high):
+    """One RESET pulse before the inverter. rise and fall are times in ns, or names of control-language
+    vectors in s whose a and b copies lie half a nanosecond either side."""
+    if isinstance(rise, str):
+        return [f"$&{rise}a {high}", f"$&{rise}b 0", f"$&{fall}a 0", f"$&{fall}b {high}"]
+    return [f"{rise - 0.5:g}n {high}", f"{rise + 0.5:g}n 0", f"{fall - 0.5:g}n 0", f"{fall + 0.5:g}n {high}"]
+
+
+def reset_pwl(schedule, high="{vdd}", extra=None, last=None):
+    """RESET before the bench's inverter, so high means RESET low.
+
+    extra is a pulse placed by the run itself ahead of the schedule's pulses, and last one that
+    takes the place of the schedule's last pulse.
+    """
     points = [f"0 {high}"]
-    for rise, fall in schedule.reset_pulses():
-        points += [f"{rise - 0.5:g}n {high}", f"{rise + 0.5:g}n 0", f"{fall - 0.5:g}n 0", f"{fall + 0.5:g}n {high}"]
+    if extra:
+        points += pulse_points(*extra, high)
+    pulses = schedule.reset_pulses()
+    for rise, fall in pulses[:-1] if last else pulses:
+        points += pulse_points(rise, fall, high)
+    if last:
+        points += pulse_points(*last, high)
     return points
 
 
@@ -219,13 +236,102 @@ def alter_pwl(source, points):
     return f"alter @{source}[pwl] = [ " + " ".join(points) + " ]"
 
 
+def after_hit_lines(schedule, probes, vdd):
+    """Run to HIT's first fall and, if FLAG is still low, add a RESET pulse after_hit_ns later, then run on.
+
+    The pulse is left out when it would reach the schedule's first pulse, and the bench finds it
+    in the saved RESET.
+    """
+    if PROBES["hit"] not in probes.split() or PROBES["flag"] not in probes.split():
+        raise MeasureError(f"{schedule.name}: a RESET placed after HIT needs HIT and FLAG saved")
+    pulses = schedule.reset_pulses()
+    latest = (pulses[0][0] if pulses else schedule.stop_ns) - schedule.after_hit_ns - 20
+    level = f"{vdd / 2:g}"
+    pwl = "[ " + " ".join(reset_pwl(schedule, f"{vdd:g}", ("edge", "back"))) + " ]"
+    return [f"stop when {PROBES['hit']} > {level}",
+            f"tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n",
+            "let halted = time[length(time) - 1]",
+            f"if halted < {schedule.stop_ns * 1e-9:g}",
+            "  delete all",
+            f"  stop when {PROBES['hit']} < {level}",
+            "  resume",
+            "  let halted = time[length(time) - 1]",
+            f"  if halted < {schedule.stop_ns * 1e-9:g}",
+            "    let flagged = v(flag)[length(time) - 1]",
+            f"    if flagged < {level} & halted < {latest * 1e-9:g}",
+            f"      let edgea = halted + {schedule.after_hit_ns - 0.5:g}n",
+            f"      let edgeb = halted + {schedule.after_hit_ns + 0.5:g}n",
+            f"      let backa = halted + {schedule.after_hit_ns + 9.5:g}n",
+            f"      let backb = halted + {schedule.after_hit_ns + 10.5:g}n",
+            f"      alter @vrs[pwl] = {pwl}",
+            "    end",
+            "    delete all",
+            "    resume",
+            "  end",
+            "end"]
+
+
+def flag_clear_lines(schedule, probes, vdd):
+    """Run to the last charge's FLAG and move the last RESET pulse to clear_after_flag_ns after it, then end the run
+    CLEAR_NS plus TAIL_NS after that edge.
+
+    The scheduled pulse stays when the placed one would not come before it, when FLAG comes before
+    an earlier pulse has ended, or when no FLAG comes.
+    """
+    if PROBES["flag"] not in probes.split() or PROBES["reset"] not in probes.split():
+        raise MeasureError(f"{schedule.name}: a RESET placed after FLAG needs FLAG and RESET saved")
+    pulses = schedule.reset_pulses()
+    charge = max(event.time_ns for event in schedule.events)
+    if charge <= 0:
+        raise MeasureError(f"{schedule.name}: a RESET placed after FLAG needs a charge after the start")
+    if not pulses or pulses[-1][0] <= charge:
+        raise MeasureError(f"{schedule.name}: no clearing pulse after the last charge to move")
+    earliest = max([fall + 1 for _, fall in pulses[:-1]] + [0])
+    width = pulses[-1][1] - pulses[-1][0]
+    after = schedule.clear_after_flag_ns
+    latest = pulses[-1][0] - after
+    level = f"{vdd / 2:g}"
+    pwl = "[ " + " ".join(reset_pwl(schedule, f"{vdd:g}", last=("clear", "back"))) + " ]"
+    return [f"stop when time > {charge * 1e-9:g}",
+            f"tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n",
+            "let halted = time[length(time) - 1]",
+            f"if halted < {schedule.stop_ns * 1e-9:g}",
+            "  delete all",
+            f"  stop when v(flag) > {level}",
+            "  resume",
+            "  let halted = time[length(time) - 1]",
+            f"  if halted < {latest * 1e-9:g} & halted > {earliest * 1e-9:g}",
+            f"    let cleara = halted + {after - 0.5:g}n",
+            f"    let clearb = halted + {after + 0.5:g}n",
+            f"    let backa = halted + {after + width - 0.5:g}n",
+            f"    let backb = halted + {after + width + 0.5:g}n",
+            f"    let run_end = halted + {after + CLEAR_NS + TAIL_NS:g}n",
+            f"    alter @vrs[pwl] = {pwl}",
+            "    delete all",
+            "    stop when time > $&run_end",
+            "    resume",
+            "  else",
+            f"    if halted < {schedule.stop_ns * 1e-9:g}",
+            "      delete all",
+            "      resume",
+            "    end",
+            "  end",
+            "end"]
+
+
 def run_block(schedule, probes, vdd, alters=()):
     """Control lines of one transient run: the schedule's sources, the run, and its waveform file."""
     lines = ["", f"* run {schedule.name}", *(f"* {line[2:]}" for line in schedule_comment(schedule).splitlines()),
              "delete all", f"save {probes}",
              alter_pwl("iq", charge_pwl(schedule.events)),
              alter_pwl("vrs", reset_pwl(schedule, f"{vdd:g}")), *alters]
-    if schedule.stop_after_read:
+    if sum([schedule.after_hit_ns is not None, schedule.clear_after_flag_ns is not None, schedule.stop_after_read]) > 1:
+        raise MeasureError(f"{schedule.name}: a run places its RESET after HIT, after FLAG, or stops after its read, not more than one")
+    if schedule.after_hit_ns is not None:
+        lines += after_hit_lines(schedule, probes, vdd)
+    elif schedule.clear_after_flag_ns is not None:
+        lines += flag_clear_lines(schedule, probes, vdd)
+    elif schedule.stop_after_read:
         # halt at FLAG, then run on to just past the read
         lines += [f"stop when v(flag) > {vdd / 2:g}",
                   f"tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n",
@@ -343,6 +449,98 @@ def run_ngspice(title, text, runs, folder):
         raise MeasureError(f"{deck} finished {len(finished)} of its {len(runs)} runs, see {title}.log")
     print(f"{title}: {len(runs)} runs in {time.monotonic() - start:.0f} s", flush=True)
     return log
+
+
+def corner_deck(title, names):
+    """The deck of title at the corner that signoff gives, with no runs, and the corner's VDD."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+    # take the armed state from the control netlist that is simulated
+    check_flop(Path(CELLS).read_text())
+    armed = armed_block(Path(netlist).read_text())
+    return command_deck(title, [], names, header, netlist, armed, vdd), vdd
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps the netlist while the bench sends its runs a group at a time.
+
+    The kit's subcircuit expansion costs about 40 s a process, so the bench reads the netlist
+    once and decides between groups whether to go on. planned is the number of runs that the
+    progress messages count against.
+    """
+
+    def __init__(self, title, names, folder, planned):
+        self.title = title
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.probes = probe_list(names)
+        self.planned = planned
+        self.finished = []
+        self.output = []
+        text, self.vdd = corner_deck(title, names)
+        self.deck = self.folder / f"{title}.sp"
+        self.deck.write_text(text)
+        command = ["ngspice", "-p", self.deck.name]
+        if shutil.which("stdbuf"):
+            command = ["stdbuf", "-oL"] + command
+        self.start = time.monotonic()
+        self.process = subprocess.Popen(command, cwd=self.folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.wait_for(f"{MARK} loaded")
+        print(f"{title}: netlist read in {time.monotonic() - self.start:.0f} s", flush=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self.close(failed=kind is not None)
+
+    def wait_for(self, mark):
+        """The output up to and including the line that starts with mark."""
+        lines = []
+        for line in self.process.stdout:
+            lines.append(line)
+            if line.startswith(mark):
+                self.output += lines
+                return "".join(lines)
+        self.output += lines
+        self.save_log()
+        raise MeasureError(f"ngspice ended before '{mark}' on {self.deck}, see {self.title}.log")
+
+    def run(self, schedules):
+        """Run the schedules one after the other, each from the armed operating point, and return their waveform files."""
+        for schedule in schedules:
+            began = time.monotonic()
+            self.process.stdin.write(run_block(schedule, self.probes, self.vdd) + "\n")
+            self.process.stdin.flush()
+            check_log(self.wait_for(f"{MARK} ran {schedule.name}"), self.deck.name)
+            self.finished.append(schedule.name)
+            print(f"{self.title}: run {len(self.finished)} of {self.planned}, {schedule.name}: "
+                  f"{time.monotonic() - began:.0f} s", flush=True)
+        return [self.folder / f"{schedule.name}.txt" for schedule in schedules]
+
+    def save_log(self):
+        (self.folder / f"{self.title}.log").write_text("".join(self.output))
+
+    def close(self, failed=False):
+        """Quit ngspice and keep its log. A process left behind by a failure is killed."""
+        if self.process.poll() is None and not failed:
+            self.process.stdin.write("set noaskquit\nquit\n")
+            self.process.stdin.flush()
+            self.output += self.process.stdout.readlines()
+            self.process.wait()
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.save_log()
+        if not failed:
+            if self.process.returncode != 0:
+                raise MeasureError(f"ngspice exited with {self.process.returncode} on {self.deck}, see {self.title}.log")
+            print(f"{self.title}: {len(self.finished)} runs in {time.monotonic() - self.start:.0f} s", flush=True)
 
 
 def run_decks(title, schedules, names, folder):

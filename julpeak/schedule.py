@@ -4,10 +4,15 @@ from dataclasses import dataclass, field
 
 PULSE_NS = 5.0         # detector current pulse: 1 ns rise, 3 ns flat, 1 ns fall
 SETTLE_NS = 20.0       # first charge after the armed start
-HIT_DELAY_NS = 17.5    # charge to HIT at tt with 4.9 fC from the armed start, used by the 2 ns race case
+RACE_NS = 2.0          # the race case's RESET edge comes this long after the HIT that the typical case measured
 FLAG_LIMIT_NS = 450.0  # charge to FLAG, the specification's limit
 READ_AFTER_NS = 50.0   # VOUT is read this long after FLAG
-SEQUENCE_NS = 450.0    # accepted RESET edge to the end of the reset sequence: 255 ns at tt, about 345 at ss
+SEQUENCE_NS = 450.0    # accepted RESET edge to the end of the reset sequence: 309 ns at tt
+CLEAR_NS = 30.0        # FLAG and HOLD_ON are judged low this long after a clearing RESET edge
+TAIL_NS = 10.0         # a run ends this long after that judgement
+AFTER_HIT_NS = 5.0     # a near-threshold step's RESET edge comes this long after HIT falls, while FLAG is low
+HELD_NS = 100.0        # VOUT is judged held this long after the read before a clearing edge placed from FLAG
+CLEAR_AFTER_FLAG_NS = READ_AFTER_NS + HELD_NS
 
 
 @dataclass
@@ -25,68 +30,120 @@ class Schedule:
     """One transient run: the channel starts armed at 0, then its events.
 
     A run with a read stops READ_AFTER_NS plus a margin after its first FLAG, and no
-    later than stop_ns.
+    later than stop_ns. At baseline_ns, if given, a finished reset sequence has written the
+    clamped follower into every cell and no charge has come since.
     """
     name: str
     stop_ns: float
     events: list
     stop_after_read: bool = False
     resets: list = field(default_factory=list)  # RESET pulses of no event
+    baseline_ns: float = None
+    after_hit_ns: float = None  # if given, a RESET pulse this long after HIT first falls, if FLAG is low then
+    clear_after_flag_ns: float = None  # if given, the last pulse moves to this long after the last charge's FLAG
 
     def reset_pulses(self):
         return sorted(self.resets + [pulse for event in self.events for pulse in event.resets])
 
 
+def cleared_by(rise_ns):
+    """End of a run whose last case is cleared by a RESET edge at rise_ns.
+
+    Nothing after the clear judgement depends on the reset sequence, so the run ends there.
+    """
+    return rise_ns + CLEAR_NS + TAIL_NS
+
+
+def flag_cleared(schedule):
+    """The schedule with its last clearing pulse placed by the run CLEAR_AFTER_FLAG_NS after the last charge's FLAG.
+
+    The scheduled pulse stays for a run whose FLAG comes too late to gain from it, or never comes.
+    """
+    schedule.clear_after_flag_ns = CLEAR_AFTER_FLAG_NS
+    return schedule
+
+
 def lone(name, charge_fc, clear=True):
     t = SETTLE_NS
     if clear:
-        return Schedule(name, t + 800, [Event(name, charge_fc, t, [(t + 450, t + 470)])])
+        return flag_cleared(Schedule(name, cleared_by(t + 450), [Event(name, charge_fc, t, [(t + 450, t + 470)])]))
     return Schedule(name, t + FLAG_LIMIT_NS + READ_AFTER_NS + 10, [Event(name, charge_fc, t)], stop_after_read=True)
 
 
 def staircase(first_fc, steps, step_fc=0.01):
-    """Pulses just above the threshold in one run, each with a RESET edge after HIT falls and a clearing edge.
+    """Pulses just above the threshold, one run each, with a RESET edge after HIT falls and a clearing edge.
 
-    Each step waits for the clearing edge's reset sequence to end before the next charge.
+    Each step starts armed on its own, which costs an operating point instead of a reset sequence.
+    The run places the first edge AFTER_HIT_NS after HIT falls, because that moment moves by tens
+    of nanoseconds with the charge and the corner.
     """
-    events = []
+    runs = []
+    t = SETTLE_NS
     for step in range(steps):
-        t = SETTLE_NS + step * (360 + SEQUENCE_NS)
         charge = round(first_fc + step_fc * step, 2)
-        events.append(Event(f"near_threshold_{charge:.2f}", charge, t,
-                            [(t + 190, t + 200), (t + 360, t + 370)], expect="either"))
-    return Schedule("near_threshold", events[-1].time_ns + 650, events)
+        name = f"near_threshold_{charge:.2f}"
+        runs.append(Schedule(name, cleared_by(t + 360), [
+            Event(name, charge, t, [(t + 360, t + 370)], expect="either")], after_hit_ns=AFTER_HIT_NS))
+    return runs
+
+
+LONE = ("one", "typical", "full")
+BASELINE = ("reset_held", "overload")
 
 
 def channel_decks():
-    """Every case of the channel bench."""
+    """Every case of the channel bench but the race, which is timed from the typical case's HIT.
+
+    The lone events come first, then the runs that give the cell baseline, then the rest from
+    the cheapest, so that a failing channel is found before the long runs.
+    """
     t = SETTLE_NS
     decks = [lone("one", 1.0), lone("typical", 4.9), lone("full", 7.0)]
 
-    # RESET edge while HIT is high is ignored, a later one clears
-    decks.append(Schedule("reset_during_hit", t + 800, [
-        Event("reset_during_hit", 4.9, t, [(t + 60, t + 80), (t + 450, t + 470)])]))
-
     # RESET held high through an event that comes after the edge's reset sequence, then a new edge clears
     held = t + SEQUENCE_NS
-    decks.append(Schedule("reset_held", held + 700, [
-        Event("reset_held", 4.9, held, [(t, held + 300), (held + 360, held + 380)])]))
-
-    # RESET edge 2 ns after HIT: either ignored, or accepted with the event dropped
-    race = t + HIT_DELAY_NS + 2
-    decks.append(Schedule("reset_at_hit", t + 800, [
-        Event("reset_at_hit", 4.9, t, [(race, race + 20), (t + 450, t + 470)], expect="either")]))
-
-    # staircase across the threshold in 0.01 fC steps
-    decks.append(staircase(0.52, 5))
+    decks.append(Schedule("reset_held", cleared_by(held + 360), [
+        Event("reset_held", 4.9, held, [(t, held + 300), (held + 360, held + 380)])], baseline_ns=held - 10))
 
     # 20 fC cleared by a 3 ns RESET, then 7 fC
-    decks.append(Schedule("overload", t + 1800, [
+    decks.append(flag_cleared(Schedule("overload", cleared_by(t + 1450), [
         Event("overload", 20.0, t, [(t + 450, t + 453)]),
-        Event("after_overload", 7.0, t + 1000, [(t + 1450, t + 1470)])]))
+        Event("after_overload", 7.0, t + 1000, [(t + 1450, t + 1470)])], baseline_ns=t + 990)))
+
+    # RESET edge while HIT is high is ignored, a later one clears
+    decks.append(flag_cleared(Schedule("reset_during_hit", cleared_by(t + 450), [
+        Event("reset_during_hit", 4.9, t, [(t + 60, t + 80), (t + 450, t + 470)])])))
+
+    # staircase across the threshold in 0.01 fC steps
+    decks += staircase(0.52, 5)
     return decks
 
 
+def channel_groups(decks):
+    """The runs in the groups that the bench judges in turn: the lone events, the baseline runs, then each other run alone."""
+    names = [deck.name for deck in decks]
+    first = [deck for deck in decks if deck.name in LONE]
+    second = [deck for deck in decks if deck.name in BASELINE]
+    if [deck.name for deck in first] != list(LONE) or [deck.name for deck in second] != list(BASELINE):
+        raise ValueError(f"the channel runs {names} lack a lone event or a baseline run")
+    return [first, second] + [[deck] for deck in decks if deck not in first and deck not in second]
+
+
+def race_deck(hit_ns):
+    """RESET edge RACE_NS after HIT: either ignored, or accepted with the event dropped.
+
+    hit_ns is the HIT rise of the typical case, which runs the same charge from the same start.
+    """
+    t = SETTLE_NS
+    race = round(hit_ns + RACE_NS, 2)
+    return flag_cleared(Schedule("reset_at_hit", cleared_by(t + 450), [
+        Event("reset_at_hit", 4.9, t, [(race, race + 20), (t + 450, t + 470)], expect="either")]))
+
+
 def linearity_decks():
-    """1.0 to 7.0 fC in 0.5 fC steps, one short run each, VOUT read 50 ns after FLAG."""
-    return [lone(f"q{1.0 + 0.5 * step:.1f}", 1.0 + 0.5 * step, clear=False) for step in range(13)]
+    """1.0 to 7.0 fC in 1 fC steps, one short run each, VOUT read 50 ns after FLAG.
+
+    Seven charges move the sampling grid against the peak in steps of about 0.2 Ts, which keeps
+    the eight runs of CI (three corners and five mismatch samples) near 50 core-minutes.
+    """
+    return [lone(f"q{1.0 + step:.1f}", 1.0 + step, clear=False) for step in range(7)]

@@ -18,14 +18,14 @@ module channel_control (
 
     localparam int SWITCH_PHASES = 4;
     localparam int SEQUENCE_PHASES = 12;
-    localparam int BLANK_PHASES = 3;
+    localparam int BLANK_PHASES = 4;
 
     logic       request;
     logic       start;
     logic       done;
     logic       count_clear;
     logic [3:0] count;
-    logic [1:0] blank_count;
+    logic [2:0] blank_count;
 
     // accept RESET edges only while HIT is low
     always_ff @(posedge reset or posedge done)
@@ -61,14 +61,16 @@ module channel_control (
         else
             enable <= 1'b1;
 
-    // ignore the decisions of the first cycle
+    // ignore the decisions of the first four phases
+    // The first two read a cell written before the event, and the third the cell written in the
+    // first phase after the wake, while the transconductor's mirror is still settling.
     always_ff @(posedge strobe or negedge enable)
         if (!enable)
             blank_count <= '0;
-        else if (blank_count != BLANK_PHASES[1:0])
-            blank_count <= blank_count + 2'd1;
+        else if (blank_count != BLANK_PHASES[2:0])
+            blank_count <= blank_count + 3'd1;
 
-    assign blank          = (blank_count != BLANK_PHASES[1:0]);
+    assign blank          = (blank_count != BLANK_PHASES[2:0]);
     assign hold_on        = enable;
     assign reset_sequence = request;
     assign flag           = peak && enable && !request;

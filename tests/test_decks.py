@@ -94,7 +94,7 @@ def test_read_run_saves_its_probes_and_stops_after_the_read():
 def test_deck_runs_every_schedule_in_one_netlist():
     print("one deck holds one netlist and one run per schedule")
     runs = schedule.channel_decks()
-    text = decks.command_deck("channel", runs, ["flag", "vout"], "h.spice", "n.spice",
+    text = decks.command_deck("channel", runs, ["flag", "hit", "vout", "reset"], "h.spice", "n.spice",
                               decks.armed_block(control_text()), 1.8)
     assert len(re.findall(r"(?m)^tran ", text)) == len(runs)
     assert len(re.findall(r"(?m)^\.ic ", text)) == 1
@@ -128,7 +128,7 @@ def test_run_needs_the_corner(monkeypatch, tmp_path):
 def test_linearity_windows_cannot_cut_a_read():
     print("each linearity run reaches past a read at the FLAG limit")
     runs = schedule.linearity_decks()
-    assert [run.events[0].charge_fc for run in runs] == pytest.approx([1.0 + 0.5 * step for step in range(13)])
+    assert [run.events[0].charge_fc for run in runs] == pytest.approx([1.0 + step for step in range(7)])
     for run in runs:
         assert run.stop_after_read
         assert run.stop_ns > run.events[0].time_ns + schedule.FLAG_LIMIT_NS + schedule.READ_AFTER_NS
@@ -136,14 +136,13 @@ def test_linearity_windows_cannot_cut_a_read():
 
 def test_channel_cases_keep_their_timing():
     print("the channel cases and their RESETs relative to each charge")
-    runs = {run.name: run for run in schedule.channel_decks()}
+    runs = {run.name: run for run in schedule.channel_decks() + [schedule.race_deck(44.5)]}
     cases = {event.case: event for run in runs.values() for event in run.events}
     assert {"one", "typical", "full", "reset_during_hit", "reset_held", "reset_at_hit", "overload",
             "after_overload"} <= set(cases)
     for name in ("one", "typical", "full"):
         event = cases[name]
         assert event.resets == [(event.time_ns + 450, event.time_ns + 470)]
-        assert runs[name].stop_ns == event.time_ns + 800
 
     # the held RESET rises a whole sequence before the charge and falls after it
     held = cases["reset_held"]
@@ -152,19 +151,81 @@ def test_channel_cases_keep_their_timing():
     assert fall > held.time_ns + schedule.FLAG_LIMIT_NS / 2
     assert held.resets[1][0] > fall
 
-    race = cases["reset_at_hit"]
-    assert race.resets[0][0] - race.time_ns == pytest.approx(schedule.HIT_DELAY_NS + 2)
+    assert cases["reset_during_hit"].resets[0][0] - cases["reset_during_hit"].time_ns == 60
     assert cases["after_overload"].time_ns - cases["overload"].time_ns == 1000
+    assert cases["overload"].resets[0][1] - cases["overload"].resets[0][0] == 3
 
 
-def test_staircase_steps_in_one_run():
-    print("the near-threshold staircase in 0.01 fC steps, each after the last one's sequence")
-    run = next(run for run in schedule.channel_decks() if run.name == "near_threshold")
-    charges = [event.charge_fc for event in run.events]
-    assert charges == pytest.approx([0.52, 0.53, 0.54, 0.55, 0.56])
-    for before, after in zip(run.events, run.events[1:]):
-        assert after.time_ns - before.resets[-1][0] >= schedule.SEQUENCE_NS
-    assert run.stop_ns >= run.events[-1].resets[-1][0] + 200
+def test_race_edge_follows_the_measured_hit():
+    print("the race edge comes 2 ns after the HIT it is given, in both orders of two HIT times")
+    for hit_ns in (44.5, 37.25):
+        event = schedule.race_deck(hit_ns).events[0]
+        assert event.resets[0][0] == pytest.approx(hit_ns + 2.0)
+        assert event.resets[-1][0] == event.time_ns + 450
+        assert event.expect == "either"
+
+
+def test_every_run_ends_just_after_its_clear_judgement():
+    print("each run stops 40 ns after its last clearing edge, and never before the judgement")
+    for run in schedule.channel_decks() + [schedule.race_deck(44.5)]:
+        clear = run.events[-1].resets[-1][0]
+        assert run.stop_ns == pytest.approx(clear + schedule.CLEAR_NS + schedule.TAIL_NS)
+        assert run.stop_ns > clear + schedule.CLEAR_NS
+        assert run.reset_pulses()[-1][0] == clear
+
+
+def test_sequences_that_later_cases_need_are_kept():
+    print("a charge that follows a clearing edge in the same run waits for its sequence")
+    for run in schedule.channel_decks():
+        for before, after in zip(run.events, run.events[1:]):
+            assert after.time_ns - before.resets[-1][0] >= schedule.SEQUENCE_NS
+        for rise, _ in run.reset_pulses():
+            later = [event.time_ns for event in run.events if event.time_ns > rise]
+            if later:
+                assert min(later) - rise >= schedule.SEQUENCE_NS
+
+
+def test_baseline_moments_follow_a_finished_sequence_and_precede_a_charge():
+    print("a baseline moment lies a whole sequence after a RESET edge and before the next charge")
+    runs = [run for run in schedule.channel_decks() if run.baseline_ns is not None]
+    assert {run.name for run in runs} == {"reset_held", "overload"}
+    for run in runs:
+        edges = [rise for rise, _ in run.reset_pulses() if rise < run.baseline_ns]
+        assert edges and run.baseline_ns - max(edges) >= schedule.SEQUENCE_NS - 20
+        charges = [event.time_ns for event in run.events]
+        assert run.baseline_ns < min(time for time in charges if time > max(edges))
+        assert not any(max(edges) < time <= run.baseline_ns for time in charges)
+
+
+def test_staircase_steps_run_apart():
+    print("the near-threshold staircase in 0.01 fC steps, one armed run each")
+    runs = [run for run in schedule.channel_decks() if run.name.startswith("near_threshold")]
+    assert [run.events[0].charge_fc for run in runs] == pytest.approx([0.52, 0.53, 0.54, 0.55, 0.56])
+    assert len({run.name for run in runs}) == len(runs)
+    for run in runs:
+        event = run.events[0]
+        assert len(run.events) == 1 and event.expect == "either"
+        assert [rise - event.time_ns for rise, _ in event.resets] == [360]
+        assert run.after_hit_ns == schedule.AFTER_HIT_NS
+
+
+def test_edge_after_hit_is_placed_by_the_run():
+    print("the run halts at HIT's rise and fall, and adds a RESET pulse only while FLAG is low")
+    run = schedule.staircase(0.52, 1)[0]
+    block = decks.run_block(run, decks.probe_list(["flag", "hit", "reset"]), 1.8).splitlines()
+    assert block.index("stop when v(xch.hit) > 0.9") < block.index("tran 0.5n 420n 0 0.2n")
+    assert block.index("  stop when v(xch.hit) < 0.9") < block.index("  resume")
+    guard = next(index for index, line in enumerate(block) if line.strip().startswith("if flagged < 0.9"))
+    alters = [index for index, line in enumerate(block) if "alter @vrs[pwl]" in line]
+    assert len(alters) == 2 and alters[0] < block.index("tran 0.5n 420n 0 0.2n") < guard < alters[1]
+    alter = alters[1]
+    assert "halted < 3.55e-07" in block[guard]
+    assert "let edgea = halted + 4.5n" in [line.strip() for line in block]
+    points = block[alter].split("= [")[1].split("]")[0].split()
+    assert points[:10] == ["0", "1.8", "$&edgea", "1.8", "$&edgeb", "0", "$&backa", "0", "$&backb", "1.8"]
+    assert points[10:] == ["379.5n", "1.8", "380.5n", "0", "389.5n", "0", "390.5n", "1.8"]
+    with pytest.raises(MeasureError, match="HIT and FLAG"):
+        decks.run_block(run, decks.probe_list(["flag", "reset"]), 1.8)
 
 
 def test_wake_channel_cuts_exactly_the_bench_controls():
@@ -192,3 +253,82 @@ def test_wake_channel_refuses_a_netlist_it_cannot_rewire():
         decks.wake_channel(text.replace("CSAOUT SHOUT CLAMP shaper", "CLAMP SHOUT CLAMP shaper"))
     with pytest.raises(MeasureError, match="no .subckt channel"):
         decks.wake_channel(text.replace(".subckt channel ", ".subckt front_end "))
+
+
+def test_groups_put_the_lone_events_and_the_baseline_first():
+    print("the lone events, then the baseline runs, then every other run alone, the staircase last")
+    groups = schedule.channel_groups(schedule.channel_decks())
+    assert [run.name for run in groups[0]] == ["one", "typical", "full"]
+    assert [run.name for run in groups[1]] == ["reset_held", "overload"]
+    assert all(len(group) == 1 for group in groups[2:])
+    later = [group[0].name for group in groups[2:]]
+    assert later[0] == "reset_during_hit"
+    assert all(name.startswith("near_threshold") for name in later[1:])
+    assert all(run.baseline_ns is None for group in groups[2:] for run in group)
+    with pytest.raises(ValueError, match="baseline"):
+        schedule.channel_groups([run for run in schedule.channel_decks() if run.name != "overload"])
+
+
+def test_clearing_edge_follows_flag_where_the_case_allows():
+    print("the clearing edge of each held case moves after FLAG; the held RESET and the staircase keep theirs")
+    runs = {run.name: run for run in schedule.channel_decks() + [schedule.race_deck(44.5)]}
+    placed = {name for name, run in runs.items() if run.clear_after_flag_ns is not None}
+    assert placed == {"one", "typical", "full", "overload", "reset_during_hit", "reset_at_hit"}
+    assert schedule.CLEAR_AFTER_FLAG_NS == schedule.READ_AFTER_NS + schedule.HELD_NS
+    assert not any(run.clear_after_flag_ns for run in schedule.linearity_decks())
+
+
+def test_placed_clear_keeps_the_earlier_pulses():
+    print("the run halts at the last charge and at FLAG, then replaces only the last pulse")
+    run = {run.name: run for run in schedule.channel_decks()}["overload"]
+    block = decks.run_block(run, decks.probe_list(["flag", "reset"]), 1.8).splitlines()
+    tran = block.index("tran 0.5n 1510n 0 0.2n")
+    assert block[tran - 1] == "stop when time > 1.02e-06"
+    assert "  stop when v(flag) > 0.9" in block[tran:]
+    guard = next(line.strip() for line in block if line.strip().startswith("if halted < 1.32e-06"))
+    assert guard == "if halted < 1.32e-06 & halted > 4.74e-07"
+    assert "let cleara = halted + 149.5n" in [line.strip() for line in block]
+    assert "let run_end = halted + 190n" in [line.strip() for line in block]
+    alters = [line for line in block if "alter @vrs[pwl]" in line]
+    assert len(alters) == 2
+    points = alters[1].split("= [")[1].split("]")[0].split()
+    assert points[:10] == ["0", "1.8", "469.5n", "1.8", "470.5n", "0", "472.5n", "0", "473.5n", "1.8"]
+    assert points[10:] == ["$&cleara", "1.8", "$&clearb", "0", "$&backa", "0", "$&backb", "1.8"]
+    with pytest.raises(MeasureError, match="FLAG and RESET"):
+        decks.run_block(run, decks.probe_list(["flag", "vout"]), 1.8)
+    both = schedule.flag_cleared(schedule.staircase(0.52, 1)[0])
+    with pytest.raises(MeasureError, match="not more than one"):
+        decks.run_block(both, decks.probe_list(["flag", "hit", "reset"]), 1.8)
+
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import sys
+print("Circuit: fake", flush=True)
+print("julpeak: loaded", flush=True)
+for line in sys.stdin:
+    if line.startswith("quit"):
+        break
+    if line.startswith("echo "):
+        print("ngspice 1 -> " + line.strip(), flush=True)
+        print(line[5:].strip(), flush=True)
+"""
+
+
+def test_session_sends_runs_a_group_at_a_time(monkeypatch, tmp_path, capsys):
+    print("the pipe session reads the netlist once, reports each run and quits cleanly")
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text(FAKE_NGSPICE)
+    (tool / "ngspice").chmod(0o755)
+    (tmp_path / "n.spice").write_text(control_text())
+    monkeypatch.setenv("PATH", f"{tool}:/usr/bin:/bin")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    runs = schedule.channel_decks()
+    with decks.Session("channel", ["flag", "hit", "reset"], tmp_path / "work", 4) as session:
+        first = session.run(runs[:3])
+        second = session.run(runs[3:4])
+    assert [path.name for path in first + second] == ["one.txt", "typical.txt", "full.txt", "reset_held.txt"]
+    text = capsys.readouterr().out
+    assert "channel: run 4 of 4, reset_held" in text and "channel: 4 runs in" in text
+    assert "julpeak: ran reset_held" in (tmp_path / "work" / "channel.log").read_text()

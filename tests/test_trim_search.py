@@ -94,3 +94,17 @@ def test_empty_netlist_fails(tmp_path):
     netlist.write_text("* nothing\n")
     with pytest.raises(trim_search.TrimError):
         trim_search.build_deck("* title\n.end\n", tmp_path / "header.spice", netlist)
+
+
+def test_gmin_fallback_that_completed_is_no_failure():
+    text = ("Circuit: * trim\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n" + REPORT + "Note: done\n")
+    baseline, peak, trips = trim_search.parse_report(text)
+    assert len(trips) == trim_search.CODES
+
+
+def test_gmin_fallback_that_did_not_complete_fails():
+    text = ("Circuit: * trim\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n" + REPORT)
+    with pytest.raises(trim_search.TrimError, match="gmin stepping failed"):
+        trim_search.parse_report(text)

@@ -29,10 +29,23 @@ class TrimError(RuntimeError):
     """A run or a report that cannot give a threshold."""
 
 
+def recovered(lines, index):
+    """True when a failed dynamic gmin stepping at lines[index] is followed by a completed true one."""
+    if "dynamic gmin stepping failed" not in lines[index].lower():
+        return False
+    rest = [line.strip().lower() for line in lines[index + 1:index + 3]]
+    return rest == ["note: starting true gmin stepping", "note: true gmin stepping completed"]
+
+
 def parse_report(text):
-    """Baseline, peak and the trip of every code from ngspice's output, or TrimError."""
-    for line in text.splitlines():
-        if FAILURE.match(line):
+    """Baseline, peak and the trip of every code from ngspice's output, or TrimError.
+
+    ngspice falls back from dynamic to true gmin stepping on its own. A fallback that completed
+    found the operating point, so it is not a failure. Any other failure line is.
+    """
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if FAILURE.match(line) and not recovered(lines, index):
             raise TrimError(f"ngspice reported: {line.strip()}")
     values = {}
     for line in text.splitlines():

@@ -1,0 +1,80 @@
+Awake power over the limit
+==========================
+
+``signoff sim signoff/julpeakchannel.toml power --corner tt`` printed 0.9201 mW against the
+specification's 0.85 mW. VDDA drew 269.9 uA, VDDE 238.1 uA and VDDD 3.1 uA. The front end on
+VDDA draws nearly the same current awake and idle, and it held most of the excess, so the
+current was taken out there and the event-powered blocks were left as they were.
+
+Where the current went
+----------------------
+
+The table gives the VDDA current of each block from an operating point of the front end at tt
+and 27 C (the circuit of the ``noise`` testbench, with VTHR lowered so that the discriminator
+is tripped as it is through the awake window). These operating points come from scratch decks
+that are not committed. The bias row includes the two event-powered lines, which keep 5 uA
+each.
+
+=================================  ==========  =========
+Block                              Before, uA  After, uA
+=================================  ==========  =========
+bias                               34.4        22.1
+csa                                180.3       131.4
+shaper follower                    15.8        17.1
+discriminator, tripped             27.7        18.3
+trim_dac                           0.0         0.0
+IREF from the testbench            5.0         5.0
+VDDA in total                      263.3       193.9
+=================================  ==========  =========
+
+The discriminator draws 14.4 uA at rest before the change and 11.6 uA after it.
+
+Changes
+-------
+
+The CSA's input-branch sources went from 6 x 15.5 um (about 165 uA) to 4 x 16.5 um (about 120
+uA), and its folding sinks from 3 x 15 um (about 60 uA) to 2 x 7 um (about 19 uA). The input
+devices keep 100 uA of their 110 uA, so the follower gain and the peaking time move by about 1%
+or less. The folding sinks made 16% of the output noise power at tt and 70 C, which is why the
+ENC fell although the input devices lost 10% of their current. Scratch variants showed the
+trade: about 85 uA in the input devices moved the peaking time to 143 ns, and a 14 uA fold left
+66 degrees of margin with the reset switch closed.
+
+The four front-end reference lines were halved to 2.5 uA, and every block's diode with them, so
+the currents inside the blocks barely changed (see ``mirror_unit_width``). The discriminator's
+output mirror copies 1.5 times its diode current instead of 3 times. In a scratch transient at
+tt and 70 C, against the same front end with the 3x mirror, the HIT delay moved by less than
+0.4 ns at 0.55, 0.7, 1.0 and 4.9 fC, and at 0.55 fC it stays near 26 ns.
+
+Results
+-------
+
+Each figure after the change comes from ``signoff sim signoff/julpeakchannel.toml BENCH --corner
+CORNER`` on the circuits as they are now, except the residual, which comes from ``make
+csa_residual``. The earlier ss noise figure comes from a scratch copy of the ``noise`` deck with
+the old front end, which is not committed.
+
+==================================  ===============  ===============  ============
+Figure                              Before           After            Bench
+==================================  ===============  ===============  ============
+awake power, tt                     0.9201 mW        0.7845 mW        power
+VDDA, VDDE, VDDD at tt              269.9, 238.1,    197.2, 235.6,    power
+                                    3.1 uA           3.0 uA
+ENC, tt and 70 C                    185.5            174.3            noise
+ENC, ss and 70 C                    181.4            171.3            noise
+follower gain, tt and 70 C          40.83 mV/fC      40.64 mV/fC      noise
+peaking time, tt and 70 C           136.7 ns         138.1 ns         noise
+phase margin, tt                    72.7 degrees     69.0 degrees     csa_loop
+phase margin, ss                    72.4 degrees     68.9 degrees     csa_loop
+phase margin, ff                    74.6 degrees     71.1 degrees     csa_loop
+CSA residual, tt                    0.0045%          0.0089%          csa_residual
+threshold after trim, tt            0.461 to 0.537   0.464 to 0.531   trim
+                                    fC               fC
+pre-trim spread, tt                 0.097 fC         0.117 fC         trim
+standby of VDDE, ff and 70 C                         0.29 uA          standby
+==================================  ===============  ===============  ============
+
+The phase margin in the table is the one with the reset switch closed, which is the smaller.
+The pre-trim spread also moved because the added instances change every sample's mismatch
+draw. With the old output mirror and the new instances the same 16 samples give 0.112 fC, in a
+scratch run of the trim search that is not committed.

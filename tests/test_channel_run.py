@@ -1,0 +1,99 @@
+"""Tests of the channel bench's judgements"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from julpeak import schedule
+from julpeak.measure import MeasureError
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "channel_run.py"
+spec = importlib.util.spec_from_file_location("channel_run", SCRIPT)
+channel_run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(channel_run)
+
+NS = 1e-9
+
+
+def wave(sequence_edges, gates, hit_rise=None, stop_ns=600.0):
+    """A record with SEQUENCE high between the given pairs, constant cell gates and one HIT rise."""
+    time = np.arange(0.0, stop_ns + 0.05, 0.1) * NS
+    sequence = np.zeros_like(time)
+    for rise, fall in sequence_edges:
+        sequence[(time >= rise * NS) & (time < fall * NS)] = 1.8
+    hit = np.zeros_like(time) if hit_rise is None else np.where(time >= hit_rise * NS, 1.8, 0.0)
+    found = {"time": time, "sequence": sequence, "hit": hit}
+    for k, level in enumerate(gates, 1):
+        found[f"g{k}"] = np.full_like(time, level)
+    return found
+
+
+def test_baseline_is_the_median_gate_after_a_finished_sequence():
+    print("the median of three gates, whichever cell is the odd one")
+    for gates in ([0.7698, 0.7498, 0.7499], [0.7499, 0.7498, 0.7735], [0.7498, 0.7745, 0.7499]):
+        level = channel_run.baseline_gate(wave([(20, 330)], gates), 460 * NS, 0.9)
+        assert level == pytest.approx(sorted(gates)[1])
+
+
+def test_baseline_needs_a_sequence_that_has_ended():
+    print("no sequence, or one still running at the moment, gives no baseline")
+    gates = [0.75, 0.75, 0.75]
+    assert channel_run.baseline_gate(wave([], gates), 460 * NS, 0.9) is None
+    assert channel_run.baseline_gate(wave([(20, 500)], gates), 460 * NS, 0.9) is None
+    with pytest.raises(MeasureError, match="outside the record"):
+        channel_run.baseline_gate(wave([(20, 330)], gates, stop_ns=400), 460 * NS, 0.9)
+
+
+def test_race_case_must_see_its_edge_2_ns_after_hit():
+    print("the race edge must follow HIT by 2 ns; early, late or without HIT it fails")
+    event = schedule.race_deck(44.5).events[0]
+    gates = [0.75, 0.75, 0.75]
+    assert channel_run.race_fault(wave([], gates, hit_rise=44.5), event, 0.9) is None
+    assert "did not run" in channel_run.race_fault(wave([], gates, hit_rise=48.0), event, 0.9)
+    assert "did not run" in channel_run.race_fault(wave([], gates, hit_rise=40.0), event, 0.9)
+    assert "no HIT" in channel_run.race_fault(wave([], gates), event, 0.9)
+
+
+def reset_wave(rises, stop_ns=600.0):
+    """A record whose RESET is high for 20 ns from each rise."""
+    time = np.arange(0.0, stop_ns + 0.05, 0.1) * NS
+    reset = np.zeros_like(time)
+    for rise in rises:
+        reset[(time >= rise * NS) & (time < (rise + 20) * NS)] = 1.8
+    return {"time": time, "reset": reset}
+
+
+def test_clearing_edge_is_read_from_the_run():
+    print("a placed clearing edge is read from RESET; a kept one keeps its scheduled time")
+    run = {run.name: run for run in schedule.channel_decks()}["reset_during_hit"]
+    assert channel_run.clear_edge(run, reset_wave([80.0, 364.3]), 0.9) == pytest.approx(364.3, abs=0.1)
+    assert channel_run.clear_edge(run, reset_wave([80.0, 470.05]), 0.9) == 470.0
+    with pytest.raises(MeasureError, match="2 RESET edges"):
+        channel_run.clear_edge(run, reset_wave([80.0, 300.0, 470.0]), 0.9)
+    stairs = schedule.staircase(0.52, 1)[0]
+    assert channel_run.clear_edge(stairs, reset_wave([70.0, 380.0]), 0.9) == 380.0
+
+
+def test_early_stop_names_what_was_not_run(capsys):
+    print("a failed group reports the cases left out, flag_delay_ns from the lone events and function_ok = 0")
+    runs = schedule.channel_decks()
+    cases = []
+    for run, flag in zip(runs[:3], (119.0, 194.0, 192.0)):
+        case = channel_run.Case(run.events[0], run.stop_ns * NS, None, channel_run.PENDING)
+        case.flag_ns, case.reading = flag, 0.1
+        cases.append(case)
+    cases[0].fail("VOUT moved 2.891 mV while held")
+    channel_run.stop_early(cases, 0.0, runs[3:5] + ["reset_at_hit"])
+    text = capsys.readouterr().out
+    assert "case one (1 fC), FLAG at 119.0 ns, VOUT 100.00 mV: FAIL VOUT moved" in text
+    assert "not run: reset_held, overload, after_overload, reset_at_hit" in text
+    assert "flag_delay_ns = 194.00" in text
+    assert "frozen_move" not in text
+    assert text.rstrip().endswith("function_ok = 0")
+
+    cases[1].flag_ns = None
+    channel_run.stop_early(cases, 0.0, [])
+    text = capsys.readouterr().out
+    assert "flag_delay_ns" not in text.replace("no flag_delay_ns", "")
