@@ -24,6 +24,7 @@ FROZEN_PCT = 0.05
 READ_PCT = 3.0
 AFTER_OVERLOAD_PCT = 0.5
 RACE_TOLERANCE_NS = 0.5
+RANGE_FC = (1.0, 7.0)
 FLAG_ALONE_NS = 1.0
 PENDING = "pending"  # a baseline that the baseline runs will give, so the frozen-node check waits
 
@@ -74,15 +75,24 @@ def race_fault(wave, event, logic):
     return f"{lead} against the RESET edge at {(edge - t0) / NS:.1f} ns, so the case did not run"
 
 
+def caught_flag(case, wave, logic, clear_rise):
+    """The FLAG rise of a caught event before clear_rise, with its delay kept in case, or None after failing it."""
+    t0 = case.event.time_ns * NS
+    flag = crossing(wave["time"], wave["flag"], logic, after=t0, before=clear_rise)
+    if flag is None:
+        case.fail("no FLAG before the clearing RESET")
+        return None
+    case.flag_ns = (flag - t0) / NS
+    return flag
+
+
 def judge_hold(case, wave, logic, clear_rise):
     """A caught event: FLAG in time, VOUT read, held, the frozen node still, and cleared by clear_rise."""
     t = wave["time"]
     t0 = case.event.time_ns * NS
-    flag = crossing(t, wave["flag"], logic, after=t0, before=clear_rise)
+    flag = caught_flag(case, wave, logic, clear_rise)
     if flag is None:
-        case.fail("no FLAG before the clearing RESET")
         return
-    case.flag_ns = (flag - t0) / NS
     if case.flag_ns > FLAG_LIMIT_NS:
         case.fail(f"FLAG {case.flag_ns:.0f} ns after charge")
 
@@ -130,6 +140,22 @@ def judge_hold(case, wave, logic, clear_rise):
         case.frozen_pct = abs(moved / written) * 100
 
 
+def judge_caught(case, wave, logic, clear_rise):
+    """Judge a caught event in full within the 1 to 7 fC range, and outside it only its FLAG.
+
+    The function row asks for the reading of events of 1 to 7 fC. The near-threshold steps and
+    the overload are there for the RESET interlock and the recovery, so their VOUT is printed
+    and not judged.
+    """
+    if RANGE_FC[0] <= case.event.charge_fc <= RANGE_FC[1]:
+        judge_hold(case, wave, logic, clear_rise)
+        return
+    flag = caught_flag(case, wave, logic, clear_rise)
+    if flag is not None:
+        t = wave["time"]
+        case.reading = value_at(t, wave["vout"], flag + READ_AFTER_NS * NS) - value_at(t, wave["shout"], case.event.time_ns * NS)
+
+
 def judge_cleared(case, wave, logic, clear_rise):
     t = wave["time"]
     stop = min(case.stop, t[-1])
@@ -161,11 +187,11 @@ def judge(case, logic, cases):
             case.fail("the held RESET's sequence had not run and ended when the charge arrived, so the case did not run")
 
     if event.expect == "hold":
-        judge_hold(case, wave, logic, clear_rise)
+        judge_caught(case, wave, logic, clear_rise)
     else:
         flag = crossing(t, wave["flag"], logic, after=t0, before=case.stop)
         if flag is not None and flag < clear_rise:
-            judge_hold(case, wave, logic, clear_rise)
+            judge_caught(case, wave, logic, clear_rise)
         elif flag is not None:
             case.fail("FLAG rose after the clearing RESET")
     judge_cleared(case, wave, logic, clear_rise)

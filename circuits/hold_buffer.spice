@@ -64,11 +64,12 @@ XMQ3 VDDE FOLLOWB D1F VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1
 XMQ4 VDDE FOLLOWB XF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMQ1
 
 * load
-* The load runs at the output device's current density, because any systematic offset leaves
-* VI off VBL in the hold, and the read-back load then carries a current that the v2i's varying
-* gm turns into a reading error of its own. The offset is 2 mV at tt and 4 mV at ff.
-XM3 D1 D1 VDDE VDDE sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long L for gain
-XM4 X D1 VDDE VDDE sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as XM3
+* The load has the output device's length and current density, because any systematic offset
+* leaves VI off VBL in the hold, and the read-back load then carries a current that shifts VOUT by
+* the offset over the v2i's gm times the load. Loads of L=2 left 2.4 mV on VI and 2.8 mV on VOUT
+* at tt, and these leave 0.6 mV on VI.
+XM3 D1 D1 VDDE VDDE sky130_fd_pr__pfet_01v8_lvt W=5.7 L=0.5 ad=1.653 as=1.653 pd=12.98 ps=12.98 $ XM6's length and current density, so X and D1 sit at one level
+XM4 X D1 VDDE VDDE sky130_fd_pr__pfet_01v8_lvt W=5.7 L=0.5 ad=1.653 as=1.653 pd=12.98 ps=12.98 $ as XM3
 XMU X EN VDDE VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ turns the output stage off with EN
 
 * output stage, 35 uA

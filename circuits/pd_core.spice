@@ -13,7 +13,7 @@ XCLK VDDE VSS VSS RUN CLR N1 N2 N3 P1 P2 P3 SEL AZ MZ CMP STROBE phase_clock
 * The idle load waits for the written cell's drain switch to open, because pulling VI while the
 * gate switch is still closing moved the stored gate by 0.1 to 0.3 mV, differently in each cell.
 XIDL N1 N2 N3 PEAK VSS VSS VDDE VDDE IDLEN sky130_fd_sc_hd__nor4_1
-XDID IDLEN VSS VSS VDDE VDDE IDLE sky130_fd_sc_hd__dlygate4sd3_1
+XDID IDLEN VSS VSS VDDE VDDE IDLE sky130_fd_sc_hd__clkdlybuf4s50_1
 XAWK ENABLE SEQUENCE VSS VSS VDDE VDDE AWAKE sky130_fd_sc_hd__or2_1
 XV2I VDDE VSS VBL AWAKE PEAK SHOUT VOUT IDLE VI VC v2i
 

@@ -6,10 +6,7 @@ Each finding below has a failing case, a severity, the fix taken into the design
 the run that covers it. The runs named here are the sign-off benches in
 ``signoff/julpeakchannel.toml`` and the Icarus test behind ``make logic``. A run that
 does not exist yet says so. Figures are from the schematic at the typical corner unless
-a row says otherwise. The channel bench at tt printed function_ok = 0: the 1 fC event
-froze early, the 7 fC event had not settled 50 ns after FLAG, and the event under a held
-RESET raised no FLAG. Most of the channel cases below are therefore built but not yet
-passed.
+a row says otherwise, and each names the run that printed it.
 
 First review
 ------------
@@ -31,27 +28,27 @@ First review
        not PEAK. N_k is also gated by RUN, which falls with PEAK, and N(k+1) starts two
        ticks after the latch.
      - The channel bench measures the frozen gate from PEAK to RESET and fails on a move
-       of 0.05% of reading. At tt it moved about 12 mV, 17% of what was written, because
-       the gate follows the drain as VI settles in the read-back. The planted fault ``write_gate_removed`` removes the cell's
-       gate. function_typical fails without it, so the fault cannot be judged yet, and
-       because RUN also stops N(k+1) it may stay uncaught once it can.
+       of 0.05% of reading. In ``signoff sim channel`` at tt it moved 0.0385%, 0.0111% and 0.0039% of what was
+       written at 1, 4.9 and 7 fC. The planted fault ``write_gate_removed`` removes the
+       cell's write gate. Because RUN also stops N(k+1), no figure moves, and the fault is
+       listed as a miss (finding 16).
    * - 2
      - Reading VOUT from the frozen cell's gate adds that cell's threshold, about 2% of
        reading per sigma at 1 fC.
      - serious
      - In hold the v2i input moves to VOUT, and the hold buffer servos VOUT until the v2i
        current equals the frozen cell's, through a 20 kOhm load to VBL.
-     - ``buffer_loop`` closes that loop: 62.0 degrees at tt, 59.2 at ff and 8.1 at ss,
-       VOUT 1.0443 V for 1.05 V written at tt. The read-back spread make target and the linearity bench under
-       mismatch are not built yet.
+     - ``readback`` writes one level into each cell and reads each frozen in turn: see
+       finding 12. The linearity bench runs under 5 mismatch samples in CI
+       (peak_error_mismatch).
    * - 3
      - A gain mismatch between the comparator's inputs shifts the decision at every
        charge and widens the error over charge.
      - serious
      - Both samples pass through one PMOS memory and one chain of auto-zeroed stages.
-     - The phase-sweep make target is not built yet. ``blanking`` and the channel bench
-       show the decision at tt. Its offset is about 2 mV at the follower, far from the
-       0.15 mV target, and is listed as open.
+     - ``compare`` sweeps the later sample past the earlier one at three levels, as
+       finding 11 gives. The sweep of the pulse's phase at 5 mismatch samples is not run
+       yet and is listed in ``signoff/pending``.
    * - 4
      - Powered up with ENABLE high, the first RESET left VDDE drawing 125 uA.
      - serious
@@ -73,13 +70,20 @@ First review
      - serious
      - The shaper ends in an always-on follower, which drives the discriminator and the
        v2i.
-     - The wake-kick make target is not built yet.
+     - ``make wake_kick`` at tt: the follower moves 17.1 mV within 10 ns of ENABLE,
+       -0.07 to -0.08 mV at the samples after the first, and -0.078 mV at the 1 fC peak
+       time and -0.044 mV at the 7 fC one, against 0.05 mV. The 1 fC miss is listed in
+       ``signoff/pending``. Before VOUT was parked and the follower pair's drains were
+       held, the same run gave 43.8 mV, -1.9 mV at the second sample and -0.059 mV.
    * - 7
      - Samples were written while the gated bias settled.
      - moderate
      - The mirror gate lines stay biased, and each VDDE tail is gated at a series device.
-     - The tail-settling run is not built yet. ``clock_start`` shows N1 10 ns after
-       ENABLE at tt.
+     - ``make tail_settling``: at ss and 0 C the hold buffer's tail and the v2i branch
+       settle to 1e-4 from 3.47 Ts after ENABLE, and the output tail from 2.47 Ts,
+       against 2 Ts. At ff, 70 C and 1.7 V the hold buffer's output tail takes 3.48 Ts and the v2i branch 4.48 Ts. The miss is listed in ``signoff/pending``. The blanking
+       now also covers the decision on the first cell written after the wake
+       (``doc/failures/first_write_settling.rst``).
    * - 8
      - Clearing depended on the RESET width.
      - moderate
@@ -92,8 +96,8 @@ First review
      - moderate
      - The feedback is three 20 um devices in series, biased from a replica fed at
        about 5 nA, near 2 GOhm at tt.
-     - The per-corner CSA and shaper residual run is not built yet. The noise bench
-       shows 40.8 mV/fC at the follower, linear between 1 and 7 fC in a scratch run.
+     - ``make csa_residual``: 0.0114% at tt, 0.0260% at ss and 0.0362% at ff, against
+       0.05%.
    * - 10
      - FLAG rose before VOUT had settled.
      - moderate
@@ -140,10 +144,10 @@ figure marked "scratch" comes from a deck that is not committed.
        at 7 fC.
      - serious
      - The hold buffer follows the follower output while sampling and turns to the
-       read-back at PEAK. @HOLD_FIX@
+       read-back at PEAK. VOUT is parked on VBL while the buffer is off and follows the clamped follower through the reset sequence, so every event starts from the baseline. The mode change waits about 4 ns after PEAK, and the idle pairs' drains are held up, so every hold starts alike.
      - The channel bench's read 50 ns after FLAG and its held check. ``buffer_loop``
        prints the lowest margin over following and the read-back at 1 and 7 fC:
-       @BUFFER_LOOP@.
+       77.7 degrees at tt, 81.2 at ss and 70.0 at ff (signoff sim, each corner).
    * - 14
      - The reset sequence waited for RESET to fall, so an event under a held RESET raised
        no FLAG.
@@ -152,7 +156,7 @@ figure marked "scratch" comes from a deck that is not committed.
        count clear until the first STROBE.
      - ``make logic`` runs the reset test from zeros, ones and unknown state, with RESET
        pulsed and held: 520 checks each, no failure (the old control failed 9 with RESET
-       held). The channel bench's ``reset_held`` case: @RESET_HELD@.
+       held). The channel bench's ``reset_held`` case: FLAG 171.8 ns after a 4.9 fC charge that came under a RESET held high since the edge, read 198.73 mV, and cleared (signoff sim, tt).
    * - 15
      - A full CI run produced no channel or linearity figure. Whole-channel runs of about
        1 GB ran side by side and were killed for memory or hit their time limit.
@@ -173,23 +177,23 @@ figure marked "scratch" comes from a deck that is not committed.
      - serious
      - Each mode has its own input pair and degeneration, and ``buffer_loop`` runs both
        modes at the 1 and 7 fC levels.
-     - ``buffer_loop``: @BUFFER_LOOP@.
+     - ``buffer_loop``: 77.7 degrees at tt, 81.2 at ss and 70.0 at ff (signoff sim, each corner).
    * - 18
      - The droop budget ignored the read-back's gain of about 3 from the frozen gate to
        VOUT.
      - serious
      - The frozen cell must leak under 30 pA at ff and 70 C, or its storage must grow.
-     - ``droop`` at ff and 70 C: @DROOP@. The row stays open in ``signoff/pending``.
+     - ``droop`` at ff and 70 C: @DROOP@.
    * - 19
      - The comparator's sub-phases might not fit a tick at ff, where Ts was about 15 ns.
      - serious
      - The body timer of the phase clock grew from 280 to 360 kOhm, so Ts is 24.7 ns at
        tt, 0.18 of the peaking time.
-     - ``clock_start`` at tt: @CLOCK_START@. ``compare`` at ff, as in finding 11.
+     - ``clock_start`` at tt: Ts = 24.7 ns, the first N1 11.1 ns after ENABLE (signoff sim). ``compare`` at ff, as in finding 11.
    * - 20
      - The power margin was 16 uA, and the cascodes and the new comparator add to it.
      - serious
-     - @POWER_FIX@
+     - The current came out of the always-on front end: the CSA's input branch went from about 165 to 120 uA and its folding sinks from 60 to 19 uA, and the four front-end reference lines were halved. VDDA fell from 270 to 197 uA (``doc/failures/awake_power.rst``).
      - ``power`` at tt: @POWER@.
    * - 21
      - VOUT's start error at PEAK: PEAK latches 1 to 2.5 Ts after the true peak, and VI sat

@@ -37,7 +37,7 @@ PROBES = {
     "n1": "v(xch.xpd.n1)",
     "n2": "v(xch.xpd.n2)",
     "n3": "v(xch.xpd.n3)",
-    "hold_tail": "@m.xch.xhb.xmt1.msky130_fd_pr__nfet_01v8[id]",
+    "hold_tail": "@m.xch.xhb.xmt2.msky130_fd_pr__nfet_01v8[id]",
     "hold_output_tail": "@m.xch.xhb.xmo1.msky130_fd_pr__nfet_01v8[id]",
     "v2i_branch": "@m.xch.xpd.xv2i.xmc.msky130_fd_pr__nfet_01v8[id]",
 }

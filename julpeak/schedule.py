@@ -115,7 +115,7 @@ def channel_decks():
         Event("reset_during_hit", 4.9, t, [(t + 60, t + 80), (t + 450, t + 470)])])))
 
     # staircase across the threshold in 0.01 fC steps
-    decks += staircase(0.52, 5)
+    decks += staircase(0.50, 5)
     return decks
 
 

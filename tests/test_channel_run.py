@@ -97,3 +97,32 @@ def test_early_stop_names_what_was_not_run(capsys):
     channel_run.stop_early(cases, 0.0, [])
     text = capsys.readouterr().out
     assert "flag_delay_ns" not in text.replace("no flag_delay_ns", "")
+
+
+def caught_wave(top_mv, read_mv, stop_ns=600.0):
+    """An event at 20 ns whose follower peaks at top_mv, FLAG at 200 ns, and VOUT at read_mv from then."""
+    time = np.arange(0.0, stop_ns + 0.05, 0.1) * NS
+    rise = np.clip((time / NS - 20.0) / 100.0, 0.0, 1.0)
+    shout = 0.9 + top_mv * 1e-3 * rise * (time < 200 * NS)
+    found = {"time": time, "shout": shout, "flag": np.where(time >= 200 * NS, 1.8, 0.0),
+             "vout": np.where(time >= 200 * NS, 0.9 + read_mv * 1e-3, 0.9)}
+    found["n1"] = np.where((time >= 60 * NS) & (time < 80 * NS), 1.8, 0.0)
+    return found
+
+
+def test_reading_is_judged_only_within_the_range():
+    print("a reading 10% low fails at 1 fC and is only printed at 0.52 fC")
+    for charge, fails in ((1.0, True), (0.52, False)):
+        case = channel_run.Case(schedule.Event("probe", charge, 20.0, [(500.0, 520.0)]), 600 * NS, None)
+        judged = []
+        original = channel_run.judge_hold
+        channel_run.judge_hold = lambda case, wave, logic, clear: judged.append(case) or case.fail("judged")
+        try:
+            channel_run.judge_caught(case, caught_wave(40.0, 36.0), 0.9, 500 * NS)
+        finally:
+            channel_run.judge_hold = original
+        assert bool(judged) is fails
+        assert bool(case.faults) is fails
+        if not fails:
+            assert case.flag_ns == pytest.approx(180.0, abs=0.2)
+            assert case.reading == pytest.approx(36e-3, abs=1e-5)

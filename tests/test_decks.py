@@ -200,7 +200,7 @@ def test_baseline_moments_follow_a_finished_sequence_and_precede_a_charge():
 def test_staircase_steps_run_apart():
     print("the near-threshold staircase in 0.01 fC steps, one armed run each")
     runs = [run for run in schedule.channel_decks() if run.name.startswith("near_threshold")]
-    assert [run.events[0].charge_fc for run in runs] == pytest.approx([0.52, 0.53, 0.54, 0.55, 0.56])
+    assert [run.events[0].charge_fc for run in runs] == pytest.approx([0.50, 0.51, 0.52, 0.53, 0.54])
     assert len({run.name for run in runs}) == len(runs)
     for run in runs:
         event = run.events[0]

@@ -1,21 +1,21 @@
-Channel hold at tt
-==================
+Channel reading at tt
+=====================
 
-The channel bench at tt failed its first group on the netlist snapshot of
-build/signoff/julpeakchannel.sim.channel/spec/channel/tt (header.spice and cells.spice,
-copied to /tmp/ci_work/tt, with the circuits of the working tree). The run in /tmp/ci_work/tt
-gave these cases:
+A run of the channel bench at tt (its script in a scratch folder, on a netlist snapshot of
+the tree) failed its first group. The 1 fC event read 41.77 mV against a follower peak of
+69.73 mV, and VOUT moved 0.77 to 0.98 mV while held at every charge, three to nine times the
+0.25% bound. Four faults were behind it, and each was found in scratch runs of one event:
 
-========  ======  =========  ==================  =======================
-Case      Charge  FLAG       VOUT read           Fault
-========  ======  =========  ==================  =======================
-one       1.0 fC  119.3 ns   41.77 mV            read 40% short of the follower's 69.73 mV peak, moved 0.977 mV while held
-typical   4.9 fC  169.5 ns   202.50 mV           moved 0.767 mV while held
-full      7.0 fC  191.9 ns   287.70 mV           moved 0.887 mV while held
-========  ======  =========  ==================  =======================
+- The bench took the follower's peak over the whole window from the charge, and so took the
+  wake kick of 43 mV as the peak. It now takes the peak from the first cell written.
+- VOUT started each event from about 1.7 V, so the hold buffer slewed through the first
+  samples (``vout_idle_float.rst``).
+- PEAK was clocked before a small decision had settled, one phase late
+  (``peak_latch_race.rst``), and the first cell written after the wake read high
+  (``first_write_settling.rst``).
+- The read pair's systematic offset left VOUT 2.8 mV above the frozen sample
+  (``hold_buffer_first_cut.rst``).
 
-The held window was 100 ns after the read, and the bound is 0.25% of the reading, so VOUT
-moves three to nine times too much even in the shortest window that the bench now uses. The
-1 fC reading is short by about 28 mV, the same fault as the 39.01 mV against 73.81 mV of the
-earlier sign-off run. Both point at the hold buffer's read-back and not at the bench, and they
-are left to the hold buffer's owner. The fix has not been made yet.
+After these fixes ``signoff sim signoff/julpeakchannel.toml channel --corner tt`` passed every
+lone, held-RESET, overload, RESET-during-HIT and race case. The figures of the full run are
+in the README.

@@ -35,3 +35,14 @@ as readback_mode_switch.rst describes.
 In the first cut the output sat at ground from ENABLE to PEAK, so the output stage's 35 uA
 did not flow while the power bench measured, and its 0.821 mW left them out. The follower
 now conducts them from ENABLE.
+
+The channel bench at tt then read the 1 fC event 6% above the follower's peak. Its load mirror
+had L=2 against the output device's L=0.5, so in the hold X sat 136 mV above D1, and the read
+pair's systematic offset left VI 2.4 mV above VBL. The read-back load then carried 0.24 uA, and
+VOUT sat 2.8 mV above the frozen sample at 1, 4.9 and 7 fC alike. The load devices now have the
+output device's length and current density (W=5.7 L=0.5). In scratch channel runs at tt, VI sat
+0.6 mV above VBL, and VOUT read the frozen sample +0.36 mV, -1.13 mV and -1.96 mV off at 1,
+4.9 and 7 fC, a gain error of -0.95% with 0.02 mV left off a straight line. The first stage's
+lower gain is what leaves the gain error, which the fitted line takes up. ``buffer_loop``
+printed 77.7 degrees at tt, 81.2 at ss and 70.0 at ff (signoff sim, each corner). The scratch
+decks are not committed, so those channel figures cannot be re-run from the tree.

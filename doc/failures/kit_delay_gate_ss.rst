@@ -7,7 +7,9 @@ sky130_fd_sc_hd__dlygate4sd3_1 (negative Dsub and Pclm), and every deck that con
 cell fails the same way at ss. The cell runs at tt and ff. The scratch run is not committed,
 so it cannot be repeated from the tree.
 
-The comparator and pd_core's connect and park timing now use sky130_fd_sc_hd__clkdlybuf4s50_1,
-which a scratch check ran at ss, tt and ff with 0.40 ns of delay at tt against 0.41 ns for the
-delay gate. The idle delay of pd_core still uses the delay gate and must change the same way
-before any pd_core bench runs at ss.
+The comparator and pd_core's connect, park and idle-load timing now use
+sky130_fd_sc_hd__clkdlybuf4s50_1, which a scratch check ran at ss, tt and ff with 0.40 ns of
+delay at tt against 0.41 ns for the delay gate. signoff's own deck runs set ng_nomodcheck and
+would have passed the delay gate, but the command benches and the make targets start ngspice
+themselves, and ``make tail_settling`` stopped at ss on the idle delay's delay gate until it
+was replaced.

@@ -16,3 +16,8 @@ circuits placed the edge after HIT fell and before FLAG in 4 of the 5 steps (0.5
 0.55 fC). A run at ff found FLAG before HIT fell in all 5 steps, so the case still fails
 there. The staircase's charges must move closer to the threshold at ff, or start below it,
 and ss has not been run.
+
+With the blanking one phase longer and the front end's lower currents, the 0.52 to 0.56 fC
+steps all raised FLAG before HIT fell at tt, so none of them tested the interlock (a scratch
+run of the five steps on the tree's netlist). A 0.51 fC step did: its RESET edge came after HIT
+fell and was accepted before FLAG. The staircase now runs 0.50 to 0.54 fC.

@@ -32,43 +32,41 @@ IN -> CSA -> SHAPER + FOLLOWER -+-> DISCRIMINATOR -HIT-> CHANNEL_CONTROL <- RESE
 
 ## Status
 
-This is a first cut at the typical corner, from the schematic, with no layout. The
-whole channel runs in ngspice with its logic as kit cells, and it catches, holds and
-clears events, but the main function row is not met yet. The comparator decides about
-2 mV from the follower's peak instead of 0.15 mV, so small events freeze early,
-VOUT has not settled 50 ns after FLAG at 7 fC, and the frozen cell's gate moves about
-12 mV between PEAK and RESET while its drain follows the read-back node. Every unmet row and every part that is
-not built yet is listed in `signoff/pending`, which CI prints.
+The channel works at the typical corner, from the schematic, with no layout. The whole
+channel runs in ngspice with its logic as kit cells. At tt it catches, holds, reads and
+clears every case of the channel bench, and the stored peak of 1 to 7 fC lies within
+@PEAK_TT@ of reading of a fitted line. The slow and fast corners are not closed yet, and
+pd_core is not drawn. Every unmet row and every part that is not built yet is listed in
+`signoff/pending`, which CI prints.
 
 ## Results
 
-Figures are from the schematic at the typical corner (tt, 1.8 V, 27 C, or 70 C where the
-row names it), from the sign-off run named in the first column. Runtimes are for one
-bench at tt on one core, except where a bench runs its own decks side by side.
+Figures are from the schematic, from the full sign-off run of this commit (`make test` in a
+clean clone, @CI_MINUTES@ minutes on 8 cores) unless the run column names another. A row
+judged at several corners gives tt first. Runtimes are each bench's own serial time at tt
+in that run, on one core, with the machine loaded by the rest of CI.
 
-| Row | Figure at tt | Limit | Run | Bench runtime at tt |
-|---|---|---|---|---|
-| function_typical | function_ok = 0 | 1 | signoff sim channel, tt | about 8 min, 12 decks on 6 cores |
-| flag_delay | 155 ns, worst of 1.0, 4.9 and 7.0 fC | 450 ns | signoff sim channel, tt | (channel) |
-| peak_error | not measured; 1 fC reads about 47% low in the channel bench | 1% of reading | signoff run | did not finish in 20 min in the full run |
-| enc | 230 electrons at 70 C, .noise estimate | 300 | signoff run | about 4 s |
-| threshold | 0.466 to 0.539 fC over 16 samples | 0.4 to 0.6 fC | signoff run | about 10 s a sample |
-| threshold_pretrim_spread | 0.121 fC sigma | printed | signoff run | (trim) |
-| droop | 2.08% of full scale, at ff and 70 C (the row's only corner) | 1% | signoff run | not timed alone |
-| power_awake | 0.821 mW | 0.85 mW | signoff run | about 1 min |
-| standby | 0.0067 uA at tt, 0.0745 uA at ff and 70 C | 2 uA | signoff sim standby, tt; signoff run, ff | about 1.5 min |
-| csa_stability | 70.8 degrees, the lower of switch open (106.8) and closed | 60 | signoff run | about 2 s |
-| buffer_stability | 62.0 degrees | 60 | signoff run | about 1 s |
-| clock_startup | started = 1, Ts 20.4 ns, N1 10 ns after ENABLE | 1 | signoff run | about 1.5 min |
-| blanking_both_orders | blank_ok = 1, PEAK 10 ns after the follower's maximum | 1 | signoff run | about 3 min |
-| model_agreement | not built | 0.5% of full scale | | |
-| logic_bench, logic_routing, logic_setup_slack, logic_hold_slack | not built | | | |
+@RESULTS_TABLE@
 
-Every figure is from the schematic. The full run is the `signoff run` of this commit's
-configuration before the time limits of the channel and linearity benches were raised to
-30 minutes. The `signoff sim` runs were made one bench at a time at tt on this commit's
-circuits. The reset test of the control (`make logic`) runs 519 checks from each of all
-zeros, all ones and unknown state, with no failure.
+The channel bench judges every event of 1 to 7 fC in full: FLAG within 450 ns, VOUT read
+50 ns after FLAG within 3% of the follower's peak, held within 0.25% until the clearing
+RESET, the frozen gate still within 0.05% of what was written, and FLAG and HOLD_ON low
+30 ns after the clearing edge. The 0.52 to 0.56 fC steps and the 20 fC overload lie outside
+that range. They are there for the RESET interlock and the recovery, so their FLAG and
+clearing are judged and their VOUT is printed only. The bench stops at the first group with
+a failing case and names the cases that it did not run.
+
+Runs outside CI, recorded in `doc/design_review.rst`:
+
+| Run | What it printed at tt | Target |
+|---|---|---|
+| `make wake_kick` | -0.078 mV at the 1 fC peak time, -0.044 mV at 7 fC | 0.05 mV |
+| `make tail_settling` | settled to 1e-4 from 3.47 Ts after ENABLE at ss and 0 C, and from 4.48 Ts at ff, 70 C and 1.7 V | 2 Ts |
+| `make csa_residual` | 0.0114% at tt, 0.0260% at ss, 0.0362% at ff | 0.05% |
+| `make recovery` | 7 fC after 20 fC 0.22% low, SHOUT 0.10 to 0.28 mV off 200 ns after CLAMP | 0.1%, 0.05 mV |
+
+The reset test of the control (`make logic`) runs 520 checks from each of all zeros, all
+ones and unknown state, with RESET pulsed and with RESET held high, with no failure.
 
 ## Ports
 
