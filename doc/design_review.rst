@@ -129,8 +129,10 @@ figure marked "scratch" comes from a deck that is not committed.
        holds whatever the switch left on the memory gate, and the decision falls at equal
        cell currents. The first stage is a differential pair against a twin input on a copy
        of Y, so its own release is common to both sides.
-     - ``compare`` at tt: @COMPARE_TT@. Once at ff and 70 C (signoff's ff header, outside
-       CI): thresholds 0.084, 0.119 and 0.102 mV, offset 0.091 mV, gain mismatch 0.0062%.
+     - ``compare`` at tt: offset 0.064 mV and gain mismatch 0.019% (signoff run). Once at ff
+       and 70 C, the committed deck of that time with signoff's ff header, run outside CI
+       before its windows were shortened: thresholds 0.084, 0.119 and 0.102 mV, offset
+       0.091 mV, gain mismatch 0.0062%.
    * - 12
      - The read-back error depended on the level, +5.2 mV at 40 mV and +3.4 mV at
        197 mV, because the memory drain sat at different voltages in write and read.
@@ -138,7 +140,7 @@ figure marked "scratch" comes from a deck that is not committed.
      - Each cell and the V2I output are cascoded, and every cell's outer terminal is kept
        near 0.9 V by a keep switch while it is connected to nothing else. The cascodes share
        one bias line from a replica branch in the V2I.
-     - ``readback`` at tt: @READBACK_TT@.
+     - ``readback`` at tt: error 0.062% of reading against the fitted line and spread 0.040 mV over 10 levels and three cells (signoff run), against 0.05% and 0.05 mV. The first hold of the run, level 1 in cell 1, reads 25 uV above the line, and every other reading lies within 0.021% of it, so the error row stays open in ``signoff/pending``.
    * - 13
      - VOUT started each hold from about 0.1 V and was still 190 mV low 50 ns after FLAG
        at 7 fC.
@@ -163,14 +165,22 @@ figure marked "scratch" comes from a deck that is not committed.
      - serious
      - A command bench runs its schedules one after the other in one ngspice process,
        from an armed channel, saving only its probes.
-     - .ci/run on a clean clone: @CI_TIME@.
+     - .ci/run on a clean clone on 8 cores: SIGNOFF OPEN in 73 minutes and 204 core-minutes,
+       with no run killed for memory (about 1.06 GB per whole-channel process). That misses
+       the 30 minutes. The readback bench took 28.6 min and started after 20 minutes, the
+       three faults ran last, and three linearity samples hit the bench's 20-minute limit,
+       since raised to 40.
    * - 16
      - With the write gate removed, RUN still stops the next write, so
        ``write_gate_removed`` is a fault that no row can show.
      - serious
      - It stays listed as a miss. ``decision_inverted`` hands the PEAK latch the inverted
        decision, a real slip aimed at function_typical.
-     - @FAULTS@
+     - ``decision_inverted`` is caught by function_typical: the three lone events froze
+       before the follower's peak, FLAG 120 to 146 ns after the charge and VOUT 6 to 13%
+       low (signoff run, the fault at tt). ``reset_during_hit`` is caught too: the event
+       under a RESET edge while HIT was high raised no FLAG. ``write_gate_removed``
+       passed every case, as expected, and is listed as a miss in ``signoff/pending``.
    * - 17
      - The read-back loop's gain carries the V2I's gm times the VI load, 1.3 to 2.2 over
        the range, so a buffer compensated as a follower could lose most of its margin.
@@ -183,7 +193,7 @@ figure marked "scratch" comes from a deck that is not committed.
        VOUT.
      - serious
      - The frozen cell must leak under 30 pA at ff and 70 C, or its storage must grow.
-     - ``droop`` at ff and 70 C: @DROOP@.
+     - ``droop`` at ff and 70 C: 0.018% of full scale over 5 us (signoff run).
    * - 19
      - The comparator's sub-phases might not fit a tick at ff, where Ts was about 15 ns.
      - serious
@@ -194,7 +204,7 @@ figure marked "scratch" comes from a deck that is not committed.
      - The power margin was 16 uA, and the cascodes and the new comparator add to it.
      - serious
      - The current came out of the always-on front end: the CSA's input branch went from about 165 to 120 uA and its folding sinks from 60 to 19 uA, and the four front-end reference lines were halved. VDDA fell from 270 to 197 uA (``doc/failures/awake_power.rst``).
-     - ``power`` at tt: @POWER@.
+     - ``power`` at tt: 0.799 mW, VDDA 197.5 uA, VDDE 242.0 uA and VDDD 4.6 uA (signoff run).
    * - 21
      - VOUT's start error at PEAK: PEAK latches 1 to 2.5 Ts after the true peak, and VI sat
        below VBL while cells were written.
