@@ -41,7 +41,7 @@ pd_core is not drawn. Every unmet row and every part that is not built yet is li
 
 ## Results
 
-Figures are from the schematic, from the full sign-off run of this commit (`make test` in a
+Figures are from the schematic, from the full sign-off run of commit 03c3015 (`make test` in a
 clean clone, 73 minutes on 8 cores) unless the run column names another. A row
 judged at several corners gives tt first. Runtimes are each bench's own serial time at tt
 in that run, on one core, with the machine loaded by the rest of CI.
@@ -70,8 +70,9 @@ in that run, on one core, with the machine loaded by the rest of CI.
 | model_agreement, logic_bench, logic_routing, logic_setup_slack, logic_hold_slack | not built, listed | | | |
 
 Each whole-channel ngspice process held about 1.06 GB in the full run. The longest serial
-bench was readback, 28.6 min at tt, which signoff started only after 20 minutes, and the channel bench took 25.4 min. The planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were
-judged by function_typical at tt:
+bench was readback, 28.6 min at tt, which signoff started only after 20 minutes, and the
+channel bench took 25.4 min. The planted faults, each a patch in `tests/faults/` that signoff
+applies to a copy, were judged by function_typical at tt:
 
 | Fault | Slip | Result |
 |---|---|---|
@@ -82,12 +83,14 @@ judged by function_typical at tt:
 The channel bench judges every event of 1 to 7 fC in full: FLAG within 450 ns, VOUT read
 50 ns after FLAG within 3% of the follower's peak, held within 0.25% until the clearing
 RESET, the frozen gate still within 0.05% of what was written, and FLAG and HOLD_ON low
-30 ns after the clearing edge. The 0.52 to 0.56 fC steps and the 20 fC overload lie outside
+30 ns after the clearing edge. The 0.50 to 0.54 fC steps and the 20 fC overload lie outside
 that range. They are there for the RESET interlock and the recovery, so their FLAG and
 clearing are judged and their VOUT is printed only. The bench stops at the first group with
 a failing case and names the cases that it did not run.
 
-Runs outside CI, recorded in `doc/design_review.rst`:
+Runs outside CI, recorded in `doc/design_review.rst`. They were made while the circuits were
+being finished and were not repeated on commit 03c3015, whose last circuit changes were the
+hold buffer's load devices and pd_core's idle-load delay cell:
 
 | Run | What it printed at tt | Target |
 |---|---|---|
