@@ -16,28 +16,28 @@ low. After 7 fC the output stays below the saturation, and the same deck gave -0
 Four units of XMP0 are now placed in series with XMBP, which caps its pull-up near 20 uA while
 the unit stays in triode at rest. The same deck then gives the figures below.
 
-======================================  ========  ========
-Figure at tt, 27 C                       Before    After
-======================================  ========  ========
-CSA output 200 ns after CLAMP, 20 fC     1127 mV   5.6 mV
-SHOUT error 200 ns after CLAMP, 0 fC     0.11 mV   0.10 mV
-SHOUT error 200 ns after CLAMP, 7 fC     -0.28 mV  -0.28 mV
-SHOUT error 200 ns after CLAMP, 20 fC    5.2 mV    -0.75 mV
-7 fC peak after 7 fC                     -0.085%   -0.077%
-7 fC peak after 20 fC                    -98.2%    -0.22%
-======================================  ========  ========
+=====================================  ========  ========
+Figure at tt, 27 C                     Before    After
+=====================================  ========  ========
+CSA output 200 ns after CLAMP, 20 fC   1127 mV   5.6 mV
+SHOUT error 200 ns after CLAMP, 0 fC   0.11 mV   0.10 mV
+SHOUT error 200 ns after CLAMP, 7 fC   -0.28 mV  -0.28 mV
+SHOUT error 200 ns after CLAMP, 20 fC  5.2 mV    -0.75 mV
+7 fC peak after 7 fC                   -0.085%   -0.077%
+7 fC peak after 20 fC                  -98.2%    -0.22%
+=====================================  ========  ========
 
 Note that the limit is a tuned value. In scratch copies of the deck, which are not committed,
 5 uA left the output 57 mV low after 20 fC at tt, 15 uA left it 15 mV low, and 30 uA let VCPB
 overshoot again, leaving it 52 mV high. Copies of the deck at ss (0 C, 1.7 V) and ff (70 C,
 1.9 V) show that the recovery is not closed at either corner:
 
-==============================  ==========  ==========  ==========  ==========
-7 fC peak error                  ss before   ss after    ff before   ff after
-==============================  ==========  ==========  ==========  ==========
-after 7 fC                       -3.62%      -3.63%      2.44%       0.54%
-after 20 fC                      -5.86%      -6.08%      -99.3%      1.84%
-==============================  ==========  ==========  ==========  ==========
+===============  =========  ========  =========  ========
+7 fC peak error  ss before  ss after  ff before  ff after
+===============  =========  ========  =========  ========
+after 7 fC       -3.62%     -3.63%    2.44%      0.54%
+after 20 fC      -5.86%     -6.08%    -99.3%     1.84%
+===============  =========  ========  =========  ========
 
 At ss the sequence alone leaves SHOUT 8.8 mV off 200 ns after CLAMP falls, and the CSA output
 is 11 to 27 mV below rest at the end of CLAMP after 7 and 20 fC, so the release charge of the reset switch does not
