@@ -451,8 +451,8 @@ def run_ngspice(title, text, runs, folder):
     return log
 
 
-def corner_deck(title, names):
-    """The deck of title at the corner that signoff gives, with no runs, and the corner's VDD."""
+def corner_setup():
+    """The header, netlist, armed state and VDD of the corner that signoff gives."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -461,7 +461,12 @@ def corner_deck(title, names):
 
     # take the armed state from the control netlist that is simulated
     check_flop(Path(CELLS).read_text())
-    armed = armed_block(Path(netlist).read_text())
+    return header, netlist, armed_block(Path(netlist).read_text()), vdd
+
+
+def corner_deck(title, names):
+    """The deck of title at the corner that signoff gives, with no runs, and the corner's VDD."""
+    header, netlist, armed, vdd = corner_setup()
     return command_deck(title, [], names, header, netlist, armed, vdd), vdd
 
 
@@ -548,15 +553,7 @@ def run_decks(title, schedules, names, folder):
 
     Each schedule is its own transient run from the armed operating point.
     """
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-
-    # take the armed state from the control netlist that is simulated
-    check_flop(Path(CELLS).read_text())
-    armed = armed_block(Path(netlist).read_text())
+    header, netlist, armed, vdd = corner_setup()
     text = command_deck(title, schedules, names, header, netlist, armed, vdd)
     run_ngspice(title, text, [schedule.name for schedule in schedules], folder)
     return [Path(folder) / f"{schedule.name}.txt" for schedule in schedules]
