@@ -210,8 +210,9 @@ figure marked "scratch" comes from a deck that is not committed.
        below VBL while cells were written.
      - moderate
      - The VI load and the buffer's VI input connect only from PEAK.
-     - The linearity bench at ss is not run yet (issue of the corners). At tt the channel
-       bench reads VOUT 50 ns after FLAG.
+     - The linearity bench reads VOUT 50 ns after FLAG: 0.694% of reading at tt, but 7.98%
+       at ss and 5.78% at ff (signoff run), so the row stays open for the corners. The
+       settling of the read-back from a 6% start at ss has not been run on its own.
    * - 22
      - An edge-counted sequence has no known start at power-up.
      - moderate
