@@ -87,6 +87,10 @@ RESET, the frozen gate still within 0.05% of what was written, and FLAG and HOLD
 that range. They are there for the RESET interlock and the recovery, so their FLAG and
 clearing are judged and their VOUT is printed only. The bench stops at the first group with
 a failing case and names the cases that it did not run.
+The earlier bench judged their readings too, and held every event for about 200 ns after
+the read instead of 100 ns. Both narrowings, the 7 charges of the linearity bench (13
+before) and the trim search's acceptance of a completed gmin fallback stand in
+`signoff/pending` as checks to restore.
 
 Runs outside CI, recorded in `doc/design_review.rst`. They were made while the circuits were
 being finished and were not repeated on commit 03c3015, whose last circuit changes were the
