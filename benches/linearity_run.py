@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from julpeak.decks import run_decks  # noqa: E402
+from julpeak.decks import Session  # noqa: E402
 from julpeak.measure import (MeasureError, crossing, error_pct_of_reading, fit_line, high_at,  # noqa: E402
                              read_waveforms, value_at)
 from julpeak.schedule import READ_AFTER_NS, linearity_decks  # noqa: E402
@@ -18,29 +18,36 @@ NS = 1e-9
 START_NS = 0.5
 
 
+def reading(deck, path, logic):
+    """VOUT 50 ns after FLAG against the follower's baseline, and the FLAG delay in ns."""
+    event = deck.events[0]
+    wave = read_waveforms(path, NAMES)
+    t = wave["time"]
+    t0 = event.time_ns * NS
+    if high := high_at(wave, ARMED, START_NS * NS, logic):
+        raise MeasureError(f"{event.charge_fc:g} fC: {', '.join(high).upper()} high at the start, so the channel did not start armed")
+    flag = crossing(t, wave["flag"], logic, after=t0)
+    if flag is None or flag + READ_AFTER_NS * NS > t[-1]:
+        raise MeasureError(f"{event.charge_fc:g} fC: no FLAG in time to read VOUT, so no line can be fitted and the later charges were not run")
+    value = value_at(t, wave["vout"], flag + READ_AFTER_NS * NS) - value_at(t, wave["shout"], t0)
+    return value, (flag - t0) / NS
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     logic = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
     decks = linearity_decks()
     print(f"linearity: {len(decks)} events in {folder}", flush=True)
-    files = run_decks("linearity", decks, NAMES, folder)
 
-    # read each event 50 ns after its FLAG
+    # read each event as it ends, so that a channel without FLAG stops the bench at once
     charges, readings = [], []
-    for deck, path in zip(decks, files):
-        event = deck.events[0]
-        wave = read_waveforms(path, NAMES)
-        t = wave["time"]
-        t0 = event.time_ns * NS
-        if high := high_at(wave, ARMED, START_NS * NS, logic):
-            raise MeasureError(f"{event.charge_fc:g} fC: {', '.join(high).upper()} high at the start, so the channel did not start armed")
-        flag = crossing(t, wave["flag"], logic, after=t0)
-        if flag is None or flag + READ_AFTER_NS * NS > t[-1]:
-            raise MeasureError(f"{event.charge_fc:g} fC: no FLAG in time to read VOUT")
-        reading = value_at(t, wave["vout"], flag + READ_AFTER_NS * NS) - value_at(t, wave["shout"], t0)
-        charges.append(event.charge_fc)
-        readings.append(reading)
-        print(f"linearity: {event.charge_fc:.1f} fC reads {reading * 1e3:.3f} mV, FLAG {(flag - t0) / NS:.1f} ns after charge")
+    with Session("linearity", NAMES, folder, len(decks)) as session:
+        for deck in decks:
+            path, = session.run([deck])
+            value, delay = reading(deck, path, logic)
+            charges.append(deck.events[0].charge_fc)
+            readings.append(value)
+            print(f"linearity: {charges[-1]:.1f} fC reads {value * 1e3:.3f} mV, FLAG {delay:.1f} ns after charge", flush=True)
 
     slope, intercept = fit_line(charges, readings)
     print(f"gain_mv_per_fc = {slope * 1e3:.4f}")
