@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from julpeak.decks import Session  # noqa: E402
 from julpeak.measure import MeasureError, crossing, edges, high_at, read_waveforms, value_at  # noqa: E402
-from julpeak.schedule import (CLEAR_NS, FLAG_LIMIT_NS, LONE, RACE_NS, READ_AFTER_NS, TAIL_NS,  # noqa: E402
+from julpeak.schedule import (BASELINE, CLEAR_NS, FLAG_LIMIT_NS, LONE, RACE_NS, READ_AFTER_NS, TAIL_NS,  # noqa: E402
                               channel_decks, channel_groups, race_deck)
 
 NAMES = ["flag", "hold_on", "hit", "peak", "vout", "shout", "reset", "sequence", "enable",
@@ -332,10 +332,10 @@ def main():
                 if hit is not None:
                     print(f"channel: typical HIT at {hit / NS - decks[typical].events[0].time_ns:.1f} ns after charge, "
                           f"race edge {RACE_NS:g} ns later", flush=True)
-                groups.insert(3, [race])
+                groups.insert(2, [race])
 
-            # judge every run so far, the lone events before the baseline runs have given their level
-            baseline = PENDING if index == 0 else cell_baseline(decks, waves, logic)
+            # judge every run so far, the frozen nodes only once the baseline runs have given their level
+            baseline = cell_baseline(decks, waves, logic) if any(deck.name in BASELINE for deck in decks) else PENDING
             cases, flag_alone_ns = judge_runs(decks, waves, logic, baseline)
             if any(case.faults for case in cases) or flag_alone_ns >= FLAG_ALONE_NS:
                 stop_early(cases, flag_alone_ns, [deck for later in groups[index + 1:] for deck in later])

@@ -95,7 +95,7 @@ def channel_decks():
     """Every case of the channel bench but the race, which is timed from the typical case's HIT.
 
     The lone events come first, then the runs that give the cell baseline, then the rest from
-    the cheapest, so that a failing channel is found before the long runs.
+    the cheapest. channel_groups runs the baseline runs last.
     """
     t = SETTLE_NS
     decks = [lone("one", 1.0), lone("typical", 4.9), lone("full", 7.0)]
@@ -120,13 +120,17 @@ def channel_decks():
 
 
 def channel_groups(decks):
-    """The runs in the groups that the bench judges in turn: the lone events, the baseline runs, then each other run alone."""
+    """The runs in the groups that the bench judges in turn: the lone events, each other run alone, then the baseline runs.
+
+    The two baseline runs are the longest, so they come last, and the frozen-node checks that
+    need their level wait for them.
+    """
     names = [deck.name for deck in decks]
     first = [deck for deck in decks if deck.name in LONE]
-    second = [deck for deck in decks if deck.name in BASELINE]
-    if [deck.name for deck in first] != list(LONE) or [deck.name for deck in second] != list(BASELINE):
+    last = [deck for deck in decks if deck.name in BASELINE]
+    if [deck.name for deck in first] != list(LONE) or [deck.name for deck in last] != list(BASELINE):
         raise ValueError(f"the channel runs {names} lack a lone event or a baseline run")
-    return [first, second] + [[deck] for deck in decks if deck not in first and deck not in second]
+    return [first] + [[deck] for deck in decks if deck not in first and deck not in last] + [last]
 
 
 def race_deck(hit_ns):

@@ -255,16 +255,16 @@ def test_wake_channel_refuses_a_netlist_it_cannot_rewire():
         decks.wake_channel(text.replace(".subckt channel ", ".subckt front_end "))
 
 
-def test_groups_put_the_lone_events_and_the_baseline_first():
-    print("the lone events, then the baseline runs, then every other run alone, the staircase last")
+def test_groups_put_the_lone_events_first_and_the_baseline_last():
+    print("the lone events, then every other run alone, the staircase after the ignored edge, the baseline runs last")
     groups = schedule.channel_groups(schedule.channel_decks())
     assert [run.name for run in groups[0]] == ["one", "typical", "full"]
-    assert [run.name for run in groups[1]] == ["reset_held", "overload"]
-    assert all(len(group) == 1 for group in groups[2:])
-    later = [group[0].name for group in groups[2:]]
-    assert later[0] == "reset_during_hit"
-    assert all(name.startswith("near_threshold") for name in later[1:])
-    assert all(run.baseline_ns is None for group in groups[2:] for run in group)
+    assert [run.name for run in groups[-1]] == ["reset_held", "overload"]
+    assert all(len(group) == 1 for group in groups[1:-1])
+    middle = [group[0].name for group in groups[1:-1]]
+    assert middle[0] == "reset_during_hit"
+    assert all(name.startswith("near_threshold") for name in middle[1:])
+    assert all(run.baseline_ns is None for group in groups[:-1] for run in group)
     with pytest.raises(ValueError, match="baseline"):
         schedule.channel_groups([run for run in schedule.channel_decks() if run.name != "overload"])
 
