@@ -70,6 +70,9 @@ CSH SHOUT 0 30f
 * SEQUENCE first runs the clock alone, as the reset sequence does, so that every cell holds a
 * known level. ENABLE stays low for 15 ns between events, so that PEAK clears and the idle cells
 * let go. BLANK covers the first two compares of each event, which see cells of the last one.
+* The first hold starts with the hold buffer's idle read pair at rest, as a hold after an idle
+* does on the chip, and every later one about 90 to 140 ns after the last hold, while that pair
+* is still recovering. At the read, the first hold comes out about 20 uV higher for that reason.
 VENI ENI 0 PWL(
 + 0n {vdd} 129.3n {vdd} 130.3n 0 267.5n 0 268.5n {vdd} 283.0n {vdd}
 + 284.0n 0 445.8n 0 446.8n {vdd} 461.3n {vdd} 462.3n 0 648.8n 0

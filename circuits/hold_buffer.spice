@@ -52,7 +52,8 @@ XMR2 X READ XR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps
 * hold the idle read pair's drains up
 * Left open between holds, these drains leaked to ground, and closing the drain switches on them
 * took their charge from X, which kicked VOUT 50 mV at the start of the first hold after a long
-* idle. The precharge holds them at one level, near 1.35 V, so every hold starts alike.
+* idle. The precharge brings them near 1.35 V, but only slowly at the end, so a hold that comes
+* about 100 ns after the last one starts from lower drains and reads about 20 uV lower at 41 mV.
 XMQ1 VDDE READB D1R VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, source follower to near 1.35 V
 XMQ2 VDDE READB XR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMQ1
 

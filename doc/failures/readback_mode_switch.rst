@@ -15,7 +15,8 @@ nanoseconds before, were within 0.04 mV. The line fitted at that read time misse
 of reading. On a chip every hold follows a long idle, so every hold would start like the
 first. Each idle drain is now held near 1.35 V by a minimum NMOS source follower from VDDE
 (XMQ1 and XMQ2), which conducts only while READ is low. The hold still starts with a swing
-of about 20 mV, but the same one in every event.
+of about 20 mV. It is the same after every long idle, but a hold that follows the last one
+by about 100 ns starts from lower drains (see ``readback_first_hold.rst``).
 
 The read-back load also connects at PEAK, when VI still sits at the idle load's level,
 up to 110 mV under VBL at the lowest level. A read pair connected at the same moment
