@@ -177,27 +177,6 @@ VSH SHS 0 PWL(
 + 1356.0n 1.03310
 + 1360.0n 1.03123
 + 1364.0n 1.02936
-+ 1368.0n 1.02749
-+ 1372.0n 1.02561
-+ 1376.0n 1.02374
-+ 1380.0n 1.02187
-+ 1384.0n 1.02000
-+ 1388.0n 1.01814
-+ 1392.0n 1.01628
-+ 1396.0n 1.01443
-+ 1400.0n 1.01259
-+ 1404.0n 1.01076
-+ 1408.0n 1.00894
-+ 1412.0n 1.00714
-+ 1416.0n 1.00534
-+ 1420.0n 1.00356
-+ 1424.0n 1.00180
-+ 1428.0n 1.00004
-+ 1432.0n 0.99831
-+ 1436.0n 0.99659
-+ 1440.0n 0.99488
-+ 1444.0n 0.99320
-+ 1448.0n 0.99153
 + )
 RSH SHS SHOUT 1k
 VVO VOS 0 0.9
@@ -216,7 +195,16 @@ XCTL VDDD 0 HIT RESET PEAK STROBE ENABLE HOLD_ON FLAG CLAMP CSA_RESET SEQUENCE B
 .option klu
 .control
 set num_threads=1
-tran 0.5n 1450n 0 0.2n
+stop when time > 1100n
+tran 0.5n 1360n 0 0.2n
+
+* end the run when PEAK latches in the second event, 120 ns after its maximum at the latest
+let halted = time[length(time) - 1]
+if halted < 1.359e-06
+  delete all
+  stop when v(peak) > 0.9
+  resume
+end
 
 * old cells in both orders: the cell written last in each sequence against the one before it
 meas tran old_last_1 FIND v(xpd.xc3.g) AT=395n
@@ -229,6 +217,8 @@ echo "old_cells_mv_first = $&order_1"
 echo "old_cells_mv_second = $&order_2"
 
 * PEAK of each event against the follower's maximum at 535 ns and 1235 ns
+let peak_1 = -1
+let peak_2 = -1
 meas tran peak_1 WHEN v(peak)=0.9 RISE=1
 meas tran peak_2 WHEN v(peak)=0.9 RISE=2
 let after_1 = 1e9 * peak_1 - 535

@@ -8,13 +8,26 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from julpeak.decks import CELLS, STEP_NS, fixture, probe_list, schedule_comment  # noqa: E402
+from julpeak.decks import CELLS, PROBES, STEP_NS, fixture, probe_list, schedule_comment  # noqa: E402
 from julpeak.schedule import Event, Schedule  # noqa: E402
 
 # These decks start with a RESET, so that the cells hold the baseline that its sequence writes
 # when the charge comes. Power and droop are measured on a channel in that state.
 FIRST_RESET = (40.0, 60.0)
 EVENT_NS = 500.0
+
+# The step limit is lifted only while the phase clock is stopped: from 20 ns after the first
+# reset sequence has ended to 20 ns before the charge, and through the hold. ngspice takes the
+# limit again at every resume, 0.2 ns or, with nostepsizelimit set, a fiftieth of the run.
+SETTLED_NS = 20
+FINE_FROM_NS = EVENT_NS - 20
+
+# fine steps through the RESET and its sequence, until the short write at its end has settled
+IDLE_STAGES = [
+    (False, [], f"time > {FIRST_RESET[1]:g}n"),
+    (False, [], f"{PROBES['sequence']} < 0.9"),
+    (False, [f"let settled = halted + {SETTLED_NS:g}n"], "time > $&settled"),
+]
 
 # droop reads VOUT 50 ns after FLAG and 5 us later, against the follower's baseline before the charge
 DROOP_CONTROL = f"""meas tran baseline FIND v(xch.shout) AT={EVENT_NS - 10:g}n
@@ -29,6 +42,14 @@ echo "held_mv = $&held"
 echo "droop_pct_fs = $&droop"
 """
 
+# fine steps from 20 ns before the charge to 10 ns after the read, coarse through the hold
+DROOP_STAGES = IDLE_STAGES + [
+    (True, [], f"time > {FINE_FROM_NS:g}n"),
+    (False, [], "v(flag) > 0.9"),
+    (False, ["let flagged = halted", "let read_end = halted + 60n"], "time > $&read_end"),
+    (True, ["let hold_end = flagged + 5.06u"], "time > $&hold_end"),
+]
+
 # one event read the way a readout would: FLAG delay from the charge, VOUT 50 ns after FLAG
 EVENT_CONTROL = f"""meas tran baseline FIND v(xch.shout) AT={EVENT_NS - 10:g}n
 meas tran tflag WHEN v(flag)=0.9 RISE=1
@@ -42,7 +63,16 @@ echo "vout_step_mv = $&held"
 """
 
 POWER_NAMES = ["enable", "strobe", "peak", "flag"]
-POWER_CONTROL = "wrdata power.txt " + probe_list(POWER_NAMES) + " i(va) i(ve) i(vd)\n"
+POWER_PROBES = probe_list(POWER_NAMES) + " i(va) i(ve) i(vd)"
+
+POWER_CONTROL = f"wrdata power.txt {POWER_PROBES}\n"
+
+# power_post reads up to 1 ns after PEAK, so the run ends 10 ns after it
+POWER_STAGES = IDLE_STAGES + [
+    (True, [], f"time > {FINE_FROM_NS:g}n"),
+    (False, [], f"{PROBES['peak']} > 0.9"),
+    (False, ["let run_end = halted + 10n"], "time > $&run_end"),
+]
 
 # ENABLE is forced high from the start and the first RESET must bring VDDE back to leakage
 STANDBY_IC = """* power up with the enable latch set
@@ -59,6 +89,8 @@ else
 end
 """
 
+STANDBY_STAGES = IDLE_STAGES + [(True, [], None)]
+
 READ_SAVES = probe_list(["shout", "flag", "vout"])
 
 
@@ -66,19 +98,34 @@ def lone(name, charge_fc, window_ns):
     return Schedule(name, EVENT_NS + window_ns, [Event(name, charge_fc, EVENT_NS)], resets=[FIRST_RESET])
 
 
-BENCHES = [
-    ("event", "event: one 4.9 fC event through the whole channel", lone("event", 4.9, 300),
-     READ_SAVES, EVENT_CONTROL, ""),
-    ("droop", "droop: 7 fC held for 5 us", lone("droop", 7.0, 5600), READ_SAVES, DROOP_CONTROL, ""),
-    ("power", "power: whole channel awake on a 4.9 fC event", lone("power", 4.9, 400),
-     probe_list(POWER_NAMES) + " i(va) i(ve) i(vd)", POWER_CONTROL, ""),
-    ("standby", "standby: whole channel idle after RESET, powered up with ENABLE high",
-     Schedule("standby", 1000.0, [], resets=[FIRST_RESET]), probe_list(["enable"]) + " i(ve)",
-     STANDBY_CONTROL, STANDBY_IC),
-]
+def staged_run(schedule, stages):
+    """Control lines of one transient run in stages, each with its step limit and the condition that ends it.
+
+    A stage's lines run before it starts, and a stage without a condition runs to the end. The
+    later stages are skipped once the run has reached its end.
+    """
+    end = f"{(schedule.stop_ns - 1) * 1e-9:g}"
+    lines = []
+    before = False
+    for index, (coarse, lets, condition) in enumerate(stages):
+        body = [f"{'set' if coarse else 'unset'} nostepsizelimit"] if coarse != before else []
+        body += lets
+        before = coarse
+        if condition:
+            body.append(f"stop when {condition}")
+        if index == 0:
+            lines += body + [f"tran {STEP_NS:g}n {schedule.stop_ns:g}n", "let halted = time[length(time) - 1]"]
+        else:
+            lines += [f"if halted < {end}", "  delete all", *(f"  {line}" for line in body), "  resume",
+                      "  let halted = time[length(time) - 1]", "end"]
+    return "\n".join(lines) + "\n"
 
 
-def deck(title, schedule, saves, control, extra):
+def deck(title, schedule, saves, control, extra, stages=None):
+    if stages:
+        run = staged_run(schedule, stages)
+    else:
+        run = f"tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n\n"
     return f"""* {title}
 * Generated by tools/make_benches.py from julpeak/schedule.py and julpeak/decks.py: edit those and run make benches.
 .include {CELLS}
@@ -93,19 +140,33 @@ def deck(title, schedule, saves, control, extra):
 .control
 set num_threads=1
 save {saves}
-tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n
-{control}.endc
+{run}{control}.endc
 .end
 """
+
+
+SEQUENCE_SAVE = probe_list(["sequence"])
+
+BENCHES = [
+    ("event", "event: one 4.9 fC event through the whole channel", lone("event", 4.9, 300),
+     READ_SAVES, EVENT_CONTROL, "", None),
+    ("droop", "droop: 7 fC held for 5 us", lone("droop", 7.0, 5600), f"{READ_SAVES} {SEQUENCE_SAVE}",
+     DROOP_CONTROL, "", DROOP_STAGES),
+    ("power", "power: whole channel awake on a 4.9 fC event", lone("power", 4.9, 400),
+     f"{POWER_PROBES} {SEQUENCE_SAVE}", POWER_CONTROL, "", POWER_STAGES),
+    ("standby", "standby: whole channel idle after RESET, powered up with ENABLE high",
+     Schedule("standby", 1000.0, [], resets=[FIRST_RESET]), f"{probe_list(['enable'])} {SEQUENCE_SAVE} i(ve)",
+     STANDBY_CONTROL, STANDBY_IC, STANDBY_STAGES),
+]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "benches")
     args = parser.parse_args()
-    for name, title, schedule, saves, control, extra in BENCHES:
+    for name, title, schedule, saves, control, extra, stages in BENCHES:
         path = args.out / f"{name}.sp"
-        path.write_text(deck(title, schedule, saves, control, extra))
+        path.write_text(deck(title, schedule, saves, control, extra, stages))
         print(f"make_benches: wrote {path}")
 
 
