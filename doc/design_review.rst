@@ -140,13 +140,13 @@ figure marked "scratch" comes from a deck that is not committed.
      - Each cell and the V2I output are cascoded, and every cell's outer terminal is kept
        near 0.9 V by a keep switch while it is connected to nothing else. The cascodes share
        one bias line from a replica branch in the V2I.
-     - ``readback`` at tt: error 0.062% of reading against the fitted line and spread 0.040 mV over 10 levels and three cells (signoff run), against 0.05% and 0.05 mV. The first hold of the run, level 1 in cell 1, reads 25 uV above the line, and every other reading lies within 0.021% of it, so the error row stays open in ``signoff/pending``.
+     - ``readback`` at tt: error 0.062% of reading against the fitted line and spread 0.040 mV over 10 levels and three cells (signoff run), against 0.05% and 0.05 mV. The first hold of the run, level 1 in cell 1, reads 25 uV above the line, and every other reading lies within 0.021% of it, so the error row stays open in ``signoff/pending``. That first hold starts with the hold buffer's idle read pair at rest, the later ones about 100 ns after the last hold while the pair still recovers. An idle tail for the pair evened the holds but slowed the hold's settling in the channel past its held check, and was taken back (``doc/failures/readback_first_hold.rst``).
    * - 13
      - VOUT started each hold from about 0.1 V and was still 190 mV low 50 ns after FLAG
        at 7 fC.
      - serious
      - The hold buffer follows the follower output while sampling and turns to the
-       read-back at PEAK. VOUT is parked on VBL while the buffer is off and follows the clamped follower through the reset sequence, so every event starts from the baseline. The mode change waits about 4 ns after PEAK, and the idle pairs' drains are held up, so every hold starts alike.
+       read-back at PEAK. VOUT is parked on VBL while the buffer is off and follows the clamped follower through the reset sequence, so every event starts from the baseline. The mode change waits about 4 ns after PEAK, and the idle pairs' drains are held up, so every hold after an idle starts alike. A hold about 100 ns after the last one still starts from lower drains (``doc/failures/readback_first_hold.rst``).
      - The channel bench's read 50 ns after FLAG and its held check. ``buffer_loop``
        prints the lowest margin over following and the read-back at 1 and 7 fC:
        77.7 degrees at tt, 81.2 at ss and 70.0 at ff (signoff sim, each corner).
@@ -169,7 +169,11 @@ figure marked "scratch" comes from a deck that is not committed.
        with no run killed for memory (about 1.06 GB per whole-channel process). That misses
        the 30 minutes. The readback bench took 28.6 min and started after 20 minutes, the
        three faults ran last, and three linearity samples hit the bench's 20-minute limit,
-       since raised to 40.
+       since raised to 40. After the linearity bench stopped at the first charge without
+       FLAG and the small benches were shortened, .ci/run on a clean clone of 673be81 took
+       41.5 minutes and about 128 core-minutes, with no run timed out: the main phase ended
+       with readback at 28.2 minutes and the fault reruns took 13.2 more. That still misses
+       the 30 minutes, listed in ``signoff/pending`` (``doc/failures/ci_time.rst``).
    * - 16
      - With the write gate removed, RUN still stops the next write, so
        ``write_gate_removed`` is a fault that no row can show.

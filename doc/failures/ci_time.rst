@@ -84,11 +84,20 @@ Attempts
    that bench earlier. The small benches were shortened (see ``bench_runtime.rst``) and the
    readback bench too (see ``readback_runtime.rst``).
 
-The channel bench still takes 24 minutes alone at tt (``signoff sim`` of commit 1d2ee26,
-1442 s for its 12 runs). The 30-minute aim stays in ``signoff/pending`` with the figure of
-the last full run. Reaching it needs a channel bench near 14 minutes, which means either
-fewer cases, a cheaper pd_core to simulate, or a decision on the fault that is known not to
-be caught at tt.
+   ``.ci/run`` on a clean clone of commit 673be81 took 41.5 minutes on 8 cores and about
+   128 core-minutes (the machine's busy CPU time over the run), with no run timed out. The
+   channel bench took 16.6 minutes at tt, the linearity bench 5.7 minutes at tt and 1.9 to
+   2.1 minutes for each sample that stops. readback started at 7.4 minutes, took 20.7 and
+   ended the main phase at 28.2 minutes. The fault reruns took 13.2 minutes more, the
+   longest being ``write_gate_removed``.
+
+The channel bench's time depends strongly on the load of the machine. It took 24 minutes in
+a ``signoff sim`` of commit 1d2ee26 beside two helpers' runs and 16.6 minutes in the full
+run, where fewer long benches ran beside it. The 30-minute aim stays in ``signoff/pending``
+with the figure of the last full run. Reaching it needs readback to start with the first
+benches or to take under 15 minutes, and the channel bench to stay near 14 minutes, which
+means fewer clocked phases, a cheaper pd_core to simulate, or a decision on the fault that
+is known not to be caught at tt.
 
 ngspice takes its step limit again at each resume of a run, and a larger one while the
 variable ``nostepsizelimit`` is set (``bench_runtime.rst``). The droop, power and standby

@@ -41,44 +41,45 @@ pd_core is not drawn. Every unmet row and every part that is not built yet is li
 
 ## Results
 
-Figures are from the schematic, from the full sign-off run of commit 03c3015 (`make test` in a
-clean clone, 73 minutes on 8 cores) unless the run column names another. A row
-judged at several corners gives tt first. Runtimes are each bench's own serial time at tt
-in that run, on one core, with the machine loaded by the rest of CI.
+Figures are from the schematic, from the full sign-off run of commit 673be81 (`make test` in a
+clean clone, 41.5 minutes on 8 cores) unless the run column names another. A row
+judged at several corners gives tt first. Runtimes are each bench's own serial time in that
+run, on one core, with the machine loaded by the rest of CI.
 
 | Row | Figure at tt | Limit | Run | Bench runtime at tt |
 |---|---|---|---|---|
-| function_typical | function_ok = 1, every case passed, the RESET edge fell between HIT and FLAG in 2 of 5 near-threshold steps | 1 | signoff run | 25.4 min, 12 runs in one ngspice process |
-| function_corners | function_ok = 0 at ss and ff, listed in `signoff/pending` | 1 | signoff run | stops after the first group, about 6 min |
+| function_typical | function_ok = 1, every case passed, the RESET edge fell between HIT and FLAG in 2 of 5 near-threshold steps | 1 | signoff run | 16.6 min, 12 runs in one ngspice process |
+| function_corners | function_ok = 0 at ss and ff, listed in `signoff/pending` | 1 | signoff run | stops after the first group, 3.2 min at ss, 3.8 min at ff |
 | flag_delay | 195.9 ns (254.7 at ss, 172.8 at ff), worst of 1.0, 4.9 and 7.0 fC | 450 ns | signoff run | (channel) |
-| peak_error | 0.694% of reading (7.98% at ss, 5.78% at ff, listed) | 1% | signoff run | 8.7 min, 7 charges |
-| peak_error_mismatch | 0.51% and 7.27% in samples 3 and 4; samples 1, 2 and 5 timed out at the bench's 20 minutes, listed | 1% | signoff run | (linearity) |
-| compare_offset | 0.064 mV | 0.15 mV | signoff run | 8.2 min |
+| peak_error | 0.694% of reading (7.98% at ss, 5.78% at ff, listed) | 1% | signoff run | 5.7 min, 7 charges |
+| peak_error_mismatch | 0.51% and 7.27% in samples 3 and 4; samples 1, 2 and 5 gave no FLAG at 1 fC and the bench stopped there, listed | 1% | signoff run | 4.8 to 5.5 min, 1.9 to 2.1 min for a sample that stops |
+| compare_offset | 0.064 mV | 0.15 mV | signoff run | 5.8 min |
 | compare_gain_mismatch | 0.019% | 0.2% | signoff run | (compare) |
-| readback_error | 0.062% of reading, listed: the first hold of the run reads 25 uV above the line, every other within 0.021% | 0.05% | signoff run | 28.6 min |
+| readback_error | 0.062% of reading, listed: the first hold of the run reads 25 uV above the line, every other within 0.021% | 0.05% | signoff run | 20.7 min |
 | readback_spread | 0.040 mV | 0.05 mV | signoff run | (readback) |
-| enc | 174.3 electrons at 70 C (171.3 at ss) | 300 | signoff run | 4 s |
+| enc | 174.3 electrons at 70 C (171.3 at ss) | 300 | signoff run | 5 s |
 | threshold | 0.463 to 0.528 fC over 16 samples | 0.4 to 0.6 fC | signoff run | about 35 s a sample |
 | threshold_pretrim_spread | 0.121 fC sigma at the mid code | printed | signoff run | (trim) |
-| droop | 0.018% of full scale at ff and 70 C, the row's only corner | 1% | signoff run | 10 min at ff |
-| power_awake | 0.799 mW (VDDA 197.5 uA, VDDE 242.0 uA, VDDD 4.6 uA) | 0.85 mW | signoff run | 4 min |
-| standby | 0.297 uA at ff and 70 C, the row's only corner | 2 uA | signoff run | 3.7 min at ff |
+| droop | 0.018% of full scale at ff and 70 C, the row's only corner | 1% | signoff run | 2.0 min at ff |
+| power_awake | 0.797 mW (VDDA 197.5 uA, VDDE 240.5 uA, VDDD 4.8 uA) | 0.85 mW | signoff run | 2.0 min |
+| standby | 0.296 uA at ff and 70 C, the row's only corner | 2 uA | signoff run | 1.8 min at ff |
 | csa_stability | 69.1 degrees (69.0 at ss, 71.2 at ff), reset switch closed | 60 | signoff run | 3 s |
 | buffer_stability | 77.7 degrees (81.2 at ss, 70.0 at ff), lowest of following and read-back at 1 and 7 fC | 60 | signoff run | 1 s |
-| clock_startup | started = 1, Ts 24.7 ns (33.1 at ss, 18.8 at ff) | 1 | signoff run | 5.3 min |
-| blanking_both_orders | blank_ok = 1 | 1 | signoff run | 5.8 min |
+| clock_startup | started = 1, Ts 24.7 ns (33.1 at ss, 18.8 at ff) | 1 | signoff run | 1.7 min |
+| blanking_both_orders | blank_ok = 1 | 1 | signoff run | 3.6 min |
 | model_agreement, logic_bench, logic_routing, logic_setup_slack, logic_hold_slack | not built, listed | | | |
 
-Each whole-channel ngspice process held about 1.06 GB in the full run. The longest serial
-bench was readback, 28.6 min at tt, which signoff started only after 20 minutes, and the
-channel bench took 25.4 min. The planted faults, each a patch in `tests/faults/` that signoff
-applies to a copy, were judged by function_typical at tt:
+Each whole-channel ngspice process held about 1.06 GB in the full run of 03c3015; the run
+of 673be81 was not measured for memory. The readback bench (20.7 min) was the longest of the
+main phase and set its end at 28.2 minutes, because signoff starts it after the rows of the
+specification. The planted faults, each a patch in `tests/faults/` that signoff applies to a
+copy, ran after it and were judged by function_typical at tt:
 
 | Fault | Slip | Result |
 |---|---|---|
-| `decision_inverted` | the PEAK latch takes the inverted decision | caught: the lone events froze before the peak and read 6 to 13% low |
-| `reset_during_hit` | the control accepts a RESET edge while HIT is high | caught: the event under that edge raised no FLAG |
-| `write_gate_removed` | PEAK no longer gates the cell's write | not caught, listed: RUN still stops the write at PEAK, so no figure moves |
+| `decision_inverted` | the PEAK latch takes the inverted decision | caught in the first group (2.2 min): the lone events froze before the peak and read 6 to 13% low |
+| `reset_during_hit` | the control accepts a RESET edge while HIT is high | caught in the second group (4.3 min): the event under that edge raised no FLAG |
+| `write_gate_removed` | PEAK no longer gates the cell's write | not caught, listed: RUN still stops the write at PEAK, so no figure moves; its copy runs the whole channel bench (13.2 min) |
 
 The channel bench judges every event of 1 to 7 fC in full: FLAG within 450 ns, VOUT read
 50 ns after FLAG within 3% of the follower's peak, held within 0.25% until the clearing
@@ -93,7 +94,7 @@ before) and the trim search's acceptance of a completed gmin fallback stand in
 `signoff/pending` as checks to restore.
 
 Runs outside CI, recorded in `doc/design_review.rst`. They were made while the circuits were
-being finished and were not repeated on commit 03c3015, whose last circuit changes were the
+being finished and were not repeated on commit 03c3015 or later, whose last circuit changes were the
 hold buffer's load devices and pd_core's idle-load delay cell:
 
 | Run | What it printed at tt | Target |
@@ -159,9 +160,9 @@ configuration:
     make test
 
 `make test` installs numpy, scipy and pytest from `requirements.txt` first. The whole
-sign-off run took 73 minutes on 8 cores in a clean clone and 204 core-minutes, against the
-30 minutes and about 200 core-minutes that CI aims at. The readback bench (28.6 min) started
-only after 20 minutes, and the three planted faults, which rerun the channel bench at tt,
-ran after every other bench (24 min). In that run three mismatch samples of the linearity
-bench, whose 1 fC event raised no FLAG, ran into the bench's 20-minute limit, which has since
-been raised to 40 minutes without a new full run.
+sign-off run of commit 673be81 took 41.5 minutes on 8 cores in a clean clone and about
+128 core-minutes (busy CPU time of the machine over the run), against the 30 minutes that CI
+aims at. Its main phase ended at 28.2 minutes with the readback bench, and the fault reruns
+took 13.2 minutes more. The fault `write_gate_removed`, which is not caught, reruns the whole
+channel bench, so the wall time cannot fall below about twice that bench's serial time.
+`doc/failures/ci_time.rst` records what was tried.
