@@ -81,8 +81,9 @@ Attempts
    costs one run instead of seven (about 3 minutes instead of 17 to 19). The channel bench
    runs its two long baseline runs last, so a fault that breaks the interlock stops it
    sooner. The read-back rows are the first of the project's own rows, so signoff starts
-   that bench earlier. The small benches were shortened (see ``bench_runtime.rst``) and the
-   readback bench too (see ``readback_runtime.rst``).
+   that bench earlier. The small benches were shortened (see ``bench_runtime.rst``). The
+   readback bench was not, because its clocked phases are its floor at the tolerance that it
+   needs (see ``readback_runtime.rst``).
 
    ``.ci/run`` on a clean clone of commit 673be81 took 41.5 minutes on 8 cores and about
    128 core-minutes (the machine's busy CPU time over the run), with no run timed out. The
