@@ -95,7 +95,7 @@ def channel_decks():
     """Every case of the channel bench but the race, which is timed from the typical case's HIT.
 
     The lone events come first, then the runs that give the cell baseline, then the rest from
-    the cheapest. channel_groups runs the baseline runs last.
+    the cheapest. channel_groups decides the order in which they run.
     """
     t = SETTLE_NS
     decks = [lone("one", 1.0), lone("typical", 4.9), lone("full", 7.0)]

@@ -78,7 +78,8 @@ Attempts
    a whole phase. abstol 1e-9 with chgtol 1e-13, itl4 30 and xmu 0.3 gave no gain.
 3. Scheduling and runtime cuts. The linearity bench reads each charge as it ends and stops
    at the first charge without FLAG, so a mismatch sample whose channel never raises FLAG
-   costs one run instead of seven (about 3 minutes instead of 17 to 19). The channel bench
+   costs one run instead of seven (2.6 to 2.8 minutes in ``signoff sim`` of the linearity bench at
+   tt on commit 8cdd1ee, against 17 to 19 minutes in the full run of 03c3015). The channel bench
    runs its two long baseline runs last, so a fault that breaks the interlock stops it
    sooner. The read-back rows are the first of the project's own rows, so signoff starts
    that bench earlier. The small benches were shortened (see ``bench_runtime.rst``). The
