@@ -1,5 +1,5 @@
 * buffer_loop: hold buffer loop gain with 2 pF, following and in the read-back
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies, the buffer's bias line and the baseline
 VE VDDE 0 {vdd}

@@ -1,5 +1,5 @@
 * clock_start: phase clock started by ENABLE inside its pd_core
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/pd_core.spice
 
 * supplies and bias

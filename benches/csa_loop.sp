@@ -1,5 +1,5 @@
 * csa_loop: CSA loop gain with the detector and the shaper load, reset switch open and closed
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies and baseline
 VDDA VDDA 0 {vdd}

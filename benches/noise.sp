@@ -1,5 +1,5 @@
 * noise: equivalent noise charge of csa and shaper with the 1 pF detector
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies
 VDDA VDDA 0 {vdd}

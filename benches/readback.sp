@@ -1,5 +1,5 @@
 * readback: one level written and read back from each cell in turn
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/pd_core.spice
 
 * supplies, bias lines and the baseline

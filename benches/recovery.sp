@@ -1,18 +1,18 @@
 * recovery: front end after the reset sequence
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/bias.spice
 .include ../circuits/csa.spice
 .include ../circuits/shaper.spice

@@ -1,5 +1,5 @@
 * trim_point: hit threshold of the channel front end at every trim code
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies and reference current
 VDDA VDDA 0 {vdd}

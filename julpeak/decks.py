@@ -11,7 +11,8 @@ from .measure import MeasureError
 from .schedule import CLEAR_NS, PULSE_NS, READ_AFTER_NS, TAIL_NS, Schedule
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# the kit's cells as decks name them, so that ngspice takes the kit from the environment
+CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VTHR_V = 0.9185
 STEP_NS = 0.2
 MARK = "julpeak:"
@@ -451,6 +452,17 @@ def run_ngspice(title, text, runs, folder):
     return log
 
 
+def kit_file(name):
+    """A path written with $PDK_ROOT, resolved from the environment."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set, so the kit cannot be found")
+    path = Path(name.replace("$PDK_ROOT", root))
+    if not path.is_file():
+        raise MeasureError(f"{path}: not in the kit")
+    return path
+
+
 def corner_setup():
     """The header, netlist, armed state and VDD of the corner that signoff gives."""
     header = os.environ.get("SIGNOFF_HEADER")
@@ -460,7 +472,7 @@ def corner_setup():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
     # take the armed state from the control netlist that is simulated
-    check_flop(Path(CELLS).read_text())
+    check_flop(kit_file(CELLS).read_text())
     return header, netlist, armed_block(Path(netlist).read_text()), vdd
 
 

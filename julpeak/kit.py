@@ -40,7 +40,10 @@ def corner(name, temp=None, vdd=None):
 
 
 def combined():
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasureError("PDK_ROOT is not set, so the kit cannot be found")
+    folder = Path(root) / "sky130A" / "libs.tech" / "combined"
     if not folder.is_dir():
         raise MeasureError(f"{folder}: the kit's combined models are not there")
     return folder

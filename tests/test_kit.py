@@ -1,5 +1,6 @@
 """Tests of the corner headers for runs outside signoff"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -54,3 +55,30 @@ def test_netlist_needs_the_control(tmp_path):
         kit.netlist(tmp_path, control=tmp_path / "absent.spice")
     path = kit.netlist(tmp_path, control=None, extra=".subckt extra A\n.ends\n")
     assert ".subckt extra A" in path.read_text()
+
+
+KIT_PATH = re.compile(r"(\S*)sky130A/")
+FROM_ENVIRONMENT = ("$PDK_ROOT/", "$(PDK_ROOT)/", "{PDK_ROOT}/")
+
+
+def written_kit_paths(text):
+    """Lines of text that reach the kit by a path not taken from PDK_ROOT."""
+    return [line.strip() for line in text.splitlines()
+            if any(not prefix.endswith(FROM_ENVIRONMENT) for prefix in KIT_PATH.findall(line))]
+
+
+def test_no_deck_or_script_names_the_kit_by_path():
+    print("every deck and script takes the kit from PDK_ROOT")
+    root = Path(__file__).resolve().parent.parent
+    files = [root / "Makefile"] + [path for folder in ("benches", "circuits", "julpeak", "tools", "rtl", "tests")
+                                   for path in (root / folder).rglob("*")
+                                   if path.is_file() and path.suffix != ".pyc" and path != Path(__file__).resolve()]
+    found = [f"{path.relative_to(root)}: {line}" for path in files for line in written_kit_paths(path.read_text(errors="replace"))]
+    assert not found, "\n".join(found)
+    assert len(files) > 20
+
+
+def test_a_written_kit_path_is_found():
+    print("the path check finds an install path and passes the environment's")
+    assert written_kit_paths(".include /somewhere/pdk/sky130A/libs.ref/x.spice\n.include $PDK_ROOT/sky130A/y.spice")
+    assert not written_kit_paths(".include $PDK_ROOT/sky130A/y.spice\nCELLS := $(PDK_ROOT)/sky130A/z.lib")

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "trim_point.sp"
 CIRCUITS = ROOT / "circuits"
 CELLS = ["bias", "csa", "shaper", "discriminator", "trim_dac"]
-LOCAL_MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
+LOCAL_MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
 
 CHARGE_FC = 1.0
 TARGET_FC = 0.5
