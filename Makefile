@@ -5,7 +5,7 @@ CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__t
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONTROL := build/control/channel_control.spice
 
-.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual recovery clean
+.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual recovery crossings compare_seeds clean
 
 all: control
 
@@ -42,6 +42,14 @@ tail_settling: control
 
 csa_residual:
 	$(PYTHON) benches/csa_residual.py
+
+# each block's shortest bench at the crossings of the ranges
+crossings: control
+	$(PYTHON) tools/crossings.py
+
+# the comparator at the nominal draw and the five seeds of the linearity bench
+compare_seeds: control
+	signoff sim signoff/julpeakchannel.toml compare --corner tt --samples 5 --out build/compare_seeds
 
 recovery:
 	mkdir -p build/recovery
