@@ -79,6 +79,12 @@ meas ac pho find to_ph at=fo
 meas ac phc find tc_ph at=fc
 meas ac dco find to_db at=1e4
 meas ac dcc find tc_db at=1e4
+
+* take the phase at crossover within one turn
+* A pair of zeros near 8 kHz, close to the axis at ss with low passives, turns the unwrapped
+* phase by a whole turn on its way to the crossover, which is no lag of the loop.
+let pho = pho - 360*floor(pho/360) - 360
+let phc = phc - 360*floor(phc/360) - 360
 let pmo = 180 + pho
 let pmc = 180 + phc
 let pm = pmo
