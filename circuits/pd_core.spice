@@ -6,7 +6,7 @@
 XIPK PEAK VSS VSS VDDE VDDE PEAKB sky130_fd_sc_hd__inv_1
 XRUN ENABLE PEAKB SEQUENCE VSS VSS VDDE VDDE RUN sky130_fd_sc_hd__a21o_1
 XCLR ENABLE SEQUENCE VSS VSS VDDE VDDE CLR sky130_fd_sc_hd__nor2_1
-XCLK VDDE VSS VSS RUN CLR N1 N2 N3 P1 P2 P3 SEL AZ MZ CMP STROBE phase_clock
+XCLK VDDE VSS VSS RUN CLR N1 N2 N3 P1 P2 P3 SEL AZ MZ CMP STROBE Z3 phase_clock
 
 * transconductor, idle while no cell is written
 * The reset sequence runs it too, so that every cell holds the clamped baseline when the next event starts.
@@ -48,7 +48,7 @@ XC2 VDDE VSS VI Y N2 PEAK CONN2 RD2 PARK2 VP VC AWAKE delay_cell
 XC3 VDDE VSS VI Y N3 PEAK CONN3 RD3 PARK3 VP VC AWAKE delay_cell
 
 * compare later against earlier
-XCMP VDDE VSS IB_CMP ENABLE Y AZ MZ CMP BLANK PEAK VP comparator
+XCMP VDDE VSS IB_CMP ENABLE Y SEL AZ MZ Z3 CMP BLANK PEAK VP comparator
 
 * estimated wire loads
 CWVI VI VSS 20f
@@ -66,6 +66,7 @@ CWAZ AZ VSS 6f
 CWMZ MZ VSS 4f
 CWSL SEL VSS 4f
 CWCM CMP VSS 6f
+CWZ3 Z3 VSS 4f
 CWPK PEAK VSS 8f
 CWST STROBE VSS 4f
 CWID IDLE VSS 3f

@@ -1,5 +1,5 @@
 * phase_clock: relaxation oscillator and phase sequencer
-.subckt phase_clock VDDE VSS IB RUN CLR N1 N2 N3 P1 P2 P3 SEL AZ MZ CMP STROBE
+.subckt phase_clock VDDE VSS IB RUN CLR N1 N2 N3 P1 P2 P3 SEL AZ MZ CMP STROBE Z3
 
 * terminate the bias
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; keeps the line at its usual level, the oscillator itself needs no bias
@@ -51,14 +51,14 @@ XQ3 TA Q2 CLRB VSS VSS VDDE VDDE Q3 sky130_fd_sc_hd__dfstp_1
 * F masks P3 and STROBE of the start state, and rises long after both have gone.
 XF TB VDDE CLRB VSS VSS VDDE VDDE F sky130_fd_sc_hd__dfrtp_1
 
-* end AZ at the gap of tick A
-* The latch is open only in the gap, and TA moves after it has closed, so AZ = TA and not TAE never glitches.
-* The cell change on Y follows SEL, so it falls in that gap, after the auto-zero has let go.
+* hold TA through each gap
+* The latch is open only in the gap, and TA moves after it has closed, so TA and not TAE never glitches.
+* The cell change on Y follows SEL, so it falls in the gap of tick A, after the comparator has stored.
 XAZE TA CK VSS VSS VDDE VDDE TAE sky130_fd_sc_hd__dlxtn_1
 
 * gate the outputs with RUN
 * Cell k is written in ticks B and C, so the sample is taken at the end of phase k. PEAK is
-* latched at the end of tick B and has ticks C and A to stop the next write.
+* latched in the middle of tick C and has half a tick and tick A to stop the next write.
 XON1 TA Q1 RUNI VSS VSS VDDE VDDE N1 sky130_fd_sc_hd__and3b_1
 XON2 TA Q2 RUNI VSS VSS VDDE VDDE N2 sky130_fd_sc_hd__and3b_1
 * F keeps N3 low in the start state, where Q3 is already high.
@@ -72,19 +72,38 @@ XOP3 Q3 F VSS VSS VDDE VDDE P3 sky130_fd_sc_hd__and2_1
 * select the earlier cell in tick A, up to its gap
 XOSL TAE TA RUNI VSS VSS VDDE VDDE SEL sky130_fd_sc_hd__and3b_1
 
-* auto-zero through tick C and tick A
-* The gain stages need the whole of both ticks to come back from the last decision at a few uA.
-XIAE TAE VSS VSS VDDE VDDE TAEB sky130_fd_sc_hd__inv_1
-XAZT TC F TA TAEB VSS VSS VDDE VDDE AZT sky130_fd_sc_hd__a22o_1
-XOAZ AZT RUNI VSS VSS VDDE VDDE AZ sky130_fd_sc_hd__and2_1
+* time the middle and three quarters of each tick body
+* Two more timers of the resistor and capacitor kinds of the body timer, at a half and three
+* quarters of its resistance, mark points inside each body, so the comparator's steps follow Ts
+* from ss to ff.
+XMPH RH GM VDDE VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on-resistance far below the resistor
+XRH RH CH VSS sky130_fd_pr__res_high_po_0p35 L=180 ; half of XRM
+XCH CH VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7 ; as XCM
+XMNH CH GM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empties the capacitor within 0.2 ns
+XIH CH VSS VSS VDDE VDDE HDB sky130_fd_sc_hd__inv_1
+XMPQ RQ GM VDDE VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; on-resistance far below the resistor
+XRQ RQ CQT VSS sky130_fd_pr__res_high_po_0p35 L=270 ; three quarters of XRM
+XCQ CQT VSS sky130_fd_pr__cap_mim_m3_1 W=2.7 L=2.7 ; as XCM
+XMNQ CQT GM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; empties the capacitor within 0.2 ns
+XIQ CQT VSS VSS VDDE VDDE QDB sky130_fd_sc_hd__inv_1
 
-* sample the memory in the body of tick C
-* TC is latched in the gap like TA, so MZ cannot glitch when the ring steps at the next tick.
-XCZE TC CK VSS VSS VDDE VDDE TCE sky130_fd_sc_hd__dlxtn_1
-XOMZ TCE TC F RUNI VSS VSS VDDE VDDE MZ sky130_fd_sc_hd__and4b_1
+* mark those points in the ticks that need them
+* CEB is low from the middle of tick C to the middle of tick B. CA is high from the middle of
+* tick A to the middle of tick B, CQ from three quarters of tick A to three quarters of tick B.
+XCE HDB TB CLRB VSS VSS VDDE VDDE CEB sky130_fd_sc_hd__dfrtn_1
+XCA HDB TA CLRB VSS VSS VDDE VDDE CA sky130_fd_sc_hd__dfrtn_1
+XCQF QDB TA CLRB VSS VSS VDDE VDDE CQ sky130_fd_sc_hd__dfrtn_1
 
-* compare in tick B and count phases on it, PEAK is latched when it ends
-* F rises just after the first tick B starts, so the first STROBE is short but whole.
-XOCM TB RUNI VSS VSS VDDE VDDE CMP sky130_fd_sc_hd__and2_1
+* compare from tick B to the middle of tick C, PEAK is latched when it ends
+XOCM TB CEB VSS VSS VDDE VDDE CMP sky130_fd_sc_hd__or2_1
+
+* store the comparator's offsets from the middle of tick C
+* The first stage stores up to tick A, the second up to the middle of tick A and the third up
+* to three quarters of it. The last one stores up to the end of SEL.
+XOAZ CEB TC VSS VSS VDDE VDDE AZ sky130_fd_sc_hd__and2b_1
+XOMZ CEB CA TAE VSS VSS VDDE VDDE MZ sky130_fd_sc_hd__nor3_1
+XOZ3 CEB CQ TAE VSS VSS VDDE VDDE Z3 sky130_fd_sc_hd__nor3_1
+
+* count phases on tick B
 XOST TB F RUNI VSS VSS VDDE VDDE STROBE sky130_fd_sc_hd__and3_1
 .ends phase_clock
