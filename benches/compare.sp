@@ -13,38 +13,11 @@ VVO VOS 0 0.9
 RVO VOS VOUT 1k
 
 * follower output through its output resistance
-* Each window is a cosh-shaped top, so the step from one sample to the next falls through zero
-* in steps of about 0.03 mV near the top and in coarser steps out to about +0.2 mV before it
-* and -0.1 mV after it. A threshold outside that reach finds no flip, and the bench then fails.
-* The windows are kept that short because every nanosecond costs about 0.3 s at reltol 1e-4.
-* The judged compares start settle after a window opens, so that the ramp into it has settled,
-* and the run goes on for tail after the last window, so that its last compares are decided.
-* Steep ramps between the windows keep the later sample well above the earlier one there.
-* The shaper's follower has 6 to 7 kOhm of output resistance up to 10 MHz at tt.
-.param vbl=0.9 kslope=5e3 x0=100n rise=175n fall=100n ramp=15n settle=25n tail=50n
-.param level1=0.040 level2=0.150 level3=0.290 start1=60n
-.param end1={start1+rise+fall}
-.param start2={end1+ramp}
-.param end2={start2+rise+fall}
-.param start3={end2+ramp}
-.param end3={start3+rise+fall}
-.param finish={end3+tail}
-.param before={kslope*x0*(cosh(rise/x0)-1)}
-.param after={kslope*x0*(cosh(fall/x0)-1)}
-.func crest(t, c, l) {vbl + l - kslope*x0*(cosh((t-c)/x0)-1)}
-.func climb(t, t0, t1, v0, v1) {v0 + (v1-v0)*(t-t0)/(t1-t0)}
-BSH SHS 0 V = time < 30n ? vbl :
-+ time < start1 ? climb(time, 30n, start1, vbl, vbl+level1-before) :
-+ time < end1 ? crest(time, start1+rise, level1) :
-+ time < start2 ? climb(time, end1, start2, vbl+level1-after, vbl+level2-before) :
-+ time < end2 ? crest(time, start2+rise, level2) :
-+ time < start3 ? climb(time, end2, start3, vbl+level2-after, vbl+level3-before) :
-+ crest(time, start3+rise, level3)
+* The source is set once per write, just after the write before it ends, so every sample is
+* exactly the level that the bench chose. The shaper's follower has 6 to 7 kOhm of output
+* resistance up to 10 MHz at tt.
+VSH SHS 0 dc 0.94
 RSH SHS SHOUT 6k
-.csparam start1={start1} start2={start2} start3={start3}
-.csparam end1={end1} end2={end2} end3={end3} finish={finish}
-.csparam level1={level1} level2={level2} level3={level3}
-.csparam settle={settle}
 
 * ENABLE and SEQUENCE through kit inverters, BLANK held high so that PEAK never latches
 VENI ENI 0 pwl(0 {vdd} 10n {vdd} 10.5n 0)
@@ -54,165 +27,209 @@ XIBL 0 0 0 VDDD VDDD BLANK sky130_fd_sc_hd__inv_1
 
 XPD VDDE 0 IBC VBL ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE pd_core
 
+* search settings
+* Each pair of cells has its own bisection, because the three cells store with slightly
+* different errors under mismatch. The mean over the three pairs is the comparator's own
+* threshold, since the cells' errors cancel around the ring. Each level's brackets are
+* centred on the threshold found at the level below.
+.param vbl=0.9 level1=0.040 level2=0.150 level3=0.290 reach=0.6m probes=4 settle=3
+.csparam vdd={vdd} vbl={vbl} reach={reach} probes={probes} settle={settle}
+.csparam level1={level1} level2={level2} level3={level3}
+
 * The decision is a difference of tens of microvolts on Y, below the default tolerances.
 .option klu reltol=1e-4
 .control
 set num_threads=1
-save v(vdde) v(shs) v(xpd.n1) v(xpd.n2) v(xpd.n3) v(xpd.cmp) v(xpd.xcmp.dec)
-tran 0.5n $&finish 0 0.2n
-echo "simulated past the end of the third window"
+save v(xpd.n1) v(xpd.n2) v(xpd.n3) v(xpd.xcmp.dec) v(xpd.xcmp.decb)
 
-* count the writes and the compares
-let vh = 0.5*v(vdde)[0]
-let nwr = v(xpd.n1) + v(xpd.n2) + v(xpd.n3)
-let npt = length(nwr)
-let above = nwr gt vh
-let ends = above[0,npt-2] and not(above[1,npt-1])
-let nwrite = floor(mean(ends)*length(ends) + 0.5)
-let above = v(xpd.cmp) gt vh
-let ends = above[0,npt-2] and not(above[1,npt-1])
-let ncmp = floor(mean(ends)*length(ends) + 0.5)
-echo "found $&nwrite writes and $&ncmp compares"
-let ok = 1
-if nwrite < 20 | ncmp < 20
-  let ok = 0
-end
+* lay out the writes: a settled start, then per level one jump and three probes per round
+let vh = 0.5*vdd
+let levels = vector(3)
+let levels[0] = level1
+let levels[1] = level2
+let levels[2] = level3
+let block = 3*probes + 1
+let nwrite = settle + 3*block + 1
+let value = vector(nwrite)
+let decision = vector(nwrite)
+let low = vector(9)
+let high = vector(9)
+let flips = vector(9)
+let center = 0
+let value[0] = vbl + level1
+let v0 = value[0]
+alter vsh dc = $&v0
+let tstop = 60e-9*nwrite + 100e-9
+let failed = 0
 
-* take each write's sample instant and the follower's source there
-let twr = vector(nwrite)
-let swr = vector(nwrite)
+* run write by write, stopping as each write opens and as it ends
+let cell = 1
+stop when v(xpd.n1) > $&vh
+tran 0.2n $&tstop 0 0.2n
 let j = 0
 while j < nwrite
-  let k = j + 1
-  let tx = -1
-  meas tran tx when nwr=vh fall=$&k > /dev/null
-  let sx = -1
-  meas tran sx find v(shs) at=$&tx > /dev/null
-  if tx < 0 | sx < 0
-    let ok = 0
+  delete all
+  if cell eq 1
+    stop when v(xpd.n1) < $&vh
   end
-  let twr[j] = tx
-  let swr[j] = sx
-  let j = j + 1
-end
+  if cell eq 2
+    stop when v(xpd.n2) < $&vh
+  end
+  if cell eq 3
+    stop when v(xpd.n3) < $&vh
+  end
+  resume
+  let last = length(time) - 1
+  if time[last] >= tstop - 1e-9
+    echo "compare: the run ended before write $&j closed"
+    let failed = 1
+    break
+  end
 
-* read each decision with its step, later minus earlier
-* The latch decides when CMP ends and holds DEC until the next CMP has begun.
-let ndec = ncmp - 1
-let ddec = vector(ndec)
-let step = vector(ndec)
-let late = vector(ndec)
-let i = 0
-let w = 0
-while i < ndec
-  let k = i + 1
-  let k2 = i + 2
-  let tr = -1
-  meas tran tr when v(xpd.cmp)=vh rise=$&k > /dev/null
-  let tn = -1
-  meas tran tn when v(xpd.cmp)=vh rise=$&k2 > /dev/null
-  let dx = -1
-  meas tran dx find v(xpd.xcmp.dec) at=$&tn > /dev/null
-  if tr < 0 | tn < 0 | dx < -0.5
-    let ok = 0
+  * read the decision on the last two samples, later minus earlier
+  let dec = v(xpd.xcmp.dec)[last]
+  let decb = v(xpd.xcmp.decb)[last]
+  let decision[j] = -1
+  if dec > vh & decb < vh
+    let decision[j] = 1
   end
-  while w < nwrite
-    if twr[w] > tr
-      break
-    end
-    let w = w + 1
+  if decb > vh & dec < vh
+    let decision[j] = 0
   end
-  let ddec[i] = dx gt vh
-  let late[i] = w - 1
-  let step[i] = 0
-  if w >= 2
-    let step[i] = 1000*(swr[w-1] - swr[w-2])
-  end
-  let i = i + 1
-end
 
-* find the threshold in each window, where the decisions turn from later larger to smaller
-* The step falls monotonically through a window, so the threshold lies between the n-th and
-* the next step, n being the number of compares judged later larger. Near the threshold the
-* simulator's own scatter of about 0.03 mV can flip a decision or two, which this count absorbs.
-* A compare belongs to a window when both its samples were taken settle or more into it.
-print step ddec > decisions.txt
-let starts = vector(3)
-let stops = vector(3)
-let starts[0] = start1 + settle
-let starts[1] = start2 + settle
-let starts[2] = start3 + settle
-let stops[0] = end1
-let stops[1] = end2
-let stops[2] = end3
-let level = vector(3)
-let level[0] = 1000*level1
-let level[1] = 1000*level2
-let level[2] = 1000*level3
-let thr = vector(3)
-let res = vector(3)
-let inwin = vector(ndec)
-let m = 0
-while m < 3
-  let n = 0
-  let nlarger = 0
-  let flips = 0
-  let first = -1
-  let last = -1
-  let i = 0
-  while i < ndec
-    let e = late[i] - 1
-    if e >= 0
-      if twr[e] > starts[m] & twr[late[i]] < stops[m]
-        let inwin[n] = step[i]
-        if first < 0
-          let first = ddec[i]
-        end
-        if last >= 0
-          if ddec[i] ne last
-            let flips = flips + 1
-          end
-        end
-        let last = ddec[i]
-        if ddec[i] eq 0
-          let nlarger = nlarger + 1
-        end
-        let n = n + 1
+  * narrow the bracket of the probe that this decision judged
+  let probe = j - 1
+  if probe >= settle
+    let m = floor((probe - settle)/block)
+    let slot = probe - settle - m*block
+    if slot > 0
+      if decision[j] < 0
+        echo "compare: no decision at write $&j"
+        let failed = 1
+      end
+      let idx = 3*m + probe - 3*floor(probe/3)
+      let step = value[probe] - value[probe - 1]
+      if decision[j] eq 1
+        let low[idx] = step
+        let flips[idx] = flips[idx] + 1
+      else
+        let high[idx] = step
       end
     end
-    let i = i + 1
   end
-  let lv = level[m]
-  if first ne 0 | last ne 1 | nlarger < 1 | nlarger >= n | flips > 5
-    echo "window at $&lv mV: $&n compares, $&flips flips, first decision $&first, last $&last, no threshold"
-    let ok = 0
-  else
-    let thr[m] = 0.5*(inwin[nlarger-1] + inwin[nlarger])
-    let res[m] = inwin[nlarger-1] - inwin[nlarger]
-    let tv = thr[m]
-    let rv = res[m]
-    echo "window at $&lv mV: threshold $&tv mV from $&n compares with $&flips flips, steps $&rv mV apart there"
+
+  * choose the next sample
+  let next = j + 1
+  if next < nwrite
+    let value[next] = value[j]
+    if next >= settle
+      let m = floor((next - settle)/block)
+      if m > 2
+        let m = 2
+      end
+      let slot = next - settle - m*block
+      if slot eq 0
+        let value[next] = vbl + levels[m]
+        let lv = 1000*levels[m]
+        echo "compare: level $&lv mV from write $&next"
+      end
+      if slot eq 1
+        if m > 0
+          let center = 0
+          let p = 0
+          while p < 3
+            let center = center + (low[3*m - 3 + p] + high[3*m - 3 + p])/6
+            let p = p + 1
+          end
+        end
+        let p = 0
+        while p < 3
+          let low[3*m + p] = center - reach
+          let high[3*m + p] = center + reach
+          let flips[3*m + p] = 0
+          let p = p + 1
+        end
+      end
+      if slot > 0 & next < nwrite - 1
+        let idx = 3*m + next - 3*floor(next/3)
+        let value[next] = value[j] + 0.5*(low[idx] + high[idx])
+      end
+    end
+    let vnext = value[next]
+    alter vsh dc = $&vnext
   end
+
+  * wait for the next write to open
+  let cell = cell + 1
+  if cell > 3
+    let cell = 1
+  end
+  delete all
+  if cell eq 1
+    stop when v(xpd.n1) > $&vh
+  end
+  if cell eq 2
+    stop when v(xpd.n2) > $&vh
+  end
+  if cell eq 3
+    stop when v(xpd.n3) > $&vh
+  end
+  if next < nwrite
+    resume
+  end
+  let j = j + 1
+end
+let tend = time[length(time) - 1]
+echo "compare: $&j writes simulated up to $&tend s"
+
+* take each pair's threshold as the middle of its last bracket
+* A bracket that never saw both decisions has no threshold within reach.
+let thr = vector(3)
+let spread = vector(3)
+let m = 0
+while m < 3 & failed eq 0
+  let lo3 = vector(3)
+  let p = 0
+  while p < 3
+    let idx = 3*m + p
+    if flips[idx] eq 0 | flips[idx] eq probes
+      let lv = 1000*levels[m]
+      echo "compare: pair $&p at $&lv mV saw one decision only, no threshold within reach"
+      let failed = 1
+    end
+    let lo3[p] = 500*(low[idx] + high[idx])
+    let p = p + 1
+  end
+  let thr[m] = mean(lo3)
+  let spread[m] = vecmax(lo3) - vecmin(lo3)
+  let tv = thr[m]
+  let sv = spread[m]
+  let lv = 1000*levels[m]
+  echo "compare: level $&lv mV, threshold $&tv mV, pairs $&sv mV apart"
   let m = m + 1
 end
 
 * fit th = offset + g * level and print the figures
-if ok > 0
-  let threshold_40 = thr[0]
-  let threshold_150 = thr[1]
-  let threshold_290 = thr[2]
-  echo "threshold_40_mv = $&threshold_40"
-  echo "threshold_150_mv = $&threshold_150"
-  echo "threshold_290_mv = $&threshold_290"
-  let lm = mean(level)
+if failed eq 0
+  let threshold_40_mv = thr[0]
+  let threshold_150_mv = thr[1]
+  let threshold_290_mv = thr[2]
+  let pair_spread_mv = vecmax(spread)
+  echo "threshold_40_mv = $&threshold_40_mv"
+  echo "threshold_150_mv = $&threshold_150_mv"
+  echo "threshold_290_mv = $&threshold_290_mv"
+  echo "pair_spread_mv = $&pair_spread_mv"
+  let lm = 1000*mean(levels)
   let tm = mean(thr)
-  let g = mean((level - lm)*(thr - tm))/mean((level - lm)*(level - lm))
-  let offset = abs(tm - g*lm)
-  let gain = abs(g)*100
-  echo "offset_mv = $&offset"
-  echo "gain_mismatch_pct = $&gain"
+  let lx = 1000*levels - lm
+  let g = mean(lx*(thr - tm))/mean(lx*lx)
+  let offset_mv = abs(tm - g*lm)
+  let gain_mismatch_pct = abs(g)*100
+  echo "offset_mv = $&offset_mv"
+  echo "gain_mismatch_pct = $&gain_mismatch_pct"
+  echo "compare: targets 0.15 mV and 0.2 %, stretch 0.05 mV and 0.05 %"
 else
-  echo "compare failed: a window has no single flip, or a measure found no event"
+  echo "compare failed: a pair has no threshold within reach, a decision is missing, or the run ended early"
 end
 .endc
 .end
