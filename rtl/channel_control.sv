@@ -1,4 +1,4 @@
-// channel_control: enable latch, RESET interlock, reset sequence
+// channel_control: enable latch, RESET interlock, reset sequence, FLAG delay
 
 `timescale 1ns/1ps
 
@@ -19,15 +19,22 @@ module channel_control (
     localparam int SWITCH_PHASES = 4;
     localparam int SEQUENCE_PHASES = 12;
     localparam int BLANK_PHASES = 4;
+    localparam int FLAG_STROBES = 3;
 
-    logic       request;
-    logic       start;
-    logic       done;
-    logic       count_clear;
-    logic [3:0] count;
-    logic [2:0] blank_count;
+    logic                    request;
+    logic                    start;
+    logic                    count_clear;
+    logic [3:0]              count;
+    logic                    switch_open;
+    logic                    done;
+    logic                    blank_clear;
+    logic [2:0]              blank_count;
+    logic                    flag_clear;
+    logic [FLAG_STROBES-1:0] flag_count;
 
     // accept RESET edges only while HIT is low
+    // done clears request, and request low clears the count and done in turn, so the clear lasts
+    // until request has fallen. Yosys reports this self-timed end of the sequence as logic loops.
     always_ff @(posedge reset or posedge done)
         if (done)
             request <= 1'b0;
@@ -52,7 +59,18 @@ module channel_control (
         else if (count != SEQUENCE_PHASES[3:0])
             count <= count + 4'd1;
 
-    assign done = request && (count == SEQUENCE_PHASES[3:0]);
+    // register the decoded counts
+    // Several count bits change on one STROBE, so a decode of the count itself can glitch.
+    always_ff @(posedge strobe or posedge count_clear)
+        if (count_clear) begin
+            switch_open <= 1'b0;
+            done        <= 1'b0;
+        end else begin
+            if (count == SWITCH_PHASES[3:0] - 4'd1)
+                switch_open <= 1'b1;
+            if (count == SEQUENCE_PHASES[3:0] - 4'd1)
+                done <= 1'b1;
+        end
 
     // set on HIT, cleared by the sequence
     always_ff @(posedge hit or posedge request)
@@ -64,17 +82,29 @@ module channel_control (
     // ignore the decisions of the first four phases
     // The first two read a cell written before the event, and the third the cell written in the
     // first phase after the wake, while the transconductor's mirror is still settling.
-    always_ff @(posedge strobe or negedge enable)
-        if (!enable)
+    assign blank_clear = !enable || request;
+
+    always_ff @(posedge strobe or posedge blank_clear)
+        if (blank_clear)
             blank_count <= '0;
         else if (blank_count != BLANK_PHASES[2:0])
             blank_count <= blank_count + 3'd1;
 
+    // raise FLAG on the third STROBE after PEAK
+    // The count is a thermometer, so that one bit moves on each STROBE and FLAG cannot glitch.
+    assign flag_clear = !peak || !enable || request;
+
+    always_ff @(posedge strobe or posedge flag_clear)
+        if (flag_clear)
+            flag_count <= '0;
+        else
+            flag_count <= {flag_count[FLAG_STROBES-2:0], 1'b1};
+
     assign blank          = (blank_count != BLANK_PHASES[2:0]);
     assign hold_on        = enable;
     assign reset_sequence = request;
-    assign flag           = peak && enable && !request;
-    assign clamp          = flag || request;
-    assign csa_reset      = request && (count < SWITCH_PHASES[3:0]);
+    assign flag           = flag_count[FLAG_STROBES-1] && enable && !request;
+    assign clamp          = (peak && enable) || request;
+    assign csa_reset      = request && !switch_open;
 
 endmodule
