@@ -189,7 +189,7 @@ VRS RESETB 0 PWL(0 {vdd} 19.5n {vdd} 20.5n 0 39.5n 0 40.5n {vdd} 759.5n {vdd} 76
 XRS RESETB 0 0 VDDD VDDD RESET sky130_fd_sc_hd__inv_1
 
 * pd_core and its control
-XPD VDDE 0 IBC VOS ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE pd_core
+XPD VDDE 0 IBC VOS ENABLE SEQUENCE BLANK FLAG SHOUT VOUT VI PEAK STROBE pd_core
 XCTL VDDD 0 HIT RESET PEAK STROBE ENABLE HOLD_ON FLAG CLAMP CSA_RESET SEQUENCE BLANK channel_control
 
 .option klu

@@ -14,7 +14,7 @@ XTRM VDDA VSS IB_TRIM TRIM2 TRIM1 TRIM0 TRIMP TRIMN trim_dac
 
 * peak detector and read-back
 * The hold buffer follows SHOUT until PEAK, then servos VI to VBL, where the read-back balances.
-XPD VDDE VSS IB_PD VBL ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE pd_core
+XPD VDDE VSS IB_PD VBL ENABLE SEQUENCE BLANK FLAG SHOUT VOUT VI PEAK STROBE pd_core
 XHB VDDE VSS IB_HB HOLD_EN PEAK SHOUT VBL VI VOUT VOUT hold_buffer
 
 * park VOUT on VBL between events

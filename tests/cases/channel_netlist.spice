@@ -3,7 +3,7 @@
 XCSA VDDA VSS IB_CSA IN CSAOUT CSA_RESET csa
 XSHA VDDA VSS IB_SHA VBL CSAOUT SHOUT CLAMP shaper
 XDIS VDDA VSS IB_DIS SHOUT VTHR TRIMP TRIMN HIT discriminator
-XPD VDDE VSS IB_PD VBL ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE pd_core
+XPD VDDE VSS IB_PD VBL ENABLE SEQUENCE BLANK FLAG SHOUT VOUT VI PEAK STROBE pd_core
 XCTL VDDD VSS HIT RESET PEAK STROBE ENABLE HOLD_ON FLAG CLAMP CSA_RESET SEQUENCE BLANK channel_control
 CWHT HIT VSS 8f
 .ends channel
