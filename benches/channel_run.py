@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Channel bench: run every function case of the whole channel and judge it from its waveforms."""
 
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -9,12 +10,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from julpeak.decks import Session  # noqa: E402
+from julpeak.decks import run_shared  # noqa: E402
 from julpeak.measure import MeasureError, crossing, edges, high_at, read_waveforms, value_at  # noqa: E402
-from julpeak.schedule import (BASELINE, CLEAR_NS, FLAG_LIMIT_NS, LONE, RACE_NS, READ_AFTER_NS, TAIL_NS,  # noqa: E402
-                              channel_decks, channel_groups, race_deck)
+from julpeak.schedule import (AFTER_PEAK_STROBES, AFTER_SEQUENCE_NS, BASELINE, CLEAR_NS, FLAG_LIMIT_NS,  # noqa: E402
+                              FLAG_STROBES, LONE, RACE_NS, READ_AFTER_NS, TAIL_NS, channel_decks, channel_order,
+                              race_deck)
 
-NAMES = ["flag", "hold_on", "hit", "peak", "vout", "shout", "reset", "sequence", "enable",
+NAMES = ["flag", "hold_on", "hit", "peak", "strobe", "vout", "shout", "reset", "sequence", "enable",
          "g1", "g2", "g3", "rd1", "rd2", "rd3", "n1", "n2", "n3"]
 ARMED = ["flag", "enable", "sequence"]
 NS = 1e-9
@@ -26,6 +28,7 @@ AFTER_OVERLOAD_PCT = 0.5
 RACE_TOLERANCE_NS = 0.5
 RANGE_FC = (1.0, 7.0)
 FLAG_ALONE_NS = 1.0
+PROCESSES = 2  # ngspice processes that share the runs
 PENDING = "pending"  # a baseline that the baseline runs will give, so the frozen-node check waits
 
 
@@ -41,6 +44,7 @@ class Case:
         self.reading = None
         self.frozen_pct = float("nan")
         self.exercised = False
+        self.strobes = None
 
     def fail(self, text):
         self.faults.append(text)
@@ -122,6 +126,9 @@ def judge_hold(case, wave, logic, clear_rise):
     if peak is None:
         case.fail("no PEAK before FLAG")
         return
+    strobes = len(edges(t, wave["strobe"], logic, after=peak, before=flag))
+    if strobes != FLAG_STROBES:
+        case.fail(f"FLAG rose on STROBE {strobes} after PEAK, not on STROBE {FLAG_STROBES}")
     cell = frozen_cell(wave, flag + 5 * NS, logic)
     if cell is None:
         case.fail("not exactly one cell read at FLAG")
@@ -156,6 +163,26 @@ def judge_caught(case, wave, logic, clear_rise):
         case.reading = value_at(t, wave["vout"], flag + READ_AFTER_NS * NS) - value_at(t, wave["shout"], case.event.time_ns * NS)
 
 
+def judge_dropped(case, wave, logic, clear_rise):
+    """An event whose RESET edge came between PEAK and FLAG: accepted, and no FLAG until the next charge."""
+    t = wave["time"]
+    t0 = case.event.time_ns * NS
+    peak = crossing(t, wave["peak"], logic, after=t0, before=clear_rise)
+    if peak is None:
+        case.fail("no PEAK before the RESET edge, so the case did not run")
+        return
+    case.strobes = len(edges(t, wave["strobe"], logic, after=peak, before=clear_rise))
+    if not AFTER_PEAK_STROBES <= case.strobes < FLAG_STROBES:
+        case.fail(f"the RESET edge came {case.strobes} STROBEs after PEAK, so the case did not run")
+    if value_at(t, wave["sequence"], clear_rise + 5 * NS) < logic:
+        case.fail("the RESET edge between PEAK and FLAG started no sequence")
+    stop = min(case.stop, t[-1])
+    if crossing(t, wave["flag"], logic, after=t0, before=stop) is not None:
+        case.fail("FLAG rose after a RESET edge accepted between PEAK and FLAG")
+    if value_at(t, wave["sequence"], stop) > logic:
+        case.fail("the sequence had not ended when the next charge came")
+
+
 def judge_cleared(case, wave, logic, clear_rise):
     t = wave["time"]
     stop = min(case.stop, t[-1])
@@ -188,6 +215,8 @@ def judge(case, logic, cases):
 
     if event.expect == "hold":
         judge_caught(case, wave, logic, clear_rise)
+    elif event.expect == "dropped":
+        judge_dropped(case, wave, logic, clear_rise)
     else:
         flag = crossing(t, wave["flag"], logic, after=t0, before=case.stop)
         if flag is not None and flag < clear_rise:
@@ -204,9 +233,16 @@ def judge(case, logic, cases):
         case.exercised = (hit_rise is not None and hit_fall is not None and edge is not None
                           and hit_fall < edge and (flag is None or edge < flag))
 
+    if event.case == "after_sequence":
+        fall = crossing(t, wave["sequence"], logic, after=(t0 - 100 * NS), before=t0, rising=False)
+        if fall is None or t0 - fall > 2 * AFTER_SEQUENCE_NS * NS:
+            case.fail("the charge did not come right after a sequence, so the case did not run")
+
     if event.case == "after_overload":
-        lone = next(c for c in cases if c.event.case == "full")
-        overload = next(c for c in cases if c.event.case == "overload")
+        lone = next((c for c in cases if c.event.case == "full"), None)
+        overload = next((c for c in cases if c.event.case == "overload"), None)
+        if lone is None or overload is None:
+            return
         quiet_from = overload.event.resets[-1][0] * NS + 300 * NS
         if crossing(t, wave["hit"], logic, after=quiet_from, before=t0) is not None:
             case.fail("HIT between the overload's RESET and the next charge")
@@ -232,11 +268,44 @@ def clear_edge(deck, wave, logic):
     return scheduled if abs(found[0] / NS - scheduled) < 1.0 else found[0] / NS
 
 
+def placed_cases(deck, wave, logic):
+    """The events of a run as it placed them, each with its clearing edge and the end of its case, in ns.
+
+    A run that places its RESET after PEAK also places its second charge after the sequence, so
+    both are read from the saved RESET and SEQUENCE.
+    """
+    if not deck.after_peak:
+        stops = [event.time_ns for event in deck.events[1:]] + [deck.stop_ns]
+        clears = [event.resets[-1][0] for event in deck.events[:-1]] + [clear_edge(deck, wave, logic)]
+        return list(zip(deck.events, clears, stops))
+    t = wave["time"]
+    first, second = deck.events
+    found = edges(t, wave["reset"], logic, after=(first.time_ns + 0.5) * NS)
+    if not found:
+        raise MeasureError(f"{deck.name}: no RESET edge after the first charge")
+    edge = found[0]
+    fall = crossing(t, wave["sequence"], logic, after=edge, rising=False)
+    arrival = second.time_ns if fall is None else round(fall / NS + AFTER_SEQUENCE_NS, 3)
+    later = [moment for moment in found[1:] if moment > arrival * NS]
+    clear = later[-1] / NS if later else second.resets[-1][0]
+    placed = dataclasses.replace(second, time_ns=arrival, resets=[(clear, clear + 20)])
+    return [(first, edge / NS, arrival), (placed, clear, min(deck.stop_ns, clear + CLEAR_NS + TAIL_NS))]
+
+
+def baseline_moment(deck, wave, logic):
+    """The moment in ns at which the run's cells hold the baseline that a finished sequence wrote, or None."""
+    if deck.after_peak:
+        return placed_cases(deck, wave, logic)[1][0].time_ns - 1.0
+    return deck.baseline_ns
+
+
 def load(deck, path, logic):
     wave = read_waveforms(path, NAMES)
     stop_ns = deck.stop_ns
     if deck.clear_after_flag_ns is not None:
         stop_ns = min(stop_ns, clear_edge(deck, wave, logic) + CLEAR_NS + TAIL_NS)
+    if deck.after_peak:
+        stop_ns = placed_cases(deck, wave, logic)[-1][2]
     if wave["time"][-1] < stop_ns * NS * 0.999:
         raise MeasureError(f"{deck.name}: the run ended before the schedule")
     if high := high_at(wave, ARMED, START_NS * NS, logic):
@@ -248,11 +317,12 @@ def cell_baseline(decks, waves, logic, report=False):
     """The median cell gate over the runs that mark a baseline moment, or None."""
     levels = []
     for deck, wave in zip(decks, waves):
-        if deck.baseline_ns is not None:
-            level = baseline_gate(wave, deck.baseline_ns * NS, logic)
+        moment = baseline_moment(deck, wave, logic)
+        if moment is not None:
+            level = baseline_gate(wave, moment * NS, logic)
             if report:
                 state = "no finished reset sequence" if level is None else f"{level * 1e3:.3f} mV"
-                print(f"channel: cell baseline in {deck.name} at {deck.baseline_ns:g} ns: {state}")
+                print(f"channel: cell baseline in {deck.name} at {moment:g} ns: {state}")
             if level is not None:
                 levels.append(level)
     return float(np.median(levels)) if levels else None
@@ -264,9 +334,7 @@ def judge_runs(decks, waves, logic, baseline):
     flag_alone_ns = 0.0
     for deck, wave in zip(decks, waves):
         t = wave["time"]
-        stops = [e.time_ns for e in deck.events[1:]] + [deck.stop_ns]
-        clears = [None] * (len(deck.events) - 1) + [clear_edge(deck, wave, logic)]
-        cases += [Case(event, stop * NS, wave, baseline, clear) for event, stop, clear in zip(deck.events, stops, clears)]
+        cases += [Case(event, stop * NS, wave, baseline, clear) for event, clear, stop in placed_cases(deck, wave, logic)]
 
         # FLAG is never high while HOLD_ON is low
         both = (wave["flag"] > logic) & (wave["hold_on"] < logic)
@@ -281,6 +349,8 @@ def report_cases(cases):
     for case in cases:
         state = "ok" if not case.faults else "FAIL " + "; ".join(case.faults)
         extra = f", FLAG at {case.flag_ns:.1f} ns, VOUT {case.reading * 1e3:.2f} mV" if case.flag_ns and case.reading else ""
+        if case.strobes is not None:
+            extra += f", RESET edge {case.strobes} STROBE{'s' if case.strobes != 1 else ''} after PEAK"
         print(f"case {case.event.case} ({case.event.charge_fc:g} fC){extra}: {state}")
 
 
@@ -298,7 +368,7 @@ def report_lone(cases):
 
 
 def stop_early(cases, flag_alone_ns, remaining):
-    """Report a failed group and the runs that it leaves out; function_ok is then 0."""
+    """Report a failed case and the runs that it leaves out; function_ok is then 0."""
     report_cases(cases)
     failed = [case.event.case for case in cases if case.faults]
     why = f"case {', '.join(failed)} failed" if failed else f"FLAG was high for {flag_alone_ns:.3f} ns while HOLD_ON was low"
@@ -313,35 +383,42 @@ def stop_early(cases, flag_alone_ns, remaining):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     logic = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
-    groups = channel_groups(channel_decks())
-    planned = sum(len(group) for group in groups) + 1
-    print(f"channel: {planned - 1} runs and the race in {folder}, in {len(groups) + 1} groups", flush=True)
+    queue = channel_order(channel_decks())
+    planned = len(queue) + 1
+    print(f"channel: {planned - 1} runs and the race in {folder}, in {PROCESSES} ngspice processes", flush=True)
 
     decks, waves = [], []
-    with Session("channel", NAMES, folder, planned) as session:
-        for index, group in enumerate(groups):
-            waves += [load(deck, path, logic) for deck, path in zip(group, session.run(group))]
-            decks += group
+    verdict = {}
 
-            # time the race from the typical case, which runs the same charge from the same start
-            if index == 0:
-                typical = next(k for k, deck in enumerate(decks) if deck.name == "typical")
-                charge = decks[typical].events[0].time_ns * NS
-                hit = crossing(waves[typical]["time"], waves[typical]["hit"], logic, after=charge)
-                race = "reset_at_hit" if hit is None else race_deck(hit / NS)
-                if hit is not None:
-                    print(f"channel: typical HIT at {hit / NS - decks[typical].events[0].time_ns:.1f} ns after charge, "
-                          f"race edge {RACE_NS:g} ns later", flush=True)
-                groups.insert(2, [race])
+    def finished(deck, path):
+        """Judge every run so far as each ends, and stop the bench at the first failed case."""
+        waves.append(load(deck, path, logic))
+        decks.append(deck)
 
-            # judge every run so far, the frozen nodes only once the baseline runs have given their level
-            baseline = cell_baseline(decks, waves, logic) if any(deck.name in BASELINE for deck in decks) else PENDING
-            cases, flag_alone_ns = judge_runs(decks, waves, logic, baseline)
-            if any(case.faults for case in cases) or flag_alone_ns >= FLAG_ALONE_NS:
-                stop_early(cases, flag_alone_ns, [deck for later in groups[index + 1:] for deck in later])
-                return
-            if index == 0 and hit is None:
+        # time the race from the typical case, which runs the same charge from the same start
+        if deck.name == "typical":
+            charge = deck.events[0].time_ns * NS
+            hit = crossing(waves[-1]["time"], waves[-1]["hit"], logic, after=charge)
+            if hit is None:
                 raise MeasureError("typical: no HIT, so the race case cannot be timed")
+            print(f"channel: typical HIT at {hit / NS - deck.events[0].time_ns:.1f} ns after charge, "
+                  f"race edge {RACE_NS:g} ns later", flush=True)
+            queue.insert(0, race_deck(hit / NS))
+
+        # judge the frozen nodes only once the baseline runs have given their level
+        done = {deck.name for deck in decks}
+        baseline = cell_baseline(decks, waves, logic) if set(BASELINE) <= done else PENDING
+        cases, flag_alone_ns = judge_runs(decks, waves, logic, baseline)
+        if any(case.faults for case in cases) or flag_alone_ns >= FLAG_ALONE_NS:
+            verdict["failed"] = (cases, flag_alone_ns)
+            return False
+        return True
+
+    left = run_shared("channel", NAMES, folder, queue, finished, PROCESSES, planned)
+    if "failed" in verdict:
+        stop_early(*verdict["failed"], left + ([] if any(deck.name == "reset_at_hit" for deck in decks + left)
+                                               else ["reset_at_hit"]))
+        return
 
     # judge the whole bench
     baseline = cell_baseline(decks, waves, logic, report=True)

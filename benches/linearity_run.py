@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from julpeak.decks import Session  # noqa: E402
 from julpeak.measure import (MeasureError, crossing, error_pct_of_reading, fit_line, high_at,  # noqa: E402
                              read_waveforms, value_at)
-from julpeak.schedule import READ_AFTER_NS, linearity_decks  # noqa: E402
+from julpeak.schedule import FLAG_LIMIT_NS, READ_AFTER_NS, linearity_decks  # noqa: E402
 
 NAMES = ["flag", "vout", "shout", "enable", "sequence"]
 ARMED = ["flag", "enable", "sequence"]
@@ -19,18 +19,21 @@ START_NS = 0.5
 
 
 def reading(deck, path, logic):
-    """VOUT 50 ns after FLAG against the follower's baseline, and the FLAG delay in ns."""
+    """VOUT 50 ns after FLAG against the follower's baseline, and the FLAG delay in ns.
+
+    Without a FLAG in time, VOUT is read 50 ns after the FLAG limit, as a reader that waits no
+    longer would, and the delay is None.
+    """
     event = deck.events[0]
     wave = read_waveforms(path, NAMES)
     t = wave["time"]
     t0 = event.time_ns * NS
     if high := high_at(wave, ARMED, START_NS * NS, logic):
         raise MeasureError(f"{event.charge_fc:g} fC: {', '.join(high).upper()} high at the start, so the channel did not start armed")
-    flag = crossing(t, wave["flag"], logic, after=t0)
-    if flag is None or flag + READ_AFTER_NS * NS > t[-1]:
-        raise MeasureError(f"{event.charge_fc:g} fC: no FLAG in time to read VOUT, so no line can be fitted and the later charges were not run")
-    value = value_at(t, wave["vout"], flag + READ_AFTER_NS * NS) - value_at(t, wave["shout"], t0)
-    return value, (flag - t0) / NS
+    flag = crossing(t, wave["flag"], logic, after=t0, before=t0 + FLAG_LIMIT_NS * NS)
+    read = (t0 + FLAG_LIMIT_NS * NS if flag is None else flag) + READ_AFTER_NS * NS
+    value = value_at(t, wave["vout"], read) - value_at(t, wave["shout"], t0)
+    return value, None if flag is None else (flag - t0) / NS
 
 
 def main():
@@ -39,19 +42,27 @@ def main():
     decks = linearity_decks()
     print(f"linearity: {len(decks)} events in {folder}", flush=True)
 
-    # read each event as it ends, so that a channel without FLAG stops the bench at once
-    charges, readings = [], []
+    # read each event as it ends
+    charges, readings, missing = [], [], []
     with Session("linearity", NAMES, folder, len(decks)) as session:
         for deck in decks:
             path, = session.run([deck])
             value, delay = reading(deck, path, logic)
             charges.append(deck.events[0].charge_fc)
             readings.append(value)
-            print(f"linearity: {charges[-1]:.1f} fC reads {value * 1e3:.3f} mV, FLAG {delay:.1f} ns after charge", flush=True)
+            if delay is None:
+                missing.append(charges[-1])
+                print(f"linearity: {charges[-1]:.1f} fC gave no FLAG within {FLAG_LIMIT_NS:g} ns, VOUT read "
+                      f"{FLAG_LIMIT_NS + READ_AFTER_NS:g} ns after charge: {value * 1e3:.3f} mV", flush=True)
+            else:
+                print(f"linearity: {charges[-1]:.1f} fC reads {value * 1e3:.3f} mV, FLAG {delay:.1f} ns after charge", flush=True)
 
     slope, intercept = fit_line(charges, readings)
     print(f"gain_mv_per_fc = {slope * 1e3:.4f}")
     print(f"intercept_mv = {intercept * 1e3:.4f}")
+    print(f"charges_without_flag = {len(missing)}")
+    if missing:
+        print(f"linearity: no FLAG at {', '.join(f'{q:.1f}' for q in missing)} fC, so the error below includes readings taken at the FLAG limit")
     print(f"peak_error_pct = {error_pct_of_reading(charges, readings):.4f}")
 
 

@@ -4,11 +4,13 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from pathlib import Path
 
 from .measure import MeasureError
-from .schedule import CLEAR_NS, PULSE_NS, READ_AFTER_NS, TAIL_NS, Schedule
+from .schedule import (AFTER_PEAK_STROBES, AFTER_SEQUENCE_NS, CLEAR_AFTER_FLAG_NS, CLEAR_NS, PULSE_NS,
+                       READ_AFTER_NS, TAIL_NS, Schedule)
 
 ROOT = Path(__file__).resolve().parent.parent
 # the kit's cells as decks name them, so that ngspice takes the kit from the environment
@@ -26,6 +28,7 @@ PROBES = {
     "hold_on": "v(xch.hold_on)",
     "enable": "v(xch.enable)",
     "sequence": "v(xch.sequence)",
+    "clock_sequence": "v(xch.xpd.sequence)",
     "peak": "v(xch.peak)",
     "strobe": "v(xch.strobe)",
     "shout": "v(xch.shout)",
@@ -45,8 +48,13 @@ PROBES = {
 
 # Registers of channel_control that keep their state while the channel is idle, so the
 # operating point alone cannot choose it. With these low, every other register is held
-# clear by its own asynchronous reset, and so are the PEAK latch and the phase clock.
+# clear by its own asynchronous reset, and so are the PEAK latch, the phase clock and the
+# sequence hold in pd_core.
 ARMED_REGISTERS = ("reset_sequence", "start", "enable")
+
+# The comparator's decision latch is the one bistable of pd_core that nothing clears while
+# idle, and an operating point can leave it at its balance point. It is set to "not smaller".
+ARMED_LATCH = {"xch.xpd.xcmp.oa": "{vdd}", "xch.xpd.xcmp.ob": "0"}
 
 # storage of the kit's dfrtp_1: the slave latch follows Q, the node after it drives Q's inverter
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
@@ -200,7 +208,8 @@ def check_flop(kit_text):
 
 
 def armed_ic(control_text, instance="xch.xctl"):
-    """An .ic line that powers the control up idle and armed, every register of ARMED_REGISTERS low.
+    """An .ic line that powers the control up idle and armed, every register of ARMED_REGISTERS low,
+    and the comparator's decision latch decided.
 
     The flops are found in the generated control netlist, which names each after its output
     net (XQ_<port> for a port, XQ_n_<register> for an inner register).
@@ -222,19 +231,43 @@ def armed_ic(control_text, instance="xch.xctl"):
         if cell != FLOP:
             raise MeasureError(f"register {register} is a {cell}, and the armed state knows only {FLOP}")
         nodes += [f"v({instance}.{name}.{FLOP_SLAVE})=0", f"v({instance}.{name}.{FLOP_SLAVE_BAR})={{vdd}}"]
+    if instance == "xch.xctl":
+        nodes += [f"v({node})={value}" for node, value in ARMED_LATCH.items()]
     return ".ic " + " ".join(nodes)
 
 
 def armed_block(control_text):
-    return f"""* start idle and armed
-* The cells start empty from the operating point, not at the baseline that a reset sequence
-* writes. The blanking of the first decisions covers them, as it covers old cells.
+    return f"""* start idle and armed, every flop and latch set
+* The floating nodes start where the operating point leaves them, as after a long idle: the
+* cells empty, the cascode gate line and the comparator's memories low. The blanking of the
+* first decisions covers the cells, as it covers old cells.
 {armed_ic(control_text)}
 """
 
 
 def alter_pwl(source, points):
     return f"alter @{source}[pwl] = [ " + " ".join(points) + " ]"
+
+
+def tran_line(schedule):
+    """The run's transient. It gives no maximum step, so the step limit is STEP_NS and can be lifted by nostepsizelimit."""
+    return f"tran {STEP_NS:g}n {schedule.stop_ns:g}n"
+
+
+def resume_to(moment):
+    return ["delete all", f"stop when time > $&{moment}", "resume"]
+
+
+def hold_lines(flag, clear, end):
+    """Run from FLAG to the read in fine steps, through the hold with the step limit lifted, and to end in fine steps.
+
+    flag, clear and end name vectors of the FLAG time, the clearing edge and the run's end. The
+    clock is stopped from FLAG on, so the hold costs few steps. The limit comes back 10 ns
+    before the clearing edge.
+    """
+    return [f"let read_end = {flag} + {READ_AFTER_NS + 10:g}n", f"let hold_end = {clear} - 10n",
+            *resume_to("read_end"), "set nostepsizelimit", *resume_to("hold_end"), "unset nostepsizelimit",
+            *resume_to(end)]
 
 
 def after_hit_lines(schedule, probes, vdd):
@@ -250,7 +283,7 @@ def after_hit_lines(schedule, probes, vdd):
     level = f"{vdd / 2:g}"
     pwl = "[ " + " ".join(reset_pwl(schedule, f"{vdd:g}", ("edge", "back"))) + " ]"
     return [f"stop when {PROBES['hit']} > {level}",
-            f"tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n",
+            tran_line(schedule),
             "let halted = time[length(time) - 1]",
             f"if halted < {schedule.stop_ns * 1e-9:g}",
             "  delete all",
@@ -276,8 +309,8 @@ def flag_clear_lines(schedule, probes, vdd):
     """Run to the last charge's FLAG and move the last RESET pulse to clear_after_flag_ns after it, then end the run
     CLEAR_NS plus TAIL_NS after that edge.
 
-    The scheduled pulse stays when the placed one would not come before it, when FLAG comes before
-    an earlier pulse has ended, or when no FLAG comes.
+    The scheduled pulse stays when the placed one would not come before it or after the end of an
+    earlier pulse, or when no FLAG comes.
     """
     if PROBES["flag"] not in probes.split() or PROBES["reset"] not in probes.split():
         raise MeasureError(f"{schedule.name}: a RESET placed after FLAG needs FLAG and RESET saved")
@@ -294,23 +327,21 @@ def flag_clear_lines(schedule, probes, vdd):
     level = f"{vdd / 2:g}"
     pwl = "[ " + " ".join(reset_pwl(schedule, f"{vdd:g}", last=("clear", "back"))) + " ]"
     return [f"stop when time > {charge * 1e-9:g}",
-            f"tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n",
+            tran_line(schedule),
             "let halted = time[length(time) - 1]",
             f"if halted < {schedule.stop_ns * 1e-9:g}",
             "  delete all",
             f"  stop when v(flag) > {level}",
             "  resume",
             "  let halted = time[length(time) - 1]",
-            f"  if halted < {latest * 1e-9:g} & halted > {earliest * 1e-9:g}",
+            f"  if halted < {latest * 1e-9:g} & halted > {(earliest - after) * 1e-9:g}",
             f"    let cleara = halted + {after - 0.5:g}n",
             f"    let clearb = halted + {after + 0.5:g}n",
             f"    let backa = halted + {after + width - 0.5:g}n",
             f"    let backb = halted + {after + width + 0.5:g}n",
             f"    let run_end = halted + {after + CLEAR_NS + TAIL_NS:g}n",
             f"    alter @vrs[pwl] = {pwl}",
-            "    delete all",
-            "    stop when time > $&run_end",
-            "    resume",
+            *(f"    {line}" for line in hold_lines("halted", "cleara", "run_end")),
             "  else",
             f"    if halted < {schedule.stop_ns * 1e-9:g}",
             "      delete all",
@@ -320,22 +351,114 @@ def flag_clear_lines(schedule, probes, vdd):
             "end"]
 
 
+def charge_points(event, start):
+    """One charge's trapezoid as PWL points from the control-language vector start, in s."""
+    amps = event.charge_fc * 1e-15 / ((PULSE_NS - 1.0) * 1e-9)
+    shape = ((0.0, 0.0), (1.0, amps), (PULSE_NS - 1.0, amps), (PULSE_NS, 0.0))
+    names = [f"{start}{index}" for index in range(len(shape))]
+    lets = [f"let {name} = {start} + {offset:g}n" for name, (offset, _) in zip(names, shape)]
+    return lets, [f"$&{name} {value:.6g}" for name, (_, value) in zip(names, shape)]
+
+
+def after_peak_lines(schedule, probes, vdd):
+    """Place a RESET edge between PEAK and FLAG, the second charge right after its sequence, and the clear after that charge's FLAG.
+
+    The run halts at PEAK, at the next AFTER_PEAK_STROBES STROBEs and, if HIT is still high, at
+    its fall, and places the edge 1 ns later while FLAG is low. It adds the second charge
+    AFTER_SEQUENCE_NS after SEQUENCE falls, places the clearing edge CLEAR_AFTER_FLAG_NS after
+    that charge's FLAG and ends CLEAR_NS plus TAIL_NS after it. A step that never comes, such as
+    PEAK, leaves the schedule's own pulses and its first charge alone.
+    """
+    needed = ("flag", "reset", "hit", "peak", "strobe", "sequence")
+    if any(PROBES[name] not in probes.split() for name in needed):
+        raise MeasureError(f"{schedule.name}: a RESET placed after PEAK needs {', '.join(needed).upper()} saved")
+    if len(schedule.events) != 2:
+        raise MeasureError(f"{schedule.name}: a RESET placed after PEAK needs two charges, the second after the sequence")
+    first, second = schedule.events
+    level = f"{vdd / 2:g}"
+    stop = f"{schedule.stop_ns * 1e-9:g}"
+    high = f"{vdd:g}"
+    width = second.resets[-1][1] - second.resets[-1][0]
+    latest = (schedule.stop_ns - CLEAR_AFTER_FLAG_NS - width - CLEAR_NS - TAIL_NS) * 1e-9
+    resets = ["0", high] + pulse_points("edge", "back", high) + pulse_points("clear", "cleared", high)
+    lets, points = charge_points(second, "second")
+    charges = charge_pwl([first]) + points
+    last = "let halted = time[length(time) - 1]"
+    strobes = [line for _ in range(AFTER_PEAK_STROBES)
+               for line in ("delete all", f"stop when {PROBES['strobe']} < {level}", "resume",
+                            "delete all", f"stop when {PROBES['strobe']} > {level}", "resume")]
+    return [f"stop when {PROBES['peak']} > {level}",
+            tran_line(schedule),
+            last,
+            f"if halted < {stop}",
+            *(f"  {line}" for line in strobes),
+            f"  {last}",
+            f"  let hit_now = {PROBES['hit']}[length(time) - 1]",
+            f"  if halted < {stop} & hit_now > {level}",
+            "    delete all",
+            f"    stop when {PROBES['hit']} < {level}",
+            "    resume",
+            f"    {last}",
+            "  end",
+            "  let flagged = v(flag)[length(time) - 1]",
+            f"  if halted < {stop} & flagged < {level}",
+            "    let edgea = halted + 0.5n",
+            "    let edgeb = halted + 1.5n",
+            "    let backa = halted + 10.5n",
+            "    let backb = halted + 11.5n",
+            f"    let cleara = {stop} + 10n",
+            f"    let clearb = {stop} + 11n",
+            f"    let cleareda = {stop} + 20n",
+            f"    let clearedb = {stop} + 21n",
+            "    " + alter_pwl("vrs", resets),
+            *(f"    {line}" for line in resume_to("backb")),
+            "    delete all",
+            f"    stop when {PROBES['sequence']} < {level}",
+            "    resume",
+            f"    {last}",
+            f"    if halted < {latest:g}",
+            f"      let second = halted + {AFTER_SEQUENCE_NS:g}n",
+            *(f"      {line}" for line in lets),
+            "      " + alter_pwl("iq", charges),
+            f"      let second_end = second + {PULSE_NS:g}n",
+            *(f"      {line}" for line in resume_to("second_end")),
+            "      delete all",
+            f"      stop when v(flag) > {level}",
+            "      resume",
+            f"      {last}",
+            f"      if halted < {latest:g}",
+            f"        let cleara = halted + {CLEAR_AFTER_FLAG_NS - 0.5:g}n",
+            f"        let clearb = halted + {CLEAR_AFTER_FLAG_NS + 0.5:g}n",
+            f"        let cleareda = halted + {CLEAR_AFTER_FLAG_NS + width - 0.5:g}n",
+            f"        let clearedb = halted + {CLEAR_AFTER_FLAG_NS + width + 0.5:g}n",
+            f"        let run_end = halted + {CLEAR_AFTER_FLAG_NS + CLEAR_NS + TAIL_NS:g}n",
+            "        " + alter_pwl("vrs", resets),
+            *(f"        {line}" for line in hold_lines("halted", "cleara", "run_end")),
+            "      end",
+            "    end",
+            "  end",
+            "end"]
+
+
 def run_block(schedule, probes, vdd, alters=()):
     """Control lines of one transient run: the schedule's sources, the run, and its waveform file."""
     lines = ["", f"* run {schedule.name}", *(f"* {line[2:]}" for line in schedule_comment(schedule).splitlines()),
              "delete all", f"save {probes}",
-             alter_pwl("iq", charge_pwl(schedule.events)),
+             alter_pwl("iq", charge_pwl(schedule.events[:1] if schedule.after_peak else schedule.events)),
              alter_pwl("vrs", reset_pwl(schedule, f"{vdd:g}")), *alters]
-    if sum([schedule.after_hit_ns is not None, schedule.clear_after_flag_ns is not None, schedule.stop_after_read]) > 1:
-        raise MeasureError(f"{schedule.name}: a run places its RESET after HIT, after FLAG, or stops after its read, not more than one")
-    if schedule.after_hit_ns is not None:
+    if sum([schedule.after_hit_ns is not None, schedule.clear_after_flag_ns is not None, schedule.stop_after_read,
+            schedule.after_peak]) > 1:
+        raise MeasureError(f"{schedule.name}: a run places its RESET after HIT, after FLAG or after PEAK, or stops after its read, not more than one")
+    if schedule.after_peak:
+        lines += after_peak_lines(schedule, probes, vdd)
+    elif schedule.after_hit_ns is not None:
         lines += after_hit_lines(schedule, probes, vdd)
     elif schedule.clear_after_flag_ns is not None:
         lines += flag_clear_lines(schedule, probes, vdd)
     elif schedule.stop_after_read:
         # halt at FLAG, then run on to just past the read
         lines += [f"stop when v(flag) > {vdd / 2:g}",
-                  f"tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n",
+                  tran_line(schedule),
                   "let halted = time[length(time) - 1]",
                   f"if halted < {schedule.stop_ns * 1e-9:g}",
                   f"  let read_end = halted + {READ_AFTER_NS + 10:g}n",
@@ -344,7 +467,7 @@ def run_block(schedule, probes, vdd, alters=()):
                   "  resume",
                   "end"]
     else:
-        lines.append(f"tran 0.5n {schedule.stop_ns:g}n 0 {STEP_NS:g}n")
+        lines.append(tran_line(schedule))
     lines += [f"wrdata {schedule.name}.txt {probes}", f"echo {MARK} ran {schedule.name}", "destroy all"]
     return "\n".join(lines)
 
@@ -490,13 +613,14 @@ class Session:
     progress messages count against.
     """
 
-    def __init__(self, title, names, folder, planned):
+    def __init__(self, title, names, folder, planned, finished=None):
         self.title = title
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.probes = probe_list(names)
         self.planned = planned
-        self.finished = []
+        self.finished = [] if finished is None else finished
+        self.ran = 0
         self.output = []
         text, self.vdd = corner_deck(title, names)
         self.deck = self.folder / f"{title}.sp"
@@ -536,6 +660,7 @@ class Session:
             self.process.stdin.flush()
             check_log(self.wait_for(f"{MARK} ran {schedule.name}"), self.deck.name)
             self.finished.append(schedule.name)
+            self.ran += 1
             print(f"{self.title}: run {len(self.finished)} of {self.planned}, {schedule.name}: "
                   f"{time.monotonic() - began:.0f} s", flush=True)
         return [self.folder / f"{schedule.name}.txt" for schedule in schedules]
@@ -557,7 +682,54 @@ class Session:
         if not failed:
             if self.process.returncode != 0:
                 raise MeasureError(f"ngspice exited with {self.process.returncode} on {self.deck}, see {self.title}.log")
-            print(f"{self.title}: {len(self.finished)} runs in {time.monotonic() - self.start:.0f} s", flush=True)
+            print(f"{self.title}: {self.ran} runs in {time.monotonic() - self.start:.0f} s", flush=True)
+
+
+def run_shared(title, names, folder, queue, finished, processes, planned):
+    """Run the schedules of queue in that many ngspice sessions at once, each taking the next as it comes free.
+
+    finished(schedule, path) is called for each run as it ends, one call at a time, and may add
+    schedules to queue. When it returns False, no further run starts, and the runs under way
+    finish and are passed on as well. Returns the schedules that were not run. An error in any session stops the others
+    at their next run and is raised.
+    """
+    lock = threading.Condition()
+    names_done = []
+    state = {"busy": 0, "stop": False, "error": None}
+
+    def take():
+        with lock:
+            while not queue and state["busy"] and not state["stop"]:
+                lock.wait()
+            if state["stop"] or not queue:
+                return None
+            state["busy"] += 1
+            return queue.pop(0)
+
+    def work(index):
+        try:
+            with Session(f"{title}_{index}", names, folder, planned, names_done) as session:
+                while (schedule := take()) is not None:
+                    path, = session.run([schedule])
+                    with lock:
+                        state["busy"] -= 1
+                        if not finished(schedule, path):
+                            state["stop"] = True
+                        lock.notify_all()
+        except Exception as error:  # noqa: BLE001, raised again below
+            with lock:
+                state["error"] = state["error"] or error
+                state["stop"] = True
+                lock.notify_all()
+
+    workers = [threading.Thread(target=work, args=(index,)) for index in range(1, processes + 1)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    if state["error"] is not None:
+        raise state["error"]
+    return list(queue)
 
 
 def run_decks(title, schedules, names, folder):

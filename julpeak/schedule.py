@@ -11,8 +11,12 @@ SEQUENCE_NS = 450.0    # accepted RESET edge to the end of the reset sequence: 3
 CLEAR_NS = 30.0        # FLAG and HOLD_ON are judged low this long after a clearing RESET edge
 TAIL_NS = 10.0         # a run ends this long after that judgement
 AFTER_HIT_NS = 5.0     # a near-threshold step's RESET edge comes this long after HIT falls, while FLAG is low
-HELD_NS = 100.0        # VOUT is judged held this long after the read before a clearing edge placed from FLAG
+HELD_NS = 200.0        # VOUT is judged held this long after the read before a clearing edge placed from FLAG
 CLEAR_AFTER_FLAG_NS = READ_AFTER_NS + HELD_NS
+FLAG_STROBES = 3       # FLAG rises on this STROBE after PEAK
+AFTER_PEAK_STROBES = 1  # the RESET edge between PEAK and FLAG comes after this many STROBEs
+AFTER_SEQUENCE_NS = 2.0  # the event after a sequence arrives this long after SEQUENCE falls
+LATEST_CLEAR_NS = FLAG_LIMIT_NS + CLEAR_AFTER_FLAG_NS  # a clearing edge placed after FLAG comes by this long after its charge
 
 
 @dataclass
@@ -41,6 +45,7 @@ class Schedule:
     baseline_ns: float = None
     after_hit_ns: float = None  # if given, a RESET pulse this long after HIT first falls, if FLAG is low then
     clear_after_flag_ns: float = None  # if given, the last pulse moves to this long after the last charge's FLAG
+    after_peak: bool = False  # if set, the run places the first RESET between PEAK and FLAG and the second charge after its sequence
 
     def reset_pulses(self):
         return sorted(self.resets + [pulse for event in self.events for pulse in event.resets])
@@ -66,7 +71,8 @@ def flag_cleared(schedule):
 def lone(name, charge_fc, clear=True):
     t = SETTLE_NS
     if clear:
-        return flag_cleared(Schedule(name, cleared_by(t + 450), [Event(name, charge_fc, t, [(t + 450, t + 470)])]))
+        late = t + LATEST_CLEAR_NS
+        return flag_cleared(Schedule(name, cleared_by(late), [Event(name, charge_fc, t, [(late, late + 20)])]))
     return Schedule(name, t + FLAG_LIMIT_NS + READ_AFTER_NS + 10, [Event(name, charge_fc, t)], stop_after_read=True)
 
 
@@ -102,35 +108,58 @@ def channel_decks():
 
     # RESET held high through an event that comes after the edge's reset sequence, then a new edge clears
     held = t + SEQUENCE_NS
-    decks.append(Schedule("reset_held", cleared_by(held + 360), [
-        Event("reset_held", 4.9, held, [(t, held + 300), (held + 360, held + 380)])], baseline_ns=held - 10))
+    late = held + LATEST_CLEAR_NS
+    decks.append(flag_cleared(Schedule("reset_held", cleared_by(late), [
+        Event("reset_held", 4.9, held, [(t, held + 300), (late, late + 20)])], baseline_ns=held - 10)))
 
     # 20 fC cleared by a 3 ns RESET, then 7 fC
-    decks.append(flag_cleared(Schedule("overload", cleared_by(t + 1450), [
+    late = t + 1000 + LATEST_CLEAR_NS
+    decks.append(flag_cleared(Schedule("overload", cleared_by(late), [
         Event("overload", 20.0, t, [(t + 450, t + 453)]),
-        Event("after_overload", 7.0, t + 1000, [(t + 1450, t + 1470)])], baseline_ns=t + 990)))
+        Event("after_overload", 7.0, t + 1000, [(late, late + 20)])], baseline_ns=t + 990)))
 
     # RESET edge while HIT is high is ignored, a later one clears
-    decks.append(flag_cleared(Schedule("reset_during_hit", cleared_by(t + 450), [
-        Event("reset_during_hit", 4.9, t, [(t + 60, t + 80), (t + 450, t + 470)])])))
+    late = t + LATEST_CLEAR_NS
+    decks.append(flag_cleared(Schedule("reset_during_hit", cleared_by(late), [
+        Event("reset_during_hit", 4.9, t, [(t + 60, t + 80), (late, late + 20)])])))
+
+    decks.append(reset_after_peak())
 
     # staircase across the threshold in 0.01 fC steps
     decks += staircase(0.50, 5)
     return decks
 
 
-def channel_groups(decks):
-    """The runs in the groups that the bench judges in turn: the lone events, each other run alone, then the baseline runs.
+def reset_after_peak():
+    """A RESET edge accepted between PEAK and FLAG, then an event right after the sequence that the edge starts.
 
-    The two baseline runs are the longest, so they come last, and the frozen-node checks that
-    need their level wait for them.
+    The run places the edge, the second charge and its clearing edge, because PEAK, the end of
+    the sequence and FLAG move with the corner. The times written here are the latest that the
+    run allows, and the bench reads the placed ones from the saved RESET and SEQUENCE.
+    """
+    t = SETTLE_NS
+    edge = t + FLAG_LIMIT_NS
+    second = edge + SEQUENCE_NS + AFTER_SEQUENCE_NS
+    late = second + LATEST_CLEAR_NS
+    return Schedule("reset_after_peak", cleared_by(late), [
+        Event("reset_after_peak", 1.0, t, [(edge, edge + 10)], expect="dropped"),
+        Event("after_sequence", 4.9, second, [(late, late + 20)])], after_peak=True)
+
+
+def channel_order(decks):
+    """The runs in the order in which two processes take them: each lone event, with the longest runs beside them.
+
+    A lone event that fails stops the bench early, so they start first. The runs that give the
+    cell baseline are the longest, so one of them starts beside the first lone event and the
+    other soon after, and the short staircase runs fill the end.
     """
     names = [deck.name for deck in decks]
-    first = [deck for deck in decks if deck.name in LONE]
-    last = [deck for deck in decks if deck.name in BASELINE]
-    if [deck.name for deck in first] != list(LONE) or [deck.name for deck in last] != list(BASELINE):
+    by_name = {deck.name: deck for deck in decks}
+    if not set(LONE) | set(BASELINE) <= set(names):
         raise ValueError(f"the channel runs {names} lack a lone event or a baseline run")
-    return [first] + [[deck] for deck in decks if deck not in first and deck not in last] + [last]
+    first = [LONE[0], BASELINE[1], LONE[1], "reset_after_peak", LONE[2], BASELINE[0]]
+    first = [name for name in first if name in by_name]
+    return [by_name[name] for name in first] + [deck for deck in decks if deck.name not in first]
 
 
 def race_deck(hit_ns):
@@ -140,8 +169,9 @@ def race_deck(hit_ns):
     """
     t = SETTLE_NS
     race = round(hit_ns + RACE_NS, 2)
-    return flag_cleared(Schedule("reset_at_hit", cleared_by(t + 450), [
-        Event("reset_at_hit", 4.9, t, [(race, race + 20), (t + 450, t + 470)], expect="either")]))
+    late = t + LATEST_CLEAR_NS
+    return flag_cleared(Schedule("reset_at_hit", cleared_by(late), [
+        Event("reset_at_hit", 4.9, t, [(race, race + 20), (late, late + 20)], expect="either")]))
 
 
 def linearity_decks():

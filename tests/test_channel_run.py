@@ -69,7 +69,7 @@ def test_clearing_edge_is_read_from_the_run():
     print("a placed clearing edge is read from RESET; a kept one keeps its scheduled time")
     run = {run.name: run for run in schedule.channel_decks()}["reset_during_hit"]
     assert channel_run.clear_edge(run, reset_wave([80.0, 364.3]), 0.9) == pytest.approx(364.3, abs=0.1)
-    assert channel_run.clear_edge(run, reset_wave([80.0, 470.05]), 0.9) == 470.0
+    assert channel_run.clear_edge(run, reset_wave([80.0, 720.05], stop_ns=800.0), 0.9) == 720.0
     with pytest.raises(MeasureError, match="2 RESET edges"):
         channel_run.clear_edge(run, reset_wave([80.0, 300.0, 470.0]), 0.9)
     stairs = schedule.staircase(0.52, 1)[0]
@@ -126,3 +126,65 @@ def test_reading_is_judged_only_within_the_range():
         if not fails:
             assert case.flag_ns == pytest.approx(180.0, abs=0.2)
             assert case.reading == pytest.approx(36e-3, abs=1e-5)
+
+
+def logic_wave(stop_ns=1000.0, **levels):
+    """A record of logic waveforms, each high between the (rise, fall) pairs given for it."""
+    time = np.arange(0.0, stop_ns + 0.05, 0.1) * NS
+    found = {"time": time}
+    for name, pulses in levels.items():
+        found[name] = np.zeros_like(time)
+        for rise, fall in pulses:
+            found[name][(time >= rise * NS) & (time < fall * NS)] = 1.8
+    return found
+
+
+STROBES = [(start, start + 8) for start in range(40, 1000, 25)]
+
+
+def test_dropped_event_needs_its_edge_between_peak_and_flag():
+    print("an edge one STROBE after PEAK, a sequence and no FLAG passes; no STROBE, a FLAG or no sequence fails")
+    event = schedule.reset_after_peak().events[0]
+
+    def judged(edge, flag=(), sequence=None, stop=700.0):
+        wave = logic_wave(peak=[(203, edge)], strobe=STROBES, flag=list(flag), hold_on=[(60, edge)],
+                          sequence=[sequence or (edge, 560)], reset=[(edge, edge + 10)])
+        case = channel_run.Case(event, stop * NS, wave, clear_ns=edge)
+        channel_run.judge(case, 0.9, [case])
+        return case
+
+    good = judged(230.0)
+    assert good.faults == [] and good.strobes == 1
+    assert any("0 STROBEs after PEAK" in fault for fault in judged(210.0).faults)
+    assert any("3 STROBEs after PEAK" in fault for fault in judged(282.0).faults)
+    assert any("FLAG rose" in fault for fault in judged(230.0, flag=[(600, 700)]).faults)
+    assert any("started no sequence" in fault for fault in judged(230.0, sequence=(300, 560)).faults)
+    assert any("had not ended" in fault for fault in judged(230.0, sequence=(230, 800)).faults)
+
+
+def test_flag_must_rise_on_the_third_strobe_after_peak():
+    print("a FLAG on the second or fourth STROBE after PEAK fails, on the third it passes")
+    event = schedule.Event("probe", 4.9, 20.0, [(700.0, 720.0)])
+    for flag, fails in ((265.4, False), (240.4, True), (290.4, True)):
+        wave = logic_wave(peak=[(203, 700)], strobe=STROBES, flag=[(flag, 700)])
+        wave.update(caught_wave(200.0, 199.0, stop_ns=1000.0))
+        wave["flag"] = logic_wave(flag=[(flag, 700)])["flag"]
+        for name in ("g1", "g2", "g3", "rd1", "rd2", "rd3", "n2", "n3"):
+            wave[name] = np.zeros_like(wave["time"])
+        wave["rd1"][wave["time"] > 205 * NS] = 1.8
+        case = channel_run.Case(event, 1000 * NS, wave, channel_run.PENDING)
+        channel_run.judge_hold(case, wave, 0.9, 700 * NS)
+        assert any("not on STROBE 3" in fault for fault in case.faults) is fails, (flag, case.faults)
+
+
+def test_placed_times_are_read_from_reset_and_sequence():
+    print("the edge after PEAK, the second charge after SEQUENCE falls and its clear come from the record")
+    run = schedule.reset_after_peak()
+    wave = logic_wave(stop_ns=1700.0, reset=[(231.3, 241.3), (1050.2, 1070.2)], sequence=[(231.8, 540.0)])
+    (first, edge, arrival), (second, clear, stop) = channel_run.placed_cases(run, wave, 0.9)
+    assert first.case == "reset_after_peak" and edge == pytest.approx(231.3, abs=0.1)
+    assert arrival == pytest.approx(542.0, abs=0.1) and second.time_ns == arrival
+    assert clear == pytest.approx(1050.2, abs=0.1) and stop == pytest.approx(clear + 40.0)
+    assert channel_run.baseline_moment(run, wave, 0.9) == pytest.approx(541.0, abs=0.1)
+    with pytest.raises(MeasureError, match="no RESET edge"):
+        channel_run.placed_cases(run, logic_wave(reset=[], sequence=[]), 0.9)

@@ -33,11 +33,21 @@ def test_armed_state_sets_exactly_the_idle_registers():
     line = decks.armed_ic(control_text())
     assert line.startswith(".ic ")
     nodes = dict(item.split("=") for item in line.split()[1:])
-    assert len(nodes) == 6
+    assert len(nodes) == 8
     for flop in ("xq_reset_sequence", "xq_n_start", "xq_enable"):
         assert nodes[f"v(xch.xctl.{flop}.a_1108_47#)"] == "0"
         assert nodes[f"v(xch.xctl.{flop}.a_1283_21#)"] == "{vdd}"
+    assert nodes["v(xch.xpd.xcmp.oa)"] == "{vdd}" and nodes["v(xch.xpd.xcmp.ob)"] == "0"
     assert "count" not in line and "blank" not in line
+
+
+def test_armed_latch_is_the_comparators_decision_latch():
+    print("the latch that the armed state sets is a cross-coupled pair in the comparator")
+    text = (Path(decks.ROOT) / "circuits" / "comparator.spice").read_text()
+    assert {node.split(".")[-1].upper() for node in decks.ARMED_LATCH} == {"OA", "OB"}
+    assert set(decks.ARMED_LATCH.values()) == {"{vdd}", "0"}
+    drain_gate = {tuple(line.split()[1:3]) for line in text.splitlines() if line[:1] == "X"}
+    assert ("OA", "OB") in drain_gate and ("OB", "OA") in drain_gate
 
 
 def test_armed_state_refuses_a_netlist_it_cannot_set():
@@ -94,8 +104,8 @@ def test_read_run_saves_its_probes_and_stops_after_the_read():
 def test_deck_runs_every_schedule_in_one_netlist():
     print("one deck holds one netlist and one run per schedule")
     runs = schedule.channel_decks()
-    text = decks.command_deck("channel", runs, ["flag", "hit", "vout", "reset"], "h.spice", "n.spice",
-                              decks.armed_block(control_text()), 1.8)
+    text = decks.command_deck("channel", runs, ["flag", "hit", "vout", "reset", "peak", "strobe", "sequence"],
+                              "h.spice", "n.spice", decks.armed_block(control_text()), 1.8)
     assert len(re.findall(r"(?m)^tran ", text)) == len(runs)
     assert len(re.findall(r"(?m)^\.ic ", text)) == 1
     assert len(re.findall(r"(?m)^XCH ", text)) == 1
@@ -142,7 +152,8 @@ def test_channel_cases_keep_their_timing():
             "after_overload"} <= set(cases)
     for name in ("one", "typical", "full"):
         event = cases[name]
-        assert event.resets == [(event.time_ns + 450, event.time_ns + 470)]
+        late = event.time_ns + schedule.FLAG_LIMIT_NS + schedule.CLEAR_AFTER_FLAG_NS
+        assert event.resets == [(late, late + 20)]
 
     # the held RESET rises a whole sequence before the charge and falls after it
     held = cases["reset_held"]
@@ -161,7 +172,7 @@ def test_race_edge_follows_the_measured_hit():
     for hit_ns in (44.5, 37.25):
         event = schedule.race_deck(hit_ns).events[0]
         assert event.resets[0][0] == pytest.approx(hit_ns + 2.0)
-        assert event.resets[-1][0] == event.time_ns + 450
+        assert event.resets[-1][0] == event.time_ns + schedule.LATEST_CLEAR_NS
         assert event.expect == "either"
 
 
@@ -213,11 +224,11 @@ def test_edge_after_hit_is_placed_by_the_run():
     print("the run halts at HIT's rise and fall, and adds a RESET pulse only while FLAG is low")
     run = schedule.staircase(0.52, 1)[0]
     block = decks.run_block(run, decks.probe_list(["flag", "hit", "reset"]), 1.8).splitlines()
-    assert block.index("stop when v(xch.hit) > 0.9") < block.index("tran 0.5n 420n 0 0.2n")
+    assert block.index("stop when v(xch.hit) > 0.9") < block.index("tran 0.2n 420n")
     assert block.index("  stop when v(xch.hit) < 0.9") < block.index("  resume")
     guard = next(index for index, line in enumerate(block) if line.strip().startswith("if flagged < 0.9"))
     alters = [index for index, line in enumerate(block) if "alter @vrs[pwl]" in line]
-    assert len(alters) == 2 and alters[0] < block.index("tran 0.5n 420n 0 0.2n") < guard < alters[1]
+    assert len(alters) == 2 and alters[0] < block.index("tran 0.2n 420n") < guard < alters[1]
     alter = alters[1]
     assert "halted < 3.55e-07" in block[guard]
     assert "let edgea = halted + 4.5n" in [line.strip() for line in block]
@@ -255,26 +266,27 @@ def test_wake_channel_refuses_a_netlist_it_cannot_rewire():
         decks.wake_channel(text.replace(".subckt channel ", ".subckt front_end "))
 
 
-def test_groups_put_the_lone_events_first_and_the_baseline_last():
-    print("the lone events, then every other run alone, the staircase after the ignored edge, the baseline runs last")
-    groups = schedule.channel_groups(schedule.channel_decks())
-    assert [run.name for run in groups[0]] == ["one", "typical", "full"]
-    assert [run.name for run in groups[-1]] == ["reset_held", "overload"]
-    assert all(len(group) == 1 for group in groups[1:-1])
-    middle = [group[0].name for group in groups[1:-1]]
-    assert middle[0] == "reset_during_hit"
-    assert all(name.startswith("near_threshold") for name in middle[1:])
-    assert all(run.baseline_ns is None for group in groups[:-1] for run in group)
+def test_order_starts_the_lone_events_first_with_the_long_runs_beside_them():
+    print("each run once, the lone events and the baseline runs first, the staircase last")
+    runs = schedule.channel_decks()
+    order = [run.name for run in schedule.channel_order(runs)]
+    assert sorted(order) == sorted(run.name for run in runs)
+    assert order[:6] == ["one", "overload", "typical", "reset_after_peak", "full", "reset_held"]
+    assert all(name.startswith("near_threshold") for name in order[-5:])
     with pytest.raises(ValueError, match="baseline"):
-        schedule.channel_groups([run for run in schedule.channel_decks() if run.name != "overload"])
+        schedule.channel_order([run for run in runs if run.name != "overload"])
+    with pytest.raises(ValueError, match="lone"):
+        schedule.channel_order([run for run in runs if run.name != "typical"])
 
 
 def test_clearing_edge_follows_flag_where_the_case_allows():
-    print("the clearing edge of each held case moves after FLAG; the held RESET and the staircase keep theirs")
+    print("the clearing edge of each held case moves after FLAG; the staircase keeps its own")
     runs = {run.name: run for run in schedule.channel_decks() + [schedule.race_deck(44.5)]}
     placed = {name for name, run in runs.items() if run.clear_after_flag_ns is not None}
-    assert placed == {"one", "typical", "full", "overload", "reset_during_hit", "reset_at_hit"}
+    assert placed == {"one", "typical", "full", "reset_held", "overload", "reset_during_hit", "reset_at_hit"}
+    assert {name for name, run in runs.items() if run.after_peak} == {"reset_after_peak"}
     assert schedule.CLEAR_AFTER_FLAG_NS == schedule.READ_AFTER_NS + schedule.HELD_NS
+    assert schedule.HELD_NS == 200
     assert not any(run.clear_after_flag_ns for run in schedule.linearity_decks())
 
 
@@ -282,13 +294,13 @@ def test_placed_clear_keeps_the_earlier_pulses():
     print("the run halts at the last charge and at FLAG, then replaces only the last pulse")
     run = {run.name: run for run in schedule.channel_decks()}["overload"]
     block = decks.run_block(run, decks.probe_list(["flag", "reset"]), 1.8).splitlines()
-    tran = block.index("tran 0.5n 1510n 0 0.2n")
+    tran = block.index("tran 0.2n 1760n")
     assert block[tran - 1] == "stop when time > 1.02e-06"
     assert "  stop when v(flag) > 0.9" in block[tran:]
-    guard = next(line.strip() for line in block if line.strip().startswith("if halted < 1.32e-06"))
-    assert guard == "if halted < 1.32e-06 & halted > 4.74e-07"
-    assert "let cleara = halted + 149.5n" in [line.strip() for line in block]
-    assert "let run_end = halted + 190n" in [line.strip() for line in block]
+    guard = next(line.strip() for line in block if line.strip().startswith("if halted < 1.47e-06"))
+    assert guard == "if halted < 1.47e-06 & halted > 2.24e-07"
+    assert "let cleara = halted + 249.5n" in [line.strip() for line in block]
+    assert "let run_end = halted + 290n" in [line.strip() for line in block]
     alters = [line for line in block if "alter @vrs[pwl]" in line]
     assert len(alters) == 2
     points = alters[1].split("= [")[1].split("]")[0].split()
@@ -332,3 +344,91 @@ def test_session_sends_runs_a_group_at_a_time(monkeypatch, tmp_path, capsys):
     text = capsys.readouterr().out
     assert "channel: run 4 of 4, reset_held" in text and "channel: 4 runs in" in text
     assert "julpeak: ran reset_held" in (tmp_path / "work" / "channel.log").read_text()
+
+
+def test_edge_after_peak_waits_for_a_strobe_and_for_hit_to_fall():
+    print("the run halts at PEAK, one STROBE, HIT's fall and SEQUENCE's fall, then places the charge and the clear")
+    run = schedule.reset_after_peak()
+    probes = decks.probe_list(["flag", "reset", "hit", "peak", "strobe", "sequence"])
+    block = [line.strip() for line in decks.run_block(run, probes, 1.8).splitlines()]
+    order = ["stop when v(xch.peak) > 0.9", "tran 0.2n 1662n", "stop when v(xch.strobe) < 0.9",
+             "stop when v(xch.strobe) > 0.9", "stop when v(xch.hit) < 0.9", "let edgea = halted + 0.5n",
+             "stop when v(xch.sequence) < 0.9", "let second = halted + 2n", "stop when v(flag) > 0.9",
+             "let cleara = halted + 249.5n", "set nostepsizelimit", "unset nostepsizelimit"]
+    found = [block.index(line) for line in order]
+    assert found == sorted(found)
+    first_charge = next(line for line in block if line.startswith("alter @iq[pwl]"))
+    assert "$&second" not in first_charge
+    placed = [line for line in block if line.startswith("alter @iq[pwl]")][1]
+    assert placed.split("= [")[1].split()[:2] == ["0", "0"]
+    assert "$&second0 0 $&second1 1.225e-06 $&second2 1.225e-06 $&second3 0 ]" in placed
+    clears = [line for line in block if line.startswith("alter @vrs[pwl]")]
+    assert len(clears) == 3 and all("$&edgea" in line and "$&cleara" in line for line in clears[1:])
+    with pytest.raises(MeasureError, match="STROBE"):
+        decks.run_block(run, decks.probe_list(["flag", "reset", "hit", "peak", "sequence"]), 1.8)
+    single = schedule.Schedule("single", 900.0, run.events[:1], after_peak=True)
+    with pytest.raises(MeasureError, match="two charges"):
+        decks.run_block(single, probes, 1.8)
+
+
+def test_hold_lifts_the_step_limit_only_between_the_read_and_the_clear():
+    print("fine steps to 60 ns after FLAG and from 10 ns before the clear, none limited between")
+    lines = decks.hold_lines("halted", "cleara", "run_end")
+    assert lines[:2] == ["let read_end = halted + 60n", "let hold_end = cleara - 10n"]
+    lifted, back = lines.index("set nostepsizelimit"), lines.index("unset nostepsizelimit")
+    assert lines.index("stop when time > $&read_end") < lifted < lines.index("stop when time > $&hold_end") < back
+    assert lines[-2:] == ["stop when time > $&run_end", "resume"]
+    block = decks.run_block(schedule.lone("one", 1.0), decks.probe_list(["flag", "reset"]), 1.8)
+    assert "    set nostepsizelimit" in block.splitlines()
+
+
+FAKE_RUNS = """#!/usr/bin/env python3
+import sys
+print("julpeak: loaded", flush=True)
+for line in sys.stdin:
+    if line.startswith("quit"):
+        break
+    if line.startswith("wrdata "):
+        open(line.split()[1], "w").write("0 0\\n")
+    if line.startswith("echo "):
+        print(line[5:].strip(), flush=True)
+"""
+
+
+def test_shared_runs_take_the_queue_in_two_processes(monkeypatch, tmp_path, capsys):
+    print("two sessions run every queued schedule once, take added ones and stop when told")
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text(FAKE_RUNS)
+    (tool / "ngspice").chmod(0o755)
+    (tmp_path / "n.spice").write_text(control_text())
+    monkeypatch.setenv("PATH", f"{tool}:/usr/bin:/bin")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    runs = schedule.linearity_decks()
+    names = ["flag", "vout"]
+
+    seen = []
+    queue = runs[:4]
+
+    def finished(run, path):
+        seen.append(run.name)
+        if run.name == runs[0].name:
+            queue.append(runs[5])
+        return True
+
+    left = decks.run_shared("lin", names, tmp_path / "a", queue, finished, 2, 5)
+    assert left == [] and sorted(seen) == sorted(run.name for run in runs[:4] + [runs[5]])
+    assert {(tmp_path / "a" / f"lin_{index}.log").is_file() for index in (1, 2)} == {True}
+    assert "run 5 of 5" in capsys.readouterr().out
+
+    seen.clear()
+    queue = list(runs)
+    left = decks.run_shared("lin", names, tmp_path / "b", queue, lambda run, path: seen.append(run.name) or False, 2, 7)
+    assert 1 <= len(seen) <= 2 and len(left) == len(runs) - len(seen)
+
+    def broken(run, path):
+        raise MeasureError("garbled")
+
+    with pytest.raises(MeasureError, match="garbled"):
+        decks.run_shared("lin", names, tmp_path / "c", list(runs), broken, 2, 7)

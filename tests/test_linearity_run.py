@@ -1,0 +1,52 @@
+"""Tests of the linearity bench's reading"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from julpeak import schedule
+from julpeak.measure import MeasureError
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "linearity_run.py"
+spec = importlib.util.spec_from_file_location("linearity_run", SCRIPT)
+linearity_run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(linearity_run)
+
+NS = 1e-9
+
+
+def write_run(path, flag_ns=None, enable_ns=60.0):
+    """A waveform file of the bench's names: VOUT steps 10 uV every 10 ns from 0.9 V, midway between the reads, FLAG high from flag_ns."""
+    time = np.arange(0.0, 530.05, 0.5) * NS
+    columns = {"flag": np.where(time >= (flag_ns or 1e9) * NS, 1.8, 0.0),
+               "vout": 0.9 + 1e-5 * np.floor((time + 5 * NS) / (10 * NS)),
+               "shout": np.full_like(time, 0.9),
+               "enable": np.where(time >= enable_ns * NS, 1.8, 0.0),
+               "sequence": np.zeros_like(time)}
+    table = np.column_stack([item for name in linearity_run.NAMES for item in (time, columns[name])])
+    np.savetxt(path, table)
+
+
+def test_reading_follows_flag_and_falls_back_to_the_limit(tmp_path):
+    print("VOUT is read 50 ns after FLAG, or 50 ns after the 450 ns limit when no FLAG comes")
+    deck = schedule.linearity_decks()[0]
+    write_run(tmp_path / "flag.txt", flag_ns=250.0)
+    value, delay = linearity_run.reading(deck, tmp_path / "flag.txt", 0.9)
+    assert delay == pytest.approx(230.0, abs=0.5)
+    assert value == pytest.approx(30e-5, abs=1e-7)
+    write_run(tmp_path / "none.txt")
+    value, delay = linearity_run.reading(deck, tmp_path / "none.txt", 0.9)
+    assert delay is None
+    assert value == pytest.approx(52e-5, abs=1e-7)
+
+
+def test_a_late_flag_counts_as_none_and_an_armed_start_is_checked(tmp_path):
+    print("a FLAG after the limit is no FLAG; ENABLE high at the start fails")
+    deck = schedule.linearity_decks()[0]
+    write_run(tmp_path / "late.txt", flag_ns=480.0)
+    assert linearity_run.reading(deck, tmp_path / "late.txt", 0.9)[1] is None
+    write_run(tmp_path / "awake.txt", flag_ns=250.0, enable_ns=0.0)
+    with pytest.raises(MeasureError, match="ENABLE high at the start"):
+        linearity_run.reading(deck, tmp_path / "awake.txt", 0.9)
