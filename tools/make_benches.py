@@ -22,10 +22,10 @@ EVENT_NS = 500.0
 SETTLED_NS = 20
 FINE_FROM_NS = EVENT_NS - 20
 
-# fine steps through the RESET and its sequence, until the short write at its end has settled
+# fine steps through the RESET and its sequence, until the clock has stopped after the sequence's last write
 IDLE_STAGES = [
     (False, [], f"time > {FIRST_RESET[1]:g}n"),
-    (False, [], f"{PROBES['sequence']} < 0.9"),
+    (False, [], f"{PROBES['clock_sequence']} < 0.9", "reset sequence over, clock stopped"),
     (False, [f"let settled = halted + {SETTLED_NS:g}n"], "time > $&settled"),
 ]
 
@@ -48,6 +48,13 @@ DROOP_STAGES = IDLE_STAGES + [
     (False, [], "v(flag) > 0.9"),
     (False, ["let flagged = halted", "let read_end = halted + 60n"], "time > $&read_end"),
     (True, ["let hold_end = flagged + 5.06u"], "time > $&hold_end"),
+]
+
+# fine steps from 20 ns before the charge to 10 ns after the read
+EVENT_STAGES = IDLE_STAGES + [
+    (True, [], f"time > {FINE_FROM_NS:g}n", "idle until the charge"),
+    (False, [], "v(flag) > 0.9", "FLAG"),
+    (False, ["let read_end = halted + 60n"], "time > $&read_end", "VOUT read"),
 ]
 
 # one event read the way a readout would: FLAG delay from the charge, VOUT 50 ns after FLAG
@@ -101,23 +108,25 @@ def lone(name, charge_fc, window_ns):
 def staged_run(schedule, stages):
     """Control lines of one transient run in stages, each with its step limit and the condition that ends it.
 
-    A stage's lines run before it starts, and a stage without a condition runs to the end. The
-    later stages are skipped once the run has reached its end.
+    A stage's lines run before it starts, and a stage without a condition runs to the end. A
+    stage with a note echoes it and the time at which the stage ended, so that a run reports its
+    progress. The later stages are skipped once the run has reached its end.
     """
     end = f"{(schedule.stop_ns - 1) * 1e-9:g}"
     lines = []
     before = False
-    for index, (coarse, lets, condition) in enumerate(stages):
+    for index, (coarse, lets, condition, *note) in enumerate(stages):
         body = [f"{'set' if coarse else 'unset'} nostepsizelimit"] if coarse != before else []
         body += lets
         before = coarse
         if condition:
             body.append(f"stop when {condition}")
+        report = ["let halted_ns = 1e9 * halted", f'echo "{schedule.name}: {note[0]} at $&halted_ns ns"'] if note else []
         if index == 0:
-            lines += body + [f"tran {STEP_NS:g}n {schedule.stop_ns:g}n", "let halted = time[length(time) - 1]"]
+            lines += body + [f"tran {STEP_NS:g}n {schedule.stop_ns:g}n", "let halted = time[length(time) - 1]", *report]
         else:
             lines += [f"if halted < {end}", "  delete all", *(f"  {line}" for line in body), "  resume",
-                      "  let halted = time[length(time) - 1]", "end"]
+                      "  let halted = time[length(time) - 1]", *(f"  {line}" for line in report), "end"]
     return "\n".join(lines) + "\n"
 
 
@@ -145,11 +154,11 @@ save {saves}
 """
 
 
-SEQUENCE_SAVE = probe_list(["sequence"])
+SEQUENCE_SAVE = probe_list(["clock_sequence"])
 
 BENCHES = [
     ("event", "event: one 4.9 fC event through the whole channel", lone("event", 4.9, 300),
-     READ_SAVES, EVENT_CONTROL, "", None),
+     f"{READ_SAVES} {SEQUENCE_SAVE}", EVENT_CONTROL, "", EVENT_STAGES),
     ("droop", "droop: 7 fC held for 5 us", lone("droop", 7.0, 5600), f"{READ_SAVES} {SEQUENCE_SAVE}",
      DROOP_CONTROL, "", DROOP_STAGES),
     ("power", "power: whole channel awake on a 4.9 fC event", lone("power", 4.9, 400),
