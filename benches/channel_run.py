@@ -292,11 +292,13 @@ def placed_cases(deck, wave, logic):
     return [(first, edge / NS, arrival), (placed, clear, min(deck.stop_ns, clear + CLEAR_NS + TAIL_NS))]
 
 
-def baseline_moment(deck, wave, logic):
-    """The moment in ns at which the run's cells hold the baseline that a finished sequence wrote, or None."""
-    if deck.after_peak:
-        return placed_cases(deck, wave, logic)[1][0].time_ns - 1.0
-    return deck.baseline_ns
+def baseline_moment(deck):
+    """The moment in ns at which the run's cells hold the baseline that a finished sequence wrote, or None.
+
+    The run that places its second charge right after a sequence gives none, because that
+    charge comes while the sequence's last write is still open.
+    """
+    return None if deck.after_peak else deck.baseline_ns
 
 
 def load(deck, path, logic):
@@ -317,7 +319,7 @@ def cell_baseline(decks, waves, logic, report=False):
     """The median cell gate over the runs that mark a baseline moment, or None."""
     levels = []
     for deck, wave in zip(decks, waves):
-        moment = baseline_moment(deck, wave, logic)
+        moment = baseline_moment(deck)
         if moment is not None:
             level = baseline_gate(wave, moment * NS, logic)
             if report:

@@ -185,6 +185,6 @@ def test_placed_times_are_read_from_reset_and_sequence():
     assert first.case == "reset_after_peak" and edge == pytest.approx(231.3, abs=0.1)
     assert arrival == pytest.approx(542.0, abs=0.1) and second.time_ns == arrival
     assert clear == pytest.approx(1050.2, abs=0.1) and stop == pytest.approx(clear + 40.0)
-    assert channel_run.baseline_moment(run, wave, 0.9) == pytest.approx(541.0, abs=0.1)
+    assert channel_run.baseline_moment(run) is None
     with pytest.raises(MeasureError, match="no RESET edge"):
         channel_run.placed_cases(run, logic_wave(reset=[], sequence=[]), 0.9)
