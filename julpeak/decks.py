@@ -367,7 +367,8 @@ def after_peak_lines(schedule, probes, vdd):
     its fall, and places the edge 1 ns later while FLAG is low. It adds the second charge
     AFTER_SEQUENCE_NS after SEQUENCE falls, places the clearing edge CLEAR_AFTER_FLAG_NS after
     that charge's FLAG and ends CLEAR_NS plus TAIL_NS after it. A step that never comes, such as
-    PEAK, leaves the schedule's own pulses and its first charge alone.
+    PEAK, or HIT still high at FLAG, leaves the pulses placed so far, and the run goes on to the
+    schedule's end.
     """
     needed = ("flag", "reset", "hit", "peak", "strobe", "sequence")
     if any(PROBES[name] not in probes.split() for name in needed):
@@ -387,7 +388,8 @@ def after_peak_lines(schedule, probes, vdd):
     strobes = [line for _ in range(AFTER_PEAK_STROBES)
                for line in ("delete all", f"stop when {PROBES['strobe']} < {level}", "resume",
                             "delete all", f"stop when {PROBES['strobe']} > {level}", "resume")]
-    return [f"stop when {PROBES['peak']} > {level}",
+    return ["let placed = 0",
+            f"stop when {PROBES['peak']} > {level}",
             tran_line(schedule),
             last,
             f"if halted < {stop}",
@@ -434,9 +436,15 @@ def after_peak_lines(schedule, probes, vdd):
             f"        let run_end = halted + {CLEAR_AFTER_FLAG_NS + CLEAR_NS + TAIL_NS:g}n",
             "        " + alter_pwl("vrs", resets),
             *(f"        {line}" for line in hold_lines("halted", "cleara", "run_end")),
+            "        let placed = 1",
             "      end",
             "    end",
             "  end",
+            "end",
+            last,
+            f"if placed = 0 & halted < {stop}",
+            "  delete all",
+            "  resume",
             "end"]
 
 

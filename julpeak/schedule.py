@@ -16,6 +16,7 @@ CLEAR_AFTER_FLAG_NS = READ_AFTER_NS + HELD_NS
 FLAG_STROBES = 3       # FLAG rises on this STROBE after PEAK
 AFTER_PEAK_STROBES = 1  # the RESET edge between PEAK and FLAG comes after this many STROBEs
 AFTER_SEQUENCE_NS = 2.0  # the event after a sequence arrives this long after SEQUENCE falls
+AFTER_PEAK_FC = 0.6    # charge of the event whose RESET edge comes between PEAK and FLAG
 LATEST_CLEAR_NS = FLAG_LIMIT_NS + CLEAR_AFTER_FLAG_NS  # a clearing edge placed after FLAG comes by this long after its charge
 
 
@@ -134,7 +135,9 @@ def reset_after_peak():
     """A RESET edge accepted between PEAK and FLAG, then an event right after the sequence that the edge starts.
 
     The run places the edge, the second charge and its clearing edge, because PEAK, the end of
-    the sequence and FLAG move with the corner. The times written here are the latest that the
+    the sequence and FLAG move with the corner. The first charge is small, so that HIT has
+    fallen by the first STROBE after PEAK: at ss a 1 fC pulse kept HIT high until after FLAG, and
+    an edge while HIT is high is ignored. The times written here are the latest that the
     run allows, and the bench reads the placed ones from the saved RESET and SEQUENCE.
     """
     t = SETTLE_NS
@@ -142,7 +145,7 @@ def reset_after_peak():
     second = edge + SEQUENCE_NS + AFTER_SEQUENCE_NS
     late = second + LATEST_CLEAR_NS
     return Schedule("reset_after_peak", cleared_by(late), [
-        Event("reset_after_peak", 1.0, t, [(edge, edge + 10)], expect="dropped"),
+        Event("reset_after_peak", AFTER_PEAK_FC, t, [(edge, edge + 10)], expect="dropped"),
         Event("after_sequence", 4.9, second, [(late, late + 20)])], after_peak=True)
 
 

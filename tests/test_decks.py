@@ -357,6 +357,8 @@ def test_edge_after_peak_waits_for_a_strobe_and_for_hit_to_fall():
              "let cleara = halted + 249.5n", "set nostepsizelimit", "unset nostepsizelimit"]
     found = [block.index(line) for line in order]
     assert found == sorted(found)
+    assert block.index("let placed = 0") < found[0] < block.index("let placed = 1")
+    assert block[-7:-3] == ["if placed = 0 & halted < 1.662e-06", "delete all", "resume", "end"]
     first_charge = next(line for line in block if line.startswith("alter @iq[pwl]"))
     assert "$&second" not in first_charge
     placed = [line for line in block if line.startswith("alter @iq[pwl]")][1]
