@@ -33,6 +33,20 @@ flag_delay_ns                    196.35          235.39
 vout_step_mv                     198.08          198.84
 ================================ =============== ===============
 
+The channel bench (``signoff sim signoff/julpeakchannel.toml channel --corner CORNER``, at commit
+ae988f8 for tt and b892a4f for ss and ff) gives these FLAG times, read from its saved waveforms. At ss the bench stopped after its
+first two runs on faults of other blocks, so the ss row is the 1 fC event.
+
+====== ========== =================== ====================== ==================
+Corner Ts         Event               PEAK to FLAG           Charge to FLAG
+====== ========== =================== ====================== ==================
+tt     24.7 ns    4.9 fC              63.7 ns (2.58 Ts)      234.9 ns
+ss     33.1 ns    1 fC                84.7 ns (2.56 Ts)      308.5 ns
+ff     18.8 ns    4.9 fC              48.5 ns (2.58 Ts)      220.1 ns
+====== ========== =================== ====================== ==================
+
+At ss VOUT was 0.08 mV above its held value 28 ns before FLAG and within 0.01 mV of it at FLAG.
+
 PEAK came one phase earlier in the second run, which froze the sample before the one frozen in
 the first. At 4.9 fC the samples around the top differ by less than the comparator's
 resolution, so small changes of timing move the decision by a phase.
