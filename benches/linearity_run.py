@@ -19,11 +19,7 @@ START_NS = 0.5
 
 
 def reading(deck, path, logic):
-    """VOUT 50 ns after FLAG against the follower's baseline, and the FLAG delay in ns.
-
-    Without a FLAG in time, VOUT is read 50 ns after the FLAG limit, as a reader that waits no
-    longer would, and the delay is None.
-    """
+    """VOUT 50 ns after FLAG against the follower's baseline, and the FLAG delay in ns; both None without a FLAG in time."""
     event = deck.events[0]
     wave = read_waveforms(path, NAMES)
     t = wave["time"]
@@ -31,9 +27,22 @@ def reading(deck, path, logic):
     if high := high_at(wave, ARMED, START_NS * NS, logic):
         raise MeasureError(f"{event.charge_fc:g} fC: {', '.join(high).upper()} high at the start, so the channel did not start armed")
     flag = crossing(t, wave["flag"], logic, after=t0, before=t0 + FLAG_LIMIT_NS * NS)
-    read = (t0 + FLAG_LIMIT_NS * NS if flag is None else flag) + READ_AFTER_NS * NS
-    value = value_at(t, wave["vout"], read) - value_at(t, wave["shout"], t0)
-    return value, None if flag is None else (flag - t0) / NS
+    if flag is None:
+        return None, None
+    value = value_at(t, wave["vout"], flag + READ_AFTER_NS * NS) - value_at(t, wave["shout"], t0)
+    return value, (flag - t0) / NS
+
+
+def peak_error(charges, readings):
+    """The largest error against the line fitted to the flagged readings, in % of reading.
+
+    A charge without FLAG announces no peak, so its whole reading is lost: 100% of reading.
+    """
+    flagged = [(charge, value) for charge, value in zip(charges, readings) if value is not None]
+    worst = 100.0 if len(flagged) < len(charges) else 0.0
+    if len(flagged) >= 3:
+        worst = max(worst, error_pct_of_reading(*zip(*flagged)))
+    return worst
 
 
 def main():
@@ -52,18 +61,20 @@ def main():
             readings.append(value)
             if delay is None:
                 missing.append(charges[-1])
-                print(f"linearity: {charges[-1]:.1f} fC gave no FLAG within {FLAG_LIMIT_NS:g} ns, VOUT read "
-                      f"{FLAG_LIMIT_NS + READ_AFTER_NS:g} ns after charge: {value * 1e3:.3f} mV", flush=True)
+                print(f"linearity: {charges[-1]:.1f} fC gave no FLAG within {FLAG_LIMIT_NS:g} ns", flush=True)
             else:
                 print(f"linearity: {charges[-1]:.1f} fC reads {value * 1e3:.3f} mV, FLAG {delay:.1f} ns after charge", flush=True)
 
-    slope, intercept = fit_line(charges, readings)
-    print(f"gain_mv_per_fc = {slope * 1e3:.4f}")
-    print(f"intercept_mv = {intercept * 1e3:.4f}")
+    # fit the flagged readings, and count a charge without FLAG as a lost reading
+    flagged = [(charge, value) for charge, value in zip(charges, readings) if value is not None]
+    if len(flagged) >= 3:
+        slope, intercept = fit_line(*zip(*flagged))
+        print(f"gain_mv_per_fc = {slope * 1e3:.4f}")
+        print(f"intercept_mv = {intercept * 1e3:.4f}")
     print(f"charges_without_flag = {len(missing)}")
     if missing:
-        print(f"linearity: no FLAG at {', '.join(f'{q:.1f}' for q in missing)} fC, so the error below includes readings taken at the FLAG limit")
-    print(f"peak_error_pct = {error_pct_of_reading(charges, readings):.4f}")
+        print(f"linearity: no FLAG at {', '.join(f'{q:.1f}' for q in missing)} fC, each a reading lost in full")
+    print(f"peak_error_pct = {peak_error(charges, readings):.4f}")
 
 
 if __name__ == "__main__":

@@ -30,16 +30,14 @@ def write_run(path, flag_ns=None, enable_ns=60.0):
 
 
 def test_reading_follows_flag_and_falls_back_to_the_limit(tmp_path):
-    print("VOUT is read 50 ns after FLAG, or 50 ns after the 450 ns limit when no FLAG comes")
+    print("VOUT is read 50 ns after FLAG, and there is no reading when no FLAG comes")
     deck = schedule.linearity_decks()[0]
     write_run(tmp_path / "flag.txt", flag_ns=250.0)
     value, delay = linearity_run.reading(deck, tmp_path / "flag.txt", 0.9)
     assert delay == pytest.approx(230.0, abs=0.5)
     assert value == pytest.approx(30e-5, abs=1e-7)
     write_run(tmp_path / "none.txt")
-    value, delay = linearity_run.reading(deck, tmp_path / "none.txt", 0.9)
-    assert delay is None
-    assert value == pytest.approx(52e-5, abs=1e-7)
+    assert linearity_run.reading(deck, tmp_path / "none.txt", 0.9) == (None, None)
 
 
 def test_a_late_flag_counts_as_none_and_an_armed_start_is_checked(tmp_path):
@@ -50,3 +48,17 @@ def test_a_late_flag_counts_as_none_and_an_armed_start_is_checked(tmp_path):
     write_run(tmp_path / "awake.txt", flag_ns=250.0, enable_ns=0.0)
     with pytest.raises(MeasureError, match="ENABLE high at the start"):
         linearity_run.reading(deck, tmp_path / "awake.txt", 0.9)
+
+
+def test_a_charge_without_flag_loses_its_reading():
+    print("a missing FLAG costs 100% of reading whatever the others do; a bent line is measured in both orders")
+    charges = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0]
+    line = [0.041 * q for q in charges]
+    assert linearity_run.peak_error(charges, line) == pytest.approx(0.0, abs=1e-9)
+    assert linearity_run.peak_error(charges, [None] + line[1:]) == 100.0
+    assert linearity_run.peak_error(charges, [None] * 7) == 100.0
+    high = line[:3] + [line[3] * 1.02] + line[4:]
+    low = line[:3] + [line[3] * 0.98] + line[4:]
+    assert 1.0 < linearity_run.peak_error(charges, high) < 2.0
+    assert linearity_run.peak_error(charges, low) == pytest.approx(linearity_run.peak_error(charges, high), rel=0.05)
+    assert linearity_run.peak_error(charges, [None] + high[1:]) == 100.0

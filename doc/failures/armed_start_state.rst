@@ -45,6 +45,10 @@ flop and latch of the channel starts set. A RESET start was not taken, because t
 12 phases of running clock and cost about 140 s more per run in the comparison above (114 s
 armed, 254 s through a RESET).
 
-The linearity bench no longer stops at a charge without FLAG. It reads VOUT 50 ns after the
-450 ns FLAG limit instead, as a reader that waits no longer would, prints
-``charges_without_flag``, and so gives a figure at every sample.
+The linearity bench no longer stops at a charge without FLAG. It runs every charge, prints
+``charges_without_flag``, and counts a charge without FLAG within 450 ns as a reading lost in
+full, 100% of reading, so it gives a figure at every sample. A first version read VOUT 50 ns
+after the FLAG limit instead. Under mismatch sample 3 of ``signoff sim
+signoff/julpeakchannel.toml linearity --corner tt --samples 5`` at commit d23ba8a no charge gave
+FLAG, and those readings, taken from the follower's tail, lay within 0.029% of a line, so that
+version would have passed a channel that announced nothing.
