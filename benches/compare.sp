@@ -25,7 +25,7 @@ XIEN ENI 0 0 VDDD VDDD ENABLE sky130_fd_sc_hd__inv_1
 XISQ VDDD 0 0 VDDD VDDD SEQUENCE sky130_fd_sc_hd__inv_1
 XIBL 0 0 0 VDDD VDDD BLANK sky130_fd_sc_hd__inv_1
 
-XPD VDDE 0 IBC VBL ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE pd_core
+XPD VDDE 0 IBC VBL ENABLE SEQUENCE BLANK 0 SHOUT VOUT VI PEAK STROBE pd_core
 
 * search settings
 * Each pair of cells has its own bisection, because the three cells store with slightly

@@ -127,7 +127,7 @@ VHOI HOI 0 PWL(0 {vdd} 4.5n {vdd} 5.5n 0)
 XIHO HOI 0 0 VDDD VDDD HOLD sky130_fd_sc_hd__inv_1
 
 * pd_core, the hold buffer and their loads
-XPD VDDE 0 IBP VBL ENABLE SEQUENCE BLANK SHOUT VOUT VI PEAK STROBE pd_core
+XPD VDDE 0 IBP VBL ENABLE SEQUENCE BLANK PEAK SHOUT VOUT VI PEAK STROBE pd_core
 XHB VDDE 0 IBH HOLD PEAK SHOUT VBL VI VOUT VOUT hold_buffer
 CVO VOUT 0 2p
 XSTL STROBE 0 0 VDDD VDDD STROBEL sky130_fd_sc_hd__inv_1
