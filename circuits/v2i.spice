@@ -21,9 +21,10 @@ XMO2 NO NM VDDE VDDE sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.
 XMUP NM EN VDDE VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the mirror off when EN is low
 
 * cascode the output
-* A gate at VSS needs no bias and leaves the mirror 0.3 V or more at every corner, because the
-* cascode is a high-threshold PMOS. It stays saturated for VI up to about 1 V.
-XMK VI VSS NO VDDE sky130_fd_pr__pfet_01v8 W=24 L=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gain near 450, output moves 0.016% at the baseline and 0.05% at the top for 0.3 V on VI at tt
+* The gate sits at VSS, so the cascode stays saturated for VI up to its own threshold. The
+* high-threshold device lifts that edge above 1.05 V at ff and 70 C, and its width keeps the
+* overdrive small, so that the mirror keeps 0.34 V or more at ss, 0 C and 1.7 V.
+XMK VI VSS NO VDDE sky130_fd_pr__pfet_01v8_hvt W=64 L=1.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ output moves about 0.012% for 0.1 V on VI at tt, ss and ff
 
 * bias the cell cascodes
 * The memory drains sit at the replica diode's level, near 0.45 V. The branch is low in impedance,
@@ -35,9 +36,13 @@ XRB VB VC VSS sky130_fd_pr__res_high_po_0p35 L=100 $ 100 kOhm, about 6 uA
 XMBC VC VC VX VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the cell cascode near its current density
 XMBX VX VX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ weak inversion, sets the memory drain level
 
-* idle load
-XMIS VI IDLE NL VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XMIL NL NL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the cell device
+* idle load, a replica of a cell's write path
+* It holds VI at the level that a cell's write gives for the same current, at every corner, so
+* each write starts near its answer. The replica's gate is held while a cell is written.
+XMIS VI IDLE TI VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the write switch
+XMIK TI VC DI VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the cell cascode
+XMIM DI GI VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the memory device
+XMIG TI IDLE GI VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the gate switch
 
 * switch the read-back load to the baseline
 * VREF is VBL, which the hold buffer also takes as its reference, so the load carries no current
