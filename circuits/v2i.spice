@@ -23,7 +23,7 @@ XMUP NM EN VDDE VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 * cascode the output
 * The gate sits at VSS, so the cascode stays saturated for VI up to its own threshold. The
 * high-threshold device lifts that edge above 1.05 V at ff and 70 C, and its width keeps the
-* overdrive small, so that the mirror keeps 0.34 V or more at ss, 0 C and 1.7 V.
+* overdrive small, so that the mirror keeps about 0.34 V at ss, 0 C and 1.7 V.
 XMK VI VSS NO VDDE sky130_fd_pr__pfet_01v8_hvt W=64 L=1.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ output moves about 0.012% for 0.1 V on VI at tt, ss and ff
 
 * bias the cell cascodes
@@ -38,11 +38,14 @@ XMBX VX VX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 ad=13.92 as=13.92 pd=9
 
 * idle load, a replica of a cell's write path
 * It holds VI at the level that a cell's write gives for the same current, at every corner, so
-* each write starts near its answer. The replica's gate is held while a cell is written.
+* each write starts near its answer. IDLE also opens the replica's source, so that none of its
+* nodes moves while a cell is written. A replica left to sink its current from its own outer
+* terminal dropped its cascode out of saturation, and each reconnection kicked VC by 0.1 V.
 XMIS VI IDLE TI VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the write switch
 XMIK TI VC DI VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the cell cascode
-XMIM DI GI VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the memory device
+XMIM DI GI SI VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the memory device
 XMIG TI IDLE GI VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the gate switch
+XMIO SI IDLE VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source switch, about 10 mV at the top current
 
 * switch the read-back load to the baseline
 * VREF is VBL, which the hold buffer also takes as its reference, so the load carries no current
