@@ -49,20 +49,21 @@ XR2R S2R TR VSS sky130_fd_pr__res_high_po_0p35 L=26 $ 26 kOhm
 XMR1 D1 READ D1R VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, a cascode while on
 XMR2 X READ XR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, a cascode while on
 
-* hold the idle read pair's drains up
-* Left open between holds, these drains leaked to ground, and closing the drain switches on them
-* took their charge from X, which kicked VOUT 50 mV at the start of the first hold after a long
-* idle. The precharge brings them near 1.35 V, but only slowly at the end, so a hold that comes
-* about 100 ns after the last one starts from lower drains and reads about 20 uV lower at 41 mV.
-XMQ1 VDDE READB D1R VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, source follower to near 1.35 V
-XMQ2 VDDE READB XR VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMQ1
+* park the idle read pair
+* Its drains are held at the load node and its tail at the reference, so that every hold starts
+* from the same state, however long ago the last one ended. Source followers that held the
+* drains near 1.35 V approached that level ever more slowly, and a hold about 100 ns after the
+* last one read about 20 uV lower at 41 mV than the first.
+XMQ1 D1R READ D1 VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, open while the pair reads
+XMQ2 XR READ D1 VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to the load node and not to X, so that no path joins D1 and X
+XMQT TR READB VREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the pair's gates sit at the reference too, so it carries no current
 
 * hold the idle follower pair's drains up
 * Left to leak to ground between events, XF jumped about 1 V when the drain switch closed at the
 * wake, and the pair's gate-drain capacitance kicked SHOUT by 43 mV. Held near 1.35 V, the kick
 * is about 18 mV and has decayed to 0.1 mV by the second sample.
-XMQ3 VDDE FOLLOWB D1F VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMQ1
-XMQ4 VDDE FOLLOWB XF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMQ1
+XMQ3 VDDE FOLLOWB D1F VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, source follower to near 1.35 V
+XMQ4 VDDE FOLLOWB XF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMQ3
 
 * load
 * The load has the output device's length and current density, because any systematic offset
