@@ -1,0 +1,81 @@
+Write not settled at ss
+=======================
+
+A cell is written by the v2i through VI, its write switch and its cascode, with its gate
+joined to its outer terminal. Between writes the idle load holds VI, and each write must
+settle within its phase, 22 ns at ss, 0 C and 1.7 V.
+
+At ss, 0 C and 1.7 V the event deck of 4.9 fC froze the right cell, but VOUT settled 9.7% high.
+Between writes VI climbed from 0.92 to 1.31 V while IDLE was high, because the idle switch
+(low-threshold, W=1, L=0.15) passed less than the v2i's 21 uA there. Every write then started
+about 0.35 V above its level, and cell 1's gate ended its write 4.9 mV above the operating point
+of the v2i writing that cell at the same input (0.82693 against 0.82206 V).
+
+Scratch decks of pd_core and the hold buffer at a constant follower level, with a copy of the
+v2i and one cell in its own operating point as the reference, showed three more faults once
+the idle load held VI:
+
+- At ss and 290 mV above VBL the write switch (low-threshold, W=2) saturated near 20 uA with
+  its source at the gate level of 0.85 V. VI rose to 1.40 V in the operating point, the v2i's
+  cascode left saturation and the cell was written short. The whole write path had only that
+  much room at the top of the range.
+- Between a cell's compare and its next write its keep load (low-threshold PMOS diode, W=4,
+  L=1) left the outer terminal near 0.6 V at ss, 0.25 V under the write level. When the gate
+  switch closed the gate stepped by 23 to 31 mV, and the write rang for most of its phase.
+- The first idle load of the fix was switched at VI only. While a cell was written it sank its
+  current from its own outer terminal, so its cascode fell out of saturation, and each
+  reconnection kicked VC, the cell cascodes' gate line, by 0.1 V. The frozen gate followed
+  the memory drain through its gate-drain capacitance by 0.7 mV and came back only to within
+  0.1 mV, by a different amount in each cell.
+
+Fix
+---
+
+- The idle load is a replica of a cell's write path: a switch like the write switch, the cell
+  cascode on VC, and the memory device diode-connected through a switch like the gate switch.
+  Idle and write therefore put VI at the same level for the same current at every corner. IDLE
+  opens the replica's source as well as its switch, so that none of its nodes moves while a
+  cell is written.
+- The write switch and the replica's switch are W=6, which keeps VI under 0.95 V up to 290 mV
+  at ss (0.894 V in the operating point, against 1.447 V with W=2).
+- The keep load is W=12, which holds the outer terminal near its write level at ss.
+
+A write switch that closes before the gate switch at the start of a write was tried as well.
+It cut the step on the gate to 9.7 mV, but the read-back bench at reltol 1e-4 then read the
+three cells of one level up to 0.10 mV apart at tt, and only 0.026 mV apart at reltol 3e-5,
+so that order made the read-back's figures depend on the time steps. It was taken back.
+
+Scratch decks in which each judged write starts from a sample 40 mV lower, 290 mV above VBL,
+give the stored gate at the end of the write against the reference, for the three cells in
+turn: -0.019 to -0.026 mV at tt, +0.073 to +0.075 mV at ss and +0.082 to +0.084 mV at ff. The
+gap between a write's end and IDLE is 0.6 ns at ff, 0.8 ns at tt and 1.1 ns at ss, in which
+VI rises to 0.98, 1.04 and 1.14 V before the replica pulls it back. The scratch decks are not
+committed, so their figures cannot be re-run from the tree.
+
+``readback`` prints each frozen cell's gate 0.5 ns before its write ends against a v2i and cell
+that write all the time from the same follower output (``signoff sim signoff/julpeakchannel.toml
+readback --corner CORNER``):
+
+========  ==============  =======================================================
+Corner    write_error_mv  Largest case
+========  ==============  =======================================================
+tt        0.0024          every level within 2.4 uV
+ss        0.214           287 mV in cell 1, written from about 165 mV
+ff        0.0114          123 mV in cell 2
+========  ==============  =======================================================
+
+Still open at ss
+----------------
+
+At ss the write of 287 mV from a sample 120 mV lower is not settled when its phase ends, and
+that reading lies 0.20 mV above the read-back's fitted line (error_pct 0.317 at ss, against
+0.021 at tt). The gate switch (low-threshold, W=0.84) has only about 0.83 V of gate drive with
+the gate near 0.87 V at ss, 0 C and 1.7 V, so the gate follows its outer terminal slowly. A
+switch of W=1.26 with a W=0.63 dummy gave error_pct 0.037 at ss and 0.019 at ff, but 0.061 at
+tt with the first level 25 uV off the line, and the frozen gate at 41 mV and ff moved 35 uV in
+300 ns against 16 uV (scratch copies of the bench, not committed). W=1.68 gave 0.099 at tt and
+0.098 at ff. The switch is kept at W=0.84. 287 mV lies above the follower's 7 fC level at ss
+(about 246 mV, from 172.3 mV at 4.9 fC in the review's event run), and the 4.9 fC event at ss
+now reads 0.93% under its frozen sample, settled from 60 ns after PEAK, where it read 9.7% high
+before (``signoff sim signoff/julpeakchannel.toml event --corner ss``, with the follower and
+the phases saved in a scratch copy of its deck).
