@@ -27,8 +27,8 @@ XMSW T WG G VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd
 XMDG G WGB G VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy
 
 * connect the outer terminal
-XMWD VI WD T VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ write switch, low threshold for ss with T near 0.85 V
-XMRD VI RD T VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ read switch, same as write switch
+XMWD VI WD T VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ write switch, low threshold and wide so that it passes the top current at ss with T near 0.87 V and VI stays under 0.95 V
+XMRD VI RD T VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ read switch, VI sits at the 0.9 V read level
 XMCN Y CONN T VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small for low kick on the comparator node
 XMPK VP PARK T VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the outer terminal near the Y level between write and compare
 
@@ -39,5 +39,5 @@ XMPK VP PARK T VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 XKG CONN RD PARK WD VSS VSS VDDE VDDE OPEN sky130_fd_sc_hd__nor4_1
 XKA OPEN AWAKE VSS VSS VDDE VDDE KEEP sky130_fd_sc_hd__and2_1
 XMKP VK KEEP T VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keep switch, as the read switch so both drop alike
-XMKD VK VK VDDE VDDE sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keep load, 0.82 to 0.98 V over the cell currents at tt
+XMKD VK VK VDDE VDDE sky130_fd_pr__pfet_01v8_lvt W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ keep load, wide so that the outer terminal waits near its write level at ss, where W=4 left it near 0.6 V and each write started 30 mV off
 .ends delay_cell
