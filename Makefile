@@ -29,9 +29,20 @@ $(CONTROL): build/control/channel_control.json tools/control_spice.py
 benches:
 	$(PYTHON) tools/make_benches.py
 
-# one 4.9 fC event through the whole channel at tt
+# one 4.9 fC event through the whole channel at tt, with its progress every 20 s
+EVENT_LOGS := build/event/spec/event/tt/*.log
 event: control
-	signoff sim signoff/julpeakchannel.toml event --corner tt
+	mkdir -p build
+	@echo "event: one 4.9 fC event at tt, about 5 minutes"
+	@signoff sim signoff/julpeakchannel.toml event --corner tt --out build/event > build/event.log 2>&1 & pid=$$!; \
+	start=$$(date +%s); shown=0; \
+	while kill -0 $$pid 2>/dev/null; do \
+		sleep 20; \
+		cat $(EVENT_LOGS) 2>/dev/null | grep '^event:' > build/event.progress; \
+		tail -n +$$((shown + 1)) build/event.progress; shown=$$(wc -l < build/event.progress); \
+		echo "event: running for $$(($$(date +%s) - start)) s"; \
+	done; \
+	wait $$pid; status=$$?; cat build/event.log; exit $$status
 
 # runs outside CI, recorded in the design review
 wake_kick: control
