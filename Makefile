@@ -56,7 +56,7 @@ csa_residual:
 
 # each block's shortest bench at the crossings of the ranges
 crossings: control
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py $(BENCHES)
 
 # the comparator at the nominal draw and the five seeds of the linearity bench
 compare_seeds: control

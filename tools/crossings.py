@@ -4,9 +4,12 @@
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "benches/crossings.toml"
+# two runs at a time, as signoff runs its own corners
+WORKERS = 2
 CORNERS = ["ss", "ff_low_supply", "ss_passives_low", "ff_passives_high"]
 BENCHES = {
     "csa": "csa_loop",
@@ -34,20 +37,34 @@ def run(bench, corner, folder):
 
 
 def main():
+    wanted = sys.argv[1:] or list(BENCHES.values())
+    unknown = [bench for bench in wanted if bench not in BENCHES.values()]
+    if unknown:
+        print(f"crossings: no bench {', '.join(unknown)}; the benches are {', '.join(BENCHES.values())}")
+        return 2
     folder = Path("build/crossings")
     folder.mkdir(parents=True, exist_ok=True)
-    summary = []
-    for corner in CORNERS:
-        for block, bench in BENCHES.items():
-            began = time.monotonic()
-            rows = run(bench, corner, folder)
-            print(f"crossings: {block} ({bench}) at {corner}, {time.monotonic() - began:.0f} s", flush=True)
-            for row in rows:
-                print(f"  {row}", flush=True)
-            summary += [f"{corner}\t{bench}\t{row}" for row in rows]
+    jobs = [(corner, block, bench) for corner in CORNERS for block, bench in BENCHES.items() if bench in wanted]
+    print(f"crossings: {len(jobs)} runs, {WORKERS} at a time", flush=True)
+
+    # run each bench at each crossing
+    def one(job):
+        corner, block, bench = job
+        began = time.monotonic()
+        rows = run(bench, corner, folder)
+        lines = [f"crossings: {block} ({bench}) at {corner}, {time.monotonic() - began:.0f} s"]
+        print("\n".join(lines + [f"  {row}" for row in rows]), flush=True)
+        return [f"{corner}\t{bench}\t{row}" for row in rows]
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        summary = [line for rows in pool.map(one, jobs) for line in rows]
+
+    # sum up
     (folder / "summary.tsv").write_text("\n".join(summary) + "\n")
     missed = [line for line in summary if "missed" in line or "no row judged" in line]
     print(f"crossings: {len(summary)} rows, {len(missed)} missed or not judged; summary in {folder / 'summary.tsv'}")
+    for line in missed:
+        print(f"  {line}")
     return 0
 
 
