@@ -31,7 +31,7 @@ benches:
 
 # one 4.9 fC event through the whole channel at tt, with its progress every 20 s
 EVENT_LOGS := build/event/spec/event/tt/*.log
-event: control
+event: deps control
 	mkdir -p build
 	@echo "event: one 4.9 fC event at tt, about 5 minutes"
 	@signoff sim signoff/julpeakchannel.toml event --corner tt --out build/event > build/event.log 2>&1 & pid=$$!; \
