@@ -52,26 +52,20 @@ XM5B NS IBF VSS VSS sky130_fd_pr__nfet_01v8 W=7 L=2 ad=2.03 as=2.03 pd=14.58 ps=
 * one PMOS Vsg less one NMOS Vgs below VDDA at every corner.
 XMSF VDDA X XL VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ level shift from X to the booster gate
 XMSFS XL IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit of XMB0: about 2.5 uA follower bias
-* Four units of XMP0 in series with XMBP cap its pull-up near 20 uA. When a reset lands on a
-* saturated output, X falls to VSS for about 40 ns, and an unlimited XMBP drove VCPB to VDDA,
-* where XCBP and the 2.5 uA sink held it past the end of the reset.
-XMBP VCPB XL BPL VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small gate keeps the follower's pole above the booster crossover
-XMBPLA BPL VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit of XMP0, in triode at rest
-XMBPLB BPL VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMBPLA
-XMBPLC BPL VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMBPLA
-XMBPLD BPL VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMBPLA
+XMBP VCPB XL VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small gate keeps the follower's pole above the booster crossover
 XMBPS VCPB IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit of XMB0: about 2.5 uA booster load
 XMBN VCNB NS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ low threshold holds NS near 0.4 V, above the sink's Vdsat and below OUT
 XMBNL VCNB VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 0.6 uA booster load
 XCBN VCNB VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16  $ 0.5 pF, dominant pole of the NMOS booster
 
 * reset-state compensation
-* With RST high the loop closes around the detector capacitance and crosses near 110 MHz, where
-* a fast PMOS booster and the folding node take most of the margin. While RST is high, XCBP
-* slows that booster and XCRC loads OUT, and both switches are open in operation.
-XCBP VCPB CBS sky130_fd_pr__cap_mim_m3_1 W=22 L=22  $ 1 pF
-XMCB CBS RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ few kOhm against 1 pF
-XCRC OC VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4  $ 1 pF
+* With RST high the loop closes around the detector capacitance and crosses near 100 MHz, where
+* the PMOS booster and the folding node take most of the margin, so XCRC loads OUT while RST is
+* high. OC keeps the level of the last reset between resets, so an overloaded OUT shares its
+* charge with XCRC as the switch closes. The booster gets no capacitor of its own: one that it
+* pumped up while X sat at VSS after an overload drained only through XMBPS, too slowly for a
+* 4-phase reset at ff.
+XCRC OC VSS sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6  $ 2 pF
 XMRC OUT RST OC VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XMRS
 
 * feedback capacitor
