@@ -51,10 +51,19 @@ crossings: control
 compare_seeds: control
 	signoff sim signoff/julpeakchannel.toml compare --corner tt --samples 5 --out build/compare_seeds
 
+# the front end through CLAMP and the reset sequence, at one corner: make recovery CORNER=ss
+CORNER ?= tt
+PHASE_tt := 24.7n
+PHASE_ss := 33.1n
+PHASE_ff := 18.8n
+
 recovery:
-	mkdir -p build/recovery
-	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/recovery/.spiceinit
-	cd build/recovery && ngspice -b ../../benches/recovery.sp > recovery.log 2>&1; status=$$?; \
+	@test -n "$(PHASE_$(CORNER))" || { echo "recovery: no corner $(CORNER), the corners are tt, ss and ff"; exit 1; }
+	mkdir -p build/recovery/$(CORNER)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/recovery/$(CORNER)/.spiceinit
+	$(PYTHON) -c "from julpeak import kit; print(kit.header(kit.corner('$(CORNER)')) + '.param phase=$(PHASE_$(CORNER))')" \
+		> build/recovery/$(CORNER)/header.spice
+	cd build/recovery/$(CORNER) && ngspice -b ../../../benches/recovery.sp > recovery.log 2>&1; status=$$?; \
 		grep -E '^(recovery:|[a-z0-9_]+ = )' recovery.log; exit $$status
 
 # reset test of the control logic in Icarus

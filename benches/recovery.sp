@@ -1,27 +1,13 @@
-* recovery: front end after the reset sequence
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+* recovery: front end through CLAMP and the reset sequence
+.include header.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/bias.spice
 .include ../circuits/csa.spice
 .include ../circuits/shaper.spice
 .include ../circuits/discriminator.spice
 .include ../circuits/trim_dac.spice
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0
-.param corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.temp 27
-.param vdd=1.8
+.csparam phase={phase}
+.csparam vdd={vdd}
 
 * supplies
 VA VDDA 0 {vdd}
@@ -71,59 +57,121 @@ CWBS IB_SHA 0 10f
 .option klu noinit reltol=1e-5
 .control
 set num_threads=1
-save v(shout) v(csaout)
+save v(shout) v(hit)
 
-* Times in ns. The first charge arrives at 200, the RESET edge 450 later, CLAMP rises at 500
-* where FLAG would. CSA_RESET is high for 4 phases of 24.7 ns, CLAMP for 8 more.
-let tq = 200n
-let trs = 650n
-let tend = 946.4n
-let tlate = 1200n
+* The channel's overload case: a charge at 20 ns, the reader's RESET edge at 470 ns and 7 fC at
+* 1020 ns. CLAMP rises 1.5 phases after the follower's peak, where PEAK latches, and the sequence
+* holds CSA_RESET for 4 phases from the edge and CLAMP for 8 more.
+let t0 = 20n
+let tedge = 470n
+let tnext = 1020n
+let tstop = 1400n
+let topen = tedge + 4*phase
+let tend = tedge + 12*phase
+let high = vdd/2
+echo "recovery: phase $&phase s, CSA_RESET until $&topen s, CLAMP until $&tend s"
+set worst_fall = 0
+set worst_hit = 0
+set worst_shout = 0
+set worst_peak = 0
 
-* lone 7 fC pulse
-echo "recovery: lone 7 fC at 1200 ns"
-alter @iq[pwl] = [ 0 0 1200n 0 1201n 1.75u 1204n 1.75u 1205n 0 ]
-tran 0.5n 1500n 0 0.5n
-meas tran base find v(shout) at=1199n
-meas tran top max v(shout) from=1200n to=1500n
-let lone_mv = 1000*(top - base)
-set lone_mv = "$&lone_mv"
-echo "lone_peak_mv = $lone_mv"
+* lone 7 fC
+echo "recovery: lone 7 fC"
+alter @iq[pwl] = [ 0 0 20n 0 21n 1.75u 24n 1.75u 25n 0 ]
+tran 0.5n 500n 0 0.5n
+meas tran base find v(shout) at=19n
+meas tran top max v(shout) from=20n to=500n
+let lone = top - base
+set lone = "$&lone"
+let lone_mv = 1000*lone
+echo "lone_peak_mv = $&lone_mv"
 destroy all
 
-* sequence alone, then after 7 and 20 fC
-alter @vrs[pwl] = [ 0 1.8 649.5n 1.8 650.5n 0 748.3n 0 749.3n 1.8 ]
-alter @vcl[pwl] = [ 0 1.8 499.5n 1.8 500.5n 0 945.9n 0 946.9n 1.8 ]
-foreach q 0 7 20
+foreach q 1 7 20 0
   let amps = $q*0.25u
-  alter @iq[pwl] = [ 0 0 200n 0 201n $&amps 204n $&amps 205n 0 ]
-  echo "recovery: $q fC at 200 ns, sequence from 650 ns"
-  tran 0.5n 1950n 0 0.5n
-  meas tran base find v(shout) at=199n
-  meas tran csabase find v(csaout) at=199n
-  foreach after 0 100 200 500 1000
-    let at = 946.4n + $after*1n
+
+  * place CLAMP where PEAK would latch, or at the RESET edge with no charge
+  let tclamp = tedge
+  if $q > 0
+    alter @iq[pwl] = [ 0 0 20n 0 21n $&amps 24n $&amps 25n 0 ]
+    alter @vrs[pwl] = [ 0 $&vdd ]
+    alter @vcl[pwl] = [ 0 $&vdd ]
+    tran 0.5n 460n 0 0.5n
+    meas tran tpeak max_at v(shout) from=20n to=460n
+    let tclamp = tpeak + 1.5*phase
+    destroy all
+  end
+  let tc0 = tclamp - 0.5n
+  let tc1 = tclamp + 0.5n
+  let te0 = tend - 0.5n
+  let te1 = tend + 0.5n
+  let tr0 = tedge - 0.5n
+  let tr1 = tedge + 0.5n
+  let to0 = topen - 0.5n
+  let to1 = topen + 0.5n
+
+  * charge, CLAMP, the reset sequence and 7 fC
+  echo "recovery: $q fC, CLAMP from $&tclamp s, 7 fC at 1020 ns"
+  alter @iq[pwl] = [ 0 0 20n 0 21n $&amps 24n $&amps 25n 0 1020n 0 1021n 1.75u 1024n 1.75u 1025n 0 ]
+  alter @vrs[pwl] = [ 0 $&vdd $&tr0 $&vdd $&tr1 0 $&to0 0 $&to1 $&vdd ]
+  alter @vcl[pwl] = [ 0 $&vdd $&tc0 $&vdd $&tc1 0 $&te0 0 $&te1 $&vdd ]
+  tran 0.5n 1400n 0 0.5n
+  meas tran base find v(shout) at=19n
+
+  * follower and HIT after CLAMP rises
+  if $q > 0
+    foreach after 25 50 100 200
+      let at = tclamp + $after*1n
+      meas tran level find v(shout) at=$&at
+      let level_mv = 1000*(level - base)
+      echo "clamp_shout_mv_q{$q}_t{$after} = $&level_mv"
+    end
+    let hit_high = v(hit) gt high
+    meas tran hit_time integ hit_high from=$&tclamp to=$&tedge
+    let fall_ns = 1e9*hit_time
+    echo "clamp_hit_ns_q{$q} = $&fall_ns"
+    if fall_ns > $worst_fall
+      set worst_fall = "$&fall_ns"
+    end
+  end
+
+  * follower after CLAMP falls, and HIT before the next charge
+  foreach after 0 50 100
+    let at = tend + $after*1n
     meas tran level find v(shout) at=$&at
-    meas tran csalevel find v(csaout) at=$&at
     let error_mv = 1000*(level - base)
-    let csa_mv = 1000*(csalevel - csabase)
     echo "shout_error_mv_q{$q}_t{$after} = $&error_mv"
-    echo "csaout_error_mv_q{$q}_t{$after} = $&csa_mv"
+  end
+  meas tran level find v(shout) at=1019n
+  let error_mv = 1000*(level - base)
+  echo "shout_error_mv_q{$q}_before = $&error_mv"
+  if abs(error_mv) > $worst_shout
+    let worst = abs(error_mv)
+    set worst_shout = "$&worst"
+  end
+  let hit_high = v(hit) gt high
+  let hit_from = tedge + 20n
+  meas tran hit_time integ hit_high from=$&hit_from to=1020n
+  let hit_ns = 1e9*hit_time
+  echo "sequence_hit_ns_q{$q} = $&hit_ns"
+  if hit_ns > $worst_hit
+    set worst_hit = "$&hit_ns"
+  end
+
+  * 7 fC against the lone one
+  meas tran top max v(shout) from=1020n to=1400n
+  let peak_error = 100*(top - base - $lone)/$lone
+  echo "peak_error_pct_after_q{$q} = $&peak_error"
+  if abs(peak_error) > $worst_peak
+    let worst = abs(peak_error)
+    set worst_peak = "$&worst"
   end
   destroy all
 end
 
-* 7 fC pulse 1 us after 7 and 20 fC
-foreach q 7 20
-  let amps = $q*0.25u
-  alter @iq[pwl] = [ 0 0 200n 0 201n $&amps 204n $&amps 205n 0 1200n 0 1201n 1.75u 1204n 1.75u 1205n 0 ]
-  echo "recovery: $q fC at 200 ns, sequence, 7 fC at 1200 ns"
-  tran 0.5n 1500n 0 0.5n
-  meas tran base find v(shout) at=199n
-  meas tran top max v(shout) from=1200n to=1500n
-  let peak_error = 100*(1000*(top - base) - $lone_mv)/$lone_mv
-  echo "peak_error_pct_after_q{$q} = $&peak_error"
-  destroy all
-end
+echo "clamp_hit_ns = $worst_fall"
+echo "sequence_hit_ns = $worst_hit"
+echo "shout_error_mv = $worst_shout"
+echo "peak_error_pct = $worst_peak"
 .endc
 .end
