@@ -46,10 +46,20 @@ the reset again, which read the 7 fC event 98.7% low.
 samples at tt gives 0.455 to 0.542 fC, and ``power`` at tt gives VDDA 197.3 uA, all from
 ``signoff sim`` on these circuits.
 
+``signoff sim signoff/julpeakchannel.toml channel --corner ff`` on these circuits passed every
+case (function_ok = 1). The 7 fC event after 20 fC read 330.95 mV against 330.99 mV for the
+lone 7 fC event, and no HIT came between. The run took 35.5 minutes in two processes.
+
 What stays open
 ---------------
 
 A reset sequence leaves the CSA output off its rest, so the follower drifts after CLAMP
 falls. With no charge before the sequence, ``make recovery`` prints the follower 0.78 mV above
 its baseline at 1019 ns at tt, 0.87 mV at ss and 1.95 mV at ff, and a 7 fC event there reads
-0.20%, 0.50% and 0.44% above the lone one. After 1 fC the ff figure is 0.46%.
+0.20%, 0.50% and 0.44% above the lone one. After 1 fC the ff figure is 0.46%. The CSA output has not
+settled from the reset switch's release when CLAMP falls 8 phases later, and the shaper passes
+the rest of its motion. In a scratch deck of the front end at ff, which is not committed, the
+CSA output sat 10.4 mV below its rest while the switch was closed, stood 12.6 mV above it when
+CLAMP fell and settled 18.2 mV above it about 100 ns later. A scratch copy of the deck that holds CLAMP 16 phases after the switch
+opens, which is not committed, left the follower 0.27 mV up at tt and 0.45 mV at ff, and the
+7 fC event read 0.04% and 0.07% high. CLAMP's length is set by the control.
