@@ -13,10 +13,14 @@ XCI B VBL sky130_fd_pr__cap_mim_m3_1 W=11.1 L=11.1  $ 250 fF, large against the 
 * Native devices, because a standard NMOS from 0.9 V to VBL with its body at VSS is nearly off at
 * ss, 0 C and a 1.7 V CLAMP (about 290 kOhm). Each switch has a half-size dummy on CLAMPB, which
 * takes back the channel and overlap charge that the switch leaves on its node when CLAMP falls.
+* XMCS pulls the follower's output down at once, because the follower alone slews at about
+* 11 mV/ns and kept HIT high for 90 ns after a 20 fC overload.
 XMCA A CLAMP VBL VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 3 kOhm at every corner, against 1.45 pF
 XMCB B CLAMP VBL VSS sky130_fd_pr__nfet_03v3_nvt W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ twice the smallest width, so that its dummy can be half
 XMDA A CLAMPB A VSS sky130_fd_pr__nfet_03v3_nvt W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half of XMCA
 XMDB B CLAMPB B VSS sky130_fd_pr__nfet_03v3_nvt W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ half of XMCB
+XMCS SHOUT CLAMP VBL VSS sky130_fd_pr__nfet_03v3_nvt W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMCA, against 0.45 pF
+XMDS SHOUT CLAMPB SHOUT VSS sky130_fd_pr__nfet_03v3_nvt W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half of XMCS
 XMIP CLAMPB CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum inverter
 XMIN CLAMPB CLAMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum inverter
 
