@@ -44,9 +44,9 @@ the reset again, which read the 7 fC event 98.7% low.
 
 ``noise`` gives 174.2 electrons at tt and 70 C and 171.2 at ss and 70 C, ``trim`` over 16
 samples at tt gives 0.455 to 0.542 fC, and ``power`` at tt gives VDDA 197.3 uA, all from
-``signoff sim`` on these circuits.
+``signoff sim`` on commit c917608.
 
-``signoff sim signoff/julpeakchannel.toml channel --corner ff`` on these circuits passed every
+``signoff sim signoff/julpeakchannel.toml channel --corner ff`` on commit c917608 passed every
 case (function_ok = 1). The 7 fC event after 20 fC read 330.95 mV against 330.99 mV for the
 lone 7 fC event, and no HIT came between. The run took 35.5 minutes in two processes.
 

@@ -33,8 +33,8 @@ The shaper's own figures did not move: ``noise`` gives a gain of 40.6 mV/fC and 
 of 138.6 ns at tt and 70 C, and 174.1 electrons (171.2 at ss). With all three switches
 ``csa_loop`` gives 82.3, 80.8 and 78.9 degrees at tt, ss and ff, ``trim`` over 16 samples at
 tt gives 0.454 to 0.543 fC, and ``power`` at tt gives VDDA 197.3 uA, all from ``signoff sim``.
-The added devices change the order of the mismatch draws, so the trim samples are not the same
-draws as before (pre-trim sigma 0.092 fC against 0.139 fC).
+The pre-trim sigma moved from 0.139 fC to 0.092 fC with the third switch, which is off in the
+trim bench. The cause was not looked into.
 
 ``make recovery CORNER=ss`` places CLAMP 1.5 phases after the follower's peak, where PEAK
 latches, and prints the follower's distance from its baseline and how long HIT stays high
