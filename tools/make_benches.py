@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from julpeak.decks import CELLS, PROBES, STEP_NS, fixture, probe_list, schedule_comment  # noqa: E402
-from julpeak.schedule import Event, Schedule  # noqa: E402
+from julpeak.schedule import FLAG_LIMIT_NS, READ_AFTER_NS, Event, Schedule  # noqa: E402
 
 # These decks start with a RESET, so that the cells hold the baseline that its sequence writes
 # when the charge comes. Power and droop are measured on a channel in that state.
@@ -157,7 +157,7 @@ save {saves}
 SEQUENCE_SAVE = probe_list(["clock_sequence"])
 
 BENCHES = [
-    ("event", "event: one 4.9 fC event through the whole channel", lone("event", 4.9, 300),
+    ("event", "event: one 4.9 fC event through the whole channel", lone("event", 4.9, FLAG_LIMIT_NS + READ_AFTER_NS + 10),
      f"{READ_SAVES} {SEQUENCE_SAVE}", EVENT_CONTROL, "", EVENT_STAGES),
     ("droop", "droop: 7 fC held for 5 us", lone("droop", 7.0, 5600), f"{READ_SAVES} {SEQUENCE_SAVE}",
      DROOP_CONTROL, "", DROOP_STAGES),
