@@ -51,7 +51,7 @@ def main():
     decks = linearity_decks()
     print(f"linearity: {len(decks)} events in {folder}", flush=True)
 
-    # read each event as it ends
+    # read each event as it ends, and stop at the first charge without FLAG
     charges, readings, missing = [], [], []
     with Session("linearity", NAMES, folder, len(decks)) as session:
         for deck in decks:
@@ -62,8 +62,9 @@ def main():
             if delay is None:
                 missing.append(charges[-1])
                 print(f"linearity: {charges[-1]:.1f} fC gave no FLAG within {FLAG_LIMIT_NS:g} ns", flush=True)
-            else:
-                print(f"linearity: {charges[-1]:.1f} fC reads {value * 1e3:.3f} mV, FLAG {delay:.1f} ns after charge", flush=True)
+                break
+            print(f"linearity: {charges[-1]:.1f} fC reads {value * 1e3:.3f} mV, FLAG {delay:.1f} ns after charge", flush=True)
+    left = [deck.events[0].charge_fc for deck in decks[len(charges):]]
 
     # fit the flagged readings, and count a charge without FLAG as a lost reading
     flagged = [(charge, value) for charge, value in zip(charges, readings) if value is not None]
@@ -73,7 +74,10 @@ def main():
         print(f"intercept_mv = {intercept * 1e3:.4f}")
     print(f"charges_without_flag = {len(missing)}")
     if missing:
-        print(f"linearity: no FLAG at {', '.join(f'{q:.1f}' for q in missing)} fC, each a reading lost in full")
+        print(f"linearity: no FLAG at {', '.join(f'{q:.1f}' for q in missing)} fC, a reading lost in full, so the "
+              f"error is 100% of reading whatever the other charges read")
+    if left:
+        print(f"linearity: not run after the charge without FLAG: {', '.join(f'{q:.1f}' for q in left)} fC")
     print(f"peak_error_pct = {peak_error(charges, readings):.4f}")
 
 

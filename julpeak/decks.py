@@ -9,8 +9,8 @@ import time
 from pathlib import Path
 
 from .measure import MeasureError
-from .schedule import (AFTER_PEAK_STROBES, AFTER_SEQUENCE_NS, CLEAR_AFTER_FLAG_NS, CLEAR_NS, PULSE_NS,
-                       READ_AFTER_NS, TAIL_NS, Schedule)
+from .schedule import (AFTER_PEAK_STROBES, AFTER_SEQUENCE_NS, CLEAR_AFTER_FLAG_NS, CLEAR_NS, FLAG_LIMIT_NS,
+                       PULSE_NS, READ_AFTER_NS, TAIL_NS, Schedule)
 
 ROOT = Path(__file__).resolve().parent.parent
 # the kit's cells as decks name them, so that ngspice takes the kit from the environment
@@ -464,11 +464,14 @@ def run_block(schedule, probes, vdd, alters=()):
     elif schedule.clear_after_flag_ns is not None:
         lines += flag_clear_lines(schedule, probes, vdd)
     elif schedule.stop_after_read:
-        # halt at FLAG, then run on to just past the read
+        # halt at FLAG, then run on to just past the read; end at the FLAG limit when no FLAG came
+        limit = (schedule.events[0].time_ns + FLAG_LIMIT_NS) * 1e-9
         lines += [f"stop when v(flag) > {vdd / 2:g}",
+                  f"stop when time > {limit:g}",
                   tran_line(schedule),
                   "let halted = time[length(time) - 1]",
-                  f"if halted < {schedule.stop_ns * 1e-9:g}",
+                  "let flagged = v(flag)[length(time) - 1]",
+                  f"if halted < {schedule.stop_ns * 1e-9:g} & flagged > {vdd / 2:g}",
                   f"  let read_end = halted + {READ_AFTER_NS + 10:g}n",
                   "  delete all",
                   "  stop when time > $&read_end",

@@ -97,6 +97,7 @@ def test_read_run_saves_its_probes_and_stops_after_the_read():
     assert block.index("save v(flag) v(vout)") < tran
     assert block.index("stop when v(flag) > 0.9") < tran
     assert "  let read_end = halted + 60n" in block[tran:]
+    assert block.index("stop when time > 4.7e-07") < tran
     assert any(line.startswith("alter @iq[pwl]") for line in block[:tran])
     assert block[-3:] == [f"wrdata {deck.name}.txt v(flag) v(vout)", f"echo julpeak: ran {deck.name}", "destroy all"]
 

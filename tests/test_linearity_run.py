@@ -62,3 +62,38 @@ def test_a_charge_without_flag_loses_its_reading():
     assert 1.0 < linearity_run.peak_error(charges, high) < 2.0
     assert linearity_run.peak_error(charges, low) == pytest.approx(linearity_run.peak_error(charges, high), rel=0.05)
     assert linearity_run.peak_error(charges, [None] + high[1:]) == 100.0
+
+
+class FakeSession:
+    """Writes each run's waveforms: FLAG 230 ns after the charge up to 2 fC, and none from 3 fC on."""
+    ran = []
+
+    def __init__(self, title, names, folder, planned):
+        self.folder = Path(folder)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *args):
+        return False
+
+    def run(self, runs):
+        deck, = runs
+        FakeSession.ran.append(deck.name)
+        path = self.folder / f"{deck.name}.txt"
+        write_run(path, flag_ns=250.0 if deck.events[0].charge_fc < 2.5 else None)
+        return [path]
+
+
+def test_the_bench_stops_at_the_first_charge_without_flag(monkeypatch, tmp_path, capsys):
+    print("no run follows a charge without FLAG, and the error is then 100% of reading")
+    monkeypatch.setattr(linearity_run, "Session", FakeSession)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    FakeSession.ran.clear()
+    linearity_run.main()
+    text = capsys.readouterr().out
+    assert FakeSession.ran == ["q1.0", "q2.0", "q3.0"]
+    assert "charges_without_flag = 1" in text and "peak_error_pct = 100.0000" in text
+    assert "not run after the charge without FLAG: 4.0, 5.0, 6.0, 7.0 fC" in text
+    assert "gain_mv_per_fc" not in text
