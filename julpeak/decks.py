@@ -791,37 +791,65 @@ class Session:
             print(f"{self.title}: {self.ran} runs in {time.monotonic() - self.start:.0f} s", flush=True)
 
 
+class Halted(Exception):
+    """A session's run was ended because another run had already decided the bench."""
+
+
 def run_shared(title, names, folder, queue, finished, processes, planned):
     """Run the schedules of queue in that many ngspice sessions at once, each taking the next as it comes free.
 
     finished(schedule, path) is called for each run as it ends, one call at a time, and may add
-    schedules to queue. When it returns False, no further run starts, and the runs under way
-    finish and are passed on as well. Returns the schedules that were not run. An error in any session stops the others
-    at their next run and is raised.
+    schedules to queue. When it returns False, no further run starts, and the runs under way are
+    ended, because the verdict is then known. Returns the schedules that were not run or were
+    ended. An error in any session stops the others at their next run and is raised.
     """
     lock = threading.Condition()
     names_done = []
-    state = {"busy": 0, "stop": False, "error": None}
+    state = {"busy": 0, "stop": False, "error": None, "running": {}, "halted": set(), "dropped": []}
 
-    def take():
+    def take(index):
         with lock:
             while not queue and state["busy"] and not state["stop"]:
                 lock.wait()
             if state["stop"] or not queue:
                 return None
             state["busy"] += 1
-            return queue.pop(0)
+            state["running"][index] = queue.pop(0)
+            return state["running"][index]
+
+    def halt_others(index):
+        """End the runs under way in the other sessions by killing their ngspice."""
+        for other, (session, schedule) in sessions.items():
+            if other != index and state["running"].get(other) is schedule is not None:
+                state["halted"].add(other)
+                state["dropped"].append(schedule)
+                session.process.kill()
+
+    sessions = {}
 
     def work(index):
         try:
             with Session(f"{title}_{index}", names, folder, planned, names_done) as session:
-                while (schedule := take()) is not None:
-                    path, = session.run([schedule])
+                while (schedule := take(index)) is not None:
+                    with lock:
+                        sessions[index] = (session, schedule)
+                    try:
+                        path, = session.run([schedule])
+                    except MeasureError:
+                        if index in state["halted"]:
+                            raise Halted() from None
+                        raise
                     with lock:
                         state["busy"] -= 1
+                        state["running"][index] = None
+                        if index in state["halted"]:
+                            raise Halted()
                         if not finished(schedule, path):
                             state["stop"] = True
+                            halt_others(index)
                         lock.notify_all()
+        except Halted:
+            print(f"{title}_{index}: run ended, because an earlier run decided the bench", flush=True)
         except Exception as error:  # noqa: BLE001, raised again below
             with lock:
                 state["error"] = state["error"] or error
@@ -835,7 +863,7 @@ def run_shared(title, names, folder, queue, finished, processes, planned):
         worker.join()
     if state["error"] is not None:
         raise state["error"]
-    return list(queue)
+    return state["dropped"] + list(queue)
 
 
 def run_decks(title, schedules, names, folder):

@@ -180,7 +180,7 @@ def race_deck(hit_ns):
 def linearity_decks():
     """1.0 to 7.0 fC in 1 fC steps, one short run each, VOUT read 50 ns after FLAG.
 
-    Seven charges move the sampling grid against the peak in steps of about 0.2 Ts, which keeps
-    the eight runs of CI (three corners and five mismatch samples) near 50 core-minutes.
+    Seven charges move the sampling grid against the peak in steps of about 0.2 Ts. The bench
+    runs them in this order and stops at the first charge without FLAG.
     """
     return [lone(f"q{1.0 + step:.1f}", 1.0 + step, clear=False) for step in range(7)]

@@ -1,6 +1,7 @@
 """Tests of the whole-channel decks and schedules"""
 
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -338,6 +339,7 @@ Values:
 # Each waveform starts at the operating point, and every run echoes its mark.
 FAKE_NGSPICE = """#!/usr/bin/env python3
 import sys
+import time
 RAW = {raw!r}
 print("Circuit: fake", flush=True)
 print("julpeak: loaded", flush=True)
@@ -352,6 +354,8 @@ for line in sys.stdin:
         open(line.split()[1], "w").write(" ".join(["0 1e-9"] + ["0 2.5e-05"] * (len(line.split()) - 3)) + "\\n")
     if line.startswith("echo "):
         print("ngspice 1 -> " + line.strip(), flush=True)
+        if line.strip().endswith("ran slow"):
+            time.sleep(60)
         print(line[5:].strip(), flush=True)
 """.format(raw=RAW)
 
@@ -490,3 +494,21 @@ def test_held_operating_point_fits_only_an_idle_start():
     assert all(decks.starts_idle(run) for run in schedule.channel_decks() + schedule.linearity_decks())
     assert not decks.starts_idle(schedule.Schedule("early", 100.0, [schedule.Event("early", 1.0, 0.0)]))
     assert not decks.starts_idle(schedule.Schedule("reset", 100.0, [], resets=[(0.5, 20.0)]))
+
+
+def test_a_decided_bench_ends_the_run_under_way(monkeypatch, tmp_path, capsys):
+    print("when a run decides the bench, the other session's run is ended and listed as not run")
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text(FAKE_NGSPICE)
+    (tool / "ngspice").chmod(0o755)
+    (tmp_path / "n.spice").write_text(control_text())
+    monkeypatch.setenv("PATH", f"{tool}:/usr/bin:/bin")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    fast, slow, later = (schedule.Schedule(name, 100.0, [schedule.Event(name, 1.0, 20.0)]) for name in ("fast", "slow", "later"))
+    began = time.monotonic()
+    left = decks.run_shared("ch", ["flag", "hit"], tmp_path, [slow, fast, later], lambda run, path: run is not fast, 2, 3)
+    assert time.monotonic() - began < 30
+    assert left == [slow, later]
+    assert "run ended, because an earlier run decided the bench" in capsys.readouterr().out
