@@ -8,8 +8,6 @@ import threading
 import time
 from pathlib import Path
 
-import numpy as np
-
 from .measure import MeasureError
 from .schedule import (AFTER_PEAK_STROBES, AFTER_SEQUENCE_NS, CLEAR_AFTER_FLAG_NS, CLEAR_NS, FLAG_LIMIT_NS,
                        PULSE_NS, READ_AFTER_NS, TAIL_NS, Schedule)
@@ -20,10 +18,6 @@ CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VTHR_V = 0.9185
 STEP_NS = 0.2
 MARK = "julpeak:"
-OPERATING_POINT = "operating_point"
-NODES_PER_LINE = 8
-# Held by .ic, a run's saved nodes start within this of the operating point that was found.
-OPERATING_POINT_MATCH_V = 1e-6
 
 # probed nodes of the channel, by the names the benches use
 PROBES = {
@@ -592,63 +586,6 @@ def run_ngspice(title, text, runs, folder):
     return log
 
 
-def operating_point_lines(path):
-    """Control lines that run the armed start's operating point alone and write every node of it to path."""
-    return ["delete all", "save all", f"tran {STEP_NS:g}n {STEP_NS:g}n", "set filetype=ascii", f"write {path}",
-            "set filetype=binary", "destroy all", f"echo {MARK} ran {OPERATING_POINT}"]
-
-
-def read_operating_point(path):
-    """The node voltages at the first point of an ASCII raw file, as {node: volts}."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no operating point was written")
-    lines = path.read_text().splitlines()
-    try:
-        start = lines.index("Variables:")
-        values = lines.index("Values:")
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        variables = [line.split() for line in lines[start + 1:values]]
-        first = [float(lines[values + 1].split()[1])] + [float(line) for line in lines[values + 2:values + 1 + count]]
-    except (ValueError, IndexError, StopIteration):
-        raise MeasureError(f"{path}: garbled operating point") from None
-    if len(variables) != count or len(first) != count or any(len(parts) != 3 for parts in variables):
-        raise MeasureError(f"{path}: garbled operating point")
-    voltages = {}
-    for (_, name, kind), value in zip(variables, first):
-        if kind == "voltage":
-            voltages[re.sub(r"^v\((.*)\)$", r"\1", name).lower()] = value
-    if not voltages:
-        raise MeasureError(f"{path}: no node voltage in the operating point")
-    return voltages
-
-
-def start_block(voltages):
-    """.ic lines that hold every node at the given voltage while a run's operating point is found."""
-    items = [f"v({node})={value!r}" for node, value in sorted(voltages.items())]
-    lines = [".ic " + " ".join(items[index:index + NODES_PER_LINE])
-             for index in range(0, len(items), NODES_PER_LINE)]
-    return "* every node held at the plain operating point of this process\n" + "\n".join(lines) + "\n"
-
-
-def starts_idle(schedule):
-    """True when the schedule's sources at time 0 are those of the idle fixture: no charge and RESET low."""
-    return all(event.time_ns >= 1 for event in schedule.events) and all(rise >= 1 for rise, _ in schedule.reset_pulses())
-
-
-def first_point_mismatch(path, probes, voltages):
-    """The saved node whose first point lies furthest from the plain operating point, and that distance in V."""
-    table = np.loadtxt(path, ndmin=2, max_rows=1)
-    worst = (None, 0.0)
-    for index, probe in enumerate(probes.split()):
-        node = re.fullmatch(r"v\((.*)\)", probe)
-        if node and node[1].lower() in voltages:
-            distance = abs(table[0, 2 * index + 1] - voltages[node[1].lower()])
-            if distance >= worst[1]:
-                worst = (node[1], distance)
-    return worst
-
-
 def kit_file(name):
     """A path written with $PDK_ROOT, resolved from the environment."""
     root = os.environ.get("PDK_ROOT")
@@ -687,7 +624,7 @@ class Session:
     progress messages count against.
     """
 
-    def __init__(self, title, names, folder, planned, finished=None, reuse=True):
+    def __init__(self, title, names, folder, planned, finished=None):
         self.title = title
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -707,32 +644,6 @@ class Session:
                                         stderr=subprocess.STDOUT, text=True)
         self.wait_for(f"{MARK} loaded")
         print(f"{title}: netlist read in {time.monotonic() - self.start:.0f} s", flush=True)
-        self.voltages = self.reuse_operating_point(text) if reuse else None
-
-    def reuse_operating_point(self, text):
-        """Find the armed start's operating point once, then load the netlist again with every node held there by .ic.
-
-        Each run's operating point then costs a few Newton iterations instead of about 1500, and
-        starts from the same state as a plain one. Every run's saved nodes are checked against
-        this operating point at its first point.
-        """
-        began = time.monotonic()
-        raw = f"{self.title}_{OPERATING_POINT}.raw"
-        self.send(operating_point_lines(raw))
-        check_log(self.wait_for(f"{MARK} ran {OPERATING_POINT}"), self.deck.name)
-        voltages = read_operating_point(self.folder / raw)
-        deck = self.folder / f"{self.title}_started.sp"
-        deck.write_text(text.replace("\n.control\n", "\n" + start_block(voltages) + ".control\n", 1))
-        self.send(["remcirc", f"source {deck.name}"])
-        self.wait_for(f"{MARK} loaded")
-        self.deck = deck
-        print(f"{self.title}: operating point of {len(voltages)} nodes found and set in {time.monotonic() - began:.0f} s",
-              flush=True)
-        return voltages
-
-    def send(self, lines):
-        self.process.stdin.write("\n".join(lines) + "\n")
-        self.process.stdin.flush()
 
     def __enter__(self):
         return self
@@ -756,15 +667,9 @@ class Session:
         """Run the schedules one after the other, each from the armed operating point, and return their waveform files."""
         for schedule in schedules:
             began = time.monotonic()
-            if self.voltages is not None and not starts_idle(schedule):
-                raise MeasureError(f"{schedule.name}: a charge or a RESET pulse at the start, so the held operating point does not fit it")
             self.process.stdin.write(run_block(schedule, self.probes, self.vdd) + "\n")
             self.process.stdin.flush()
             check_log(self.wait_for(f"{MARK} ran {schedule.name}"), self.deck.name)
-            if self.voltages is not None:
-                node, distance = first_point_mismatch(self.folder / f"{schedule.name}.txt", self.probes, self.voltages)
-                if distance > OPERATING_POINT_MATCH_V:
-                    raise MeasureError(f"{schedule.name}: {node} started {distance * 1e3:.3f} mV from the plain operating point")
             self.finished.append(schedule.name)
             self.ran += 1
             print(f"{self.title}: run {len(self.finished)} of {self.planned}, {schedule.name}: "

@@ -315,49 +315,22 @@ def test_placed_clear_keeps_the_earlier_pulses():
         decks.run_block(both, decks.probe_list(["flag", "hit", "reset"]), 1.8)
 
 
-# an operating point of two node voltages and a current, as ngspice writes it in ASCII
-RAW = """Title: * fake
-No. Variables: 4
-No. Points: 2
-Variables:
-\t0\ttime\ttime
-\t1\tv(flag)\tvoltage
-\t2\tv(xch.hit)\tvoltage
-\t3\t@m.xch.xmn[id]\tcurrent
-Values:
- 0\t0.000000000000000e+00
-\t1.0e-09
-\t2.5e-05
-\t3.0e-06
-
- 1\t2.000000000000000e-10
-\t1.0e-09
-\t2.5e-05
-\t3.0e-06
-"""
-
-# Each waveform starts at the operating point, and every run echoes its mark.
 FAKE_NGSPICE = """#!/usr/bin/env python3
 import sys
 import time
-RAW = {raw!r}
 print("Circuit: fake", flush=True)
 print("julpeak: loaded", flush=True)
 for line in sys.stdin:
     if line.startswith("quit"):
         break
-    if line.startswith("write "):
-        open(line.split()[1], "w").write(RAW)
-    if line.startswith("source "):
-        print("julpeak: loaded", flush=True)
     if line.startswith("wrdata "):
-        open(line.split()[1], "w").write(" ".join(["0 1e-9"] + ["0 2.5e-05"] * (len(line.split()) - 3)) + "\\n")
+        open(line.split()[1], "w").write("0 0\\n")
     if line.startswith("echo "):
         print("ngspice 1 -> " + line.strip(), flush=True)
         if line.strip().endswith("ran slow"):
             time.sleep(60)
         print(line[5:].strip(), flush=True)
-""".format(raw=RAW)
+"""
 
 
 def test_session_sends_runs_a_group_at_a_time(monkeypatch, tmp_path, capsys):
@@ -418,8 +391,6 @@ def test_hold_lifts_the_step_limit_only_between_the_read_and_the_clear():
     assert "    set nostepsizelimit" in block.splitlines()
 
 
-
-
 def test_shared_runs_take_the_queue_in_two_processes(monkeypatch, tmp_path, capsys):
     print("two sessions run every queued schedule once, take added ones and stop when told")
     tool = tmp_path / "bin"
@@ -457,43 +428,6 @@ def test_shared_runs_take_the_queue_in_two_processes(monkeypatch, tmp_path, caps
 
     with pytest.raises(MeasureError, match="garbled"):
         decks.run_shared("lin", names, tmp_path / "c", list(runs), broken, 2, 7)
-
-
-def test_operating_point_is_read_from_the_first_point(tmp_path):
-    print("node voltages come from the first point of the raw file, currents are left out, a cut file fails")
-    (tmp_path / "op.raw").write_text(RAW)
-    assert decks.read_operating_point(tmp_path / "op.raw") == {"flag": 1e-9, "xch.hit": 2.5e-5}
-    (tmp_path / "cut.raw").write_text(RAW.split("Values:")[0])
-    with pytest.raises(MeasureError, match="garbled"):
-        decks.read_operating_point(tmp_path / "cut.raw")
-    with pytest.raises(MeasureError, match="no operating point"):
-        decks.read_operating_point(tmp_path / "none.raw")
-
-
-def test_start_holds_every_node_at_the_operating_point():
-    print("every node gets its own .ic entry at full precision, eight to a line")
-    voltages = {f"xch.n{index}": 0.1 * index + 1e-13 for index in range(20)}
-    lines = decks.start_block(voltages).splitlines()[1:]
-    assert [len(line.split()) - 1 for line in lines] == [8, 8, 4]
-    assert all(line.startswith(".ic ") for line in lines)
-    entries = dict(item[2:].split(")=") for line in lines for item in line.split()[1:])
-    assert {node: float(value) for node, value in entries.items()} == voltages
-
-
-def test_each_run_is_checked_against_the_operating_point(tmp_path):
-    print("the saved node furthest from the operating point at the first point is named")
-    probes = decks.probe_list(["flag", "hit", "vout"])
-    np.savetxt(tmp_path / "run.txt", [[0, 1e-9, 0, 2.5e-5 + 3e-4, 0, 0.7], [1e-10, 1.8, 1e-10, 0.0, 1e-10, 0.0]])
-    voltages = {"flag": 1e-9, "xch.hit": 2.5e-5}
-    node, distance = decks.first_point_mismatch(tmp_path / "run.txt", probes, voltages)
-    assert node == "xch.hit" and distance == pytest.approx(3e-4)
-
-
-def test_held_operating_point_fits_only_an_idle_start():
-    print("every bench schedule starts idle; a charge or a RESET pulse at 0 does not")
-    assert all(decks.starts_idle(run) for run in schedule.channel_decks() + schedule.linearity_decks())
-    assert not decks.starts_idle(schedule.Schedule("early", 100.0, [schedule.Event("early", 1.0, 0.0)]))
-    assert not decks.starts_idle(schedule.Schedule("reset", 100.0, [], resets=[(0.5, 20.0)]))
 
 
 def test_a_decided_bench_ends_the_run_under_way(monkeypatch, tmp_path, capsys):
