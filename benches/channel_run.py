@@ -378,7 +378,7 @@ def stop_early(cases, flag_alone_ns, remaining):
     print(f"channel: {why}, so function_ok is 0 and these cases were not run: {', '.join(left)}")
     delays = report_lone(cases)
     if len(delays) < len(LONE):
-        print("channel: no flag_delay_ns, because a lone event gave no FLAG")
+        print("channel: no flag_delay_ns, because a lone event was not run or gave no FLAG")
     print("function_ok = 0")
 
 
