@@ -712,7 +712,7 @@ def run_shared(title, names, folder, queue, finished, processes, planned):
     names_done = []
     state = {"busy": 0, "stop": False, "error": None, "running": {}, "halted": set(), "dropped": []}
 
-    def take(index):
+    def take(index, session):
         with lock:
             while not queue and state["busy"] and not state["stop"]:
                 lock.wait()
@@ -720,6 +720,7 @@ def run_shared(title, names, folder, queue, finished, processes, planned):
                 return None
             state["busy"] += 1
             state["running"][index] = queue.pop(0)
+            sessions[index] = (session, state["running"][index])
             return state["running"][index]
 
     def halt_others(index):
@@ -735,9 +736,7 @@ def run_shared(title, names, folder, queue, finished, processes, planned):
     def work(index):
         try:
             with Session(f"{title}_{index}", names, folder, planned, names_done) as session:
-                while (schedule := take(index)) is not None:
-                    with lock:
-                        sessions[index] = (session, schedule)
+                while (schedule := take(index, session)) is not None:
                     try:
                         path, = session.run([schedule])
                     except MeasureError:
