@@ -245,6 +245,14 @@ Attempts
    reading, above the 0.5% stretch. On the channel bench it can save at most about 3 CPU-minutes
    (13 operating points of about 17 s, less about 20 s for each of the two sessions), which
    the load of the machine hides. It was taken back.
+
+   Plain runs move such decisions too when only their stop points differ. In ``signoff sim
+   signoff/julpeakchannel.toml channel --corner tt --samples 0`` on commit 58d6dca, every run
+   plain, the 7 fC ``full`` case raised FLAG at 232.1 ns and read 283.80 mV, while the plain
+   linearity run of the same charge above, which halts at FLAG instead of at the charge,
+   raised it at 256.7 ns and read 283.674 mV. The held start's flips may therefore lie within
+   the scatter of plain runs after all. Commit ca5d8ff can be taken again if that scatter is
+   accepted, for about 20 CPU-minutes of CI (three channel corners and eight linearity runs).
 5. The linearity bench stops at the first charge without FLAG again and prints 100% of
    reading for it (commit 9920463), and that run ends at the FLAG limit instead of 60 ns
    later. A scratch run of the bench with a 0.3 fC charge put first, under the threshold, ran
@@ -290,8 +298,8 @@ and samples, on commit 58d6dca, where every run starts from a plain operating po
      - CPU-minutes
    * - channel
      - tt, ss and ff
-     - 41.7 at tt (``signoff sim`` of commit 0112752 above, 2502 s), so about 125 when ss and
-       ff run every case
+     - 40.4 at tt (``signoff sim`` of commit 58d6dca, 2424 s, 21.2 minutes on two
+       processes), so about 120 when ss and ff run every case
    * - linearity
      - tt, ss, ff and 5 samples at tt
      - 16.5 at tt in the loaded plain run above, about 11.5 on a quieter machine, so 92 to 132
@@ -300,13 +308,13 @@ and samples, on commit 58d6dca, where every run starts from a plain operating po
    * - planted faults, each a rerun of the channel bench at tt
      - ``decision_inverted``, ``reset_during_hit``, ``write_gate_removed``
      - 3.4 (measured in attempt 8), about 30 (every run up to ``reset_during_hit`` in the
-       bench's order, from the run times above) and 41.7 (not caught), so about 75
+       bench's order, from the run times above) and 40.4 (not caught), so about 75
    * - readback, compare, trim and the small benches
      - their corners and samples
      - about 60, not measured in this note
    * - total
      -
-     - about 350 to 390
+     - about 345 to 385
 
 This is nearly twice the 200 CPU-minutes that CI may take. On 8 cores it cannot end in less
 than about 45 minutes, and on 2 cores it would pass the 120-minute cut. The channel bench at
