@@ -1,6 +1,7 @@
 """Tests of the whole-channel decks and schedules"""
 
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -97,6 +98,7 @@ def test_read_run_saves_its_probes_and_stops_after_the_read():
     assert block.index("save v(flag) v(vout)") < tran
     assert block.index("stop when v(flag) > 0.9") < tran
     assert "  let read_end = halted + 60n" in block[tran:]
+    assert block.index("stop when time > 4.7e-07") < tran
     assert any(line.startswith("alter @iq[pwl]") for line in block[:tran])
     assert block[-3:] == [f"wrdata {deck.name}.txt v(flag) v(vout)", f"echo julpeak: ran {deck.name}", "destroy all"]
 
@@ -315,13 +317,18 @@ def test_placed_clear_keeps_the_earlier_pulses():
 
 FAKE_NGSPICE = """#!/usr/bin/env python3
 import sys
+import time
 print("Circuit: fake", flush=True)
 print("julpeak: loaded", flush=True)
 for line in sys.stdin:
     if line.startswith("quit"):
         break
+    if line.startswith("wrdata "):
+        open(line.split()[1], "w").write("0 0\\n")
     if line.startswith("echo "):
         print("ngspice 1 -> " + line.strip(), flush=True)
+        if line.strip().endswith("ran slow"):
+            time.sleep(60)
         print(line[5:].strip(), flush=True)
 """
 
@@ -384,24 +391,11 @@ def test_hold_lifts_the_step_limit_only_between_the_read_and_the_clear():
     assert "    set nostepsizelimit" in block.splitlines()
 
 
-FAKE_RUNS = """#!/usr/bin/env python3
-import sys
-print("julpeak: loaded", flush=True)
-for line in sys.stdin:
-    if line.startswith("quit"):
-        break
-    if line.startswith("wrdata "):
-        open(line.split()[1], "w").write("0 0\\n")
-    if line.startswith("echo "):
-        print(line[5:].strip(), flush=True)
-"""
-
-
 def test_shared_runs_take_the_queue_in_two_processes(monkeypatch, tmp_path, capsys):
     print("two sessions run every queued schedule once, take added ones and stop when told")
     tool = tmp_path / "bin"
     tool.mkdir()
-    (tool / "ngspice").write_text(FAKE_RUNS)
+    (tool / "ngspice").write_text(FAKE_NGSPICE)
     (tool / "ngspice").chmod(0o755)
     (tmp_path / "n.spice").write_text(control_text())
     monkeypatch.setenv("PATH", f"{tool}:/usr/bin:/bin")
@@ -434,3 +428,21 @@ def test_shared_runs_take_the_queue_in_two_processes(monkeypatch, tmp_path, caps
 
     with pytest.raises(MeasureError, match="garbled"):
         decks.run_shared("lin", names, tmp_path / "c", list(runs), broken, 2, 7)
+
+
+def test_a_decided_bench_ends_the_run_under_way(monkeypatch, tmp_path, capsys):
+    print("when a run decides the bench, the other session's run is ended and listed as not run")
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text(FAKE_NGSPICE)
+    (tool / "ngspice").chmod(0o755)
+    (tmp_path / "n.spice").write_text(control_text())
+    monkeypatch.setenv("PATH", f"{tool}:/usr/bin:/bin")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    fast, slow, later = (schedule.Schedule(name, 100.0, [schedule.Event(name, 1.0, 20.0)]) for name in ("fast", "slow", "later"))
+    began = time.monotonic()
+    left = decks.run_shared("ch", ["flag", "hit"], tmp_path, [slow, fast, later], lambda run, path: run is not fast, 2, 3)
+    assert time.monotonic() - began < 30
+    assert left == [slow, later]
+    assert "run ended, because an earlier run decided the bench" in capsys.readouterr().out
