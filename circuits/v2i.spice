@@ -36,15 +36,22 @@ XRB VB VC VSS sky130_fd_pr__res_high_po_0p35 L=100 $ 100 kOhm, about 6 uA
 XMBC VC VC VX VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the cell cascode near its current density
 XMBX VX VX VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ weak inversion, sets the memory drain level
 
+* bias the idle load's cascode on its own line
+* IDLE switching the idle load kicked the shared line by 40 mV at ss, and the written and compared
+* cells followed it through their cascodes, so the idle load gets a half-current copy of the bias.
+XRBI VB VCI VSS sky130_fd_pr__res_high_po_0p35 L=200 $ 200 kOhm, about 3 uA
+XMBCI VCI VCI VXI VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of the cascode replica
+XMBXI VXI VXI VSS VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of the drain level device
+
 * idle load, a replica of a cell's write path
 * It holds VI at the level that a cell's write gives for the same current, at every corner, so
 * each write starts near its answer. IDLE also opens the replica's source, so that none of its
 * nodes moves while a cell is written. A replica left to sink its current from its own outer
 * terminal dropped its cascode out of saturation, and each reconnection kicked VC by 0.1 V.
 XMIS VI IDLE TI VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the write switch
-XMIK TI VC DI VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the cell cascode
+XMIK TI VCI DI VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the cell cascode
 XMIM DI GI SI VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the memory device
-XMIG TI IDLE GI VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the gate switch
+XMIG TI IDLE GI VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the replica's diode
 XMIO SI IDLE VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ source switch, about 10 mV at the top current
 
 * switch the read-back load to the baseline
