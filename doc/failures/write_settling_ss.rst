@@ -64,18 +64,43 @@ ss        0.214           287 mV in cell 1, written from about 165 mV
 ff        0.0114          123 mV in cell 2
 ========  ==============  =======================================================
 
-Still open at ss
-----------------
+The top write at ss
+-------------------
 
-At ss the write of 287 mV from a sample 120 mV lower is not settled when its phase ends, and
-that reading lies 0.20 mV above the read-back's fitted line (error_pct 0.317 at ss, against
-0.021 at tt). The gate switch (low-threshold, W=0.84) has only about 0.83 V of gate drive with
-the gate near 0.87 V at ss, 0 C and 1.7 V, so the gate follows its outer terminal slowly. A
-switch of W=1.26 with a W=0.63 dummy gave error_pct 0.037 at ss and 0.019 at ff, but 0.061 at
-tt with the first level 25 uV off the line, and the frozen gate at 41 mV and ff moved 35 uV in
-300 ns against 16 uV (scratch copies of the bench, not committed). W=1.68 gave 0.099 at tt and
-0.098 at ff. The switch is kept at W=0.84. 287 mV lies above the follower's 7 fC level at ss
-(about 246 mV, from 172.3 mV at 4.9 fC in the review's event run), and the 4.9 fC event at ss
-now reads 0.93% under its frozen sample, settled from 60 ns after PEAK, where it read 9.7% high
-before (``signoff sim signoff/julpeakchannel.toml event --corner ss``, with the follower and
-the phases saved in a scratch copy of its deck).
+At ss the write of 287 mV was not settled when its phase ended, and that reading lay 0.19 mV
+above the read-back's fitted line (error_pct 0.299, spread_mv 0.423, write_error_mv 0.213 in
+``signoff sim signoff/julpeakchannel.toml readback --corner ss`` on the tree of f9d80e0, 5.8
+minutes). A scratch copy of the bench that saved cell 1's nodes (not committed) showed a ringing
+write: the gate started 33 mV under its level, overshot by 11.9 mV at 7.7 ns, and was still
+0.4 mV off with a period near 13 ns when the phase ended. The ring is the loop of the memory
+device's gm, the outer terminal's capacitance and the gate switch's resistance into the 230 fF
+gate. Its envelope decays at a rate set by the switch's resistance and the gate capacitance
+alone, and the switch (low-threshold, W=0.84) had only about 0.2 V of overdrive with the gate
+near 0.85 V at ss, 0 C and 1.7 V.
+
+The same run showed VC, the cascode line of the cells, falling by 40 mV within 1 ns of each
+write's start and recovering over about 10 ns. The fall came from IDLE opening the idle load,
+whose cascode sat on VC. The written cell's drain followed VC, so its current moved during the
+write, and the frozen gates of the other cells followed their drains through the memory
+device's gate-drain capacitance.
+
+Fix
+~~~
+
+- The gate switch is W=1.26, with its dummy W=0.63.
+- The idle load's cascode has its own bias line VCI, a half-current copy of VC's diode branch
+  (about 3 uA more on VDDE), so IDLE no longer moves VC.
+
+Each row is one ``signoff sim signoff/julpeakchannel.toml readback --corner ss`` run on a scratch
+copy of the tree with the change:
+
+==============================  =========  =========  ==============
+Circuit                         error_pct  spread_mv  write_error_mv
+==============================  =========  =========  ==============
+f9d80e0                         0.299      0.423      0.213
+switch W=1.26 only              0.045      0.041      0.0072
+own line VCI only               0.312      0.434      0.215
+both (this tree)                0.018      0.016      0.0082
+==============================  =========  =========  ==============
+
+With both, every level at ss lies within 11 uV of the line.
