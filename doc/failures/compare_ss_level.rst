@@ -18,3 +18,24 @@ VC at rest and the later one with VC lifted by the write.
 The comparator's own threshold in the same run lay within 0.02 mV of equal Y. The fix belongs to
 the cells' cascode bias: a line stiff enough, or one per role, that the write in progress does
 not move the cell being read.
+
+With its own line
+-----------------
+
+The idle load's cascode now has its own bias line VCI (``write_settling_ss.rst``), which removes
+the largest kick on VC, the 40 mV fall as IDLE opens at the start of each write at ss. The compare
+bench then finds every threshold at ss, although they still move with the level. Each row is one
+``signoff sim signoff/julpeakchannel.toml compare --corner CORNER`` run on a scratch copy of this
+tree (13.7 minutes at ss and about 12 minutes at tt on a loaded machine):
+
+======  =========  ==========  ==========  =========  ==================
+Corner  40 mV      150 mV      290 mV      offset_mv  gain_mismatch_pct
+======  =========  ==========  ==========  =========  ==================
+tt      0.0125     -0.025      -0.1125     0.039      0.051
+ss      -0.1125    -0.225      -0.7125     0.042      0.245
+======  =========  ==========  ==========  =========  ==================
+
+The merged tree before the change gave 0.0885 mV and 0.180% at tt. At ss the gain mismatch is
+still above the specification's 0.2%. What is left is the written cell's own start, which moves
+VC while the comparator reads, and a line with a lower impedance, or one switched to the written
+cell alone, is still needed there.
