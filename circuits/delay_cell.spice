@@ -23,8 +23,8 @@ XMD2P WD WDB VDDE VDDE sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 
 XM D G VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm near 190 uS, settles in a tick on 230 fF
 XCS G VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF storage
 XK T VC D VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, W/L 32 for headroom, short L keeps its gate charge small
-XMSW T WG G VSS sky130_fd_pr__nfet_01v8_lvt W=1.26 L=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ gate switch, low threshold and W=1.26 so that the write settles within its phase at ss with G near 0.85 V, where W=0.84 left 0.21 mV
-XMDG G WGB G VSS sky130_fd_pr__nfet_01v8_lvt W=0.63 L=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ half-size dummy
+XMSW T WG G VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ gate switch, low threshold so it still closes at ss with G near 0.9 V
+XMDG G WGB G VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half-size dummy
 
 * connect the outer terminal
 XMWD VI WD T VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ write switch, low threshold and wide so that it passes the top current at ss with T near 0.87 V and VI stays under 0.95 V
