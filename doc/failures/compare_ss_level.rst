@@ -25,8 +25,9 @@ With its own line
 The idle load's cascode now has its own bias line VCI (``write_settling_ss.rst``), which removes
 the largest kick on VC, the 40 mV fall as IDLE opens at the start of each write at ss. The compare
 bench then finds every threshold at ss, although they still move with the level. Each row is one
-``signoff sim signoff/julpeakchannel.toml compare --corner CORNER`` run on a scratch copy of this
-tree (13.7 minutes at ss and about 12 minutes at tt on a loaded machine):
+``signoff sim signoff/julpeakchannel.toml compare --corner CORNER`` run on a scratch copy of the
+tree with VCI and a gate switch of W=1.26, which was later taken back (13.7 minutes at ss and
+about 12 minutes at tt on a loaded machine):
 
 ======  =========  ==========  ==========  =========  ==================
 Corner  40 mV      150 mV      290 mV      offset_mv  gain_mismatch_pct

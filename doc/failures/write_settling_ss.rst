@@ -84,23 +84,33 @@ whose cascode sat on VC. The written cell's drain followed VC, so its current mo
 write, and the frozen gates of the other cells followed their drains through the memory
 device's gate-drain capacitance.
 
-Fix
-~~~
+Fix and what is still open
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- The gate switch is W=1.26, with its dummy W=0.63.
-- The idle load's cascode has its own bias line VCI, a half-current copy of VC's diode branch
-  (about 3 uA more on VDDE), so IDLE no longer moves VC.
+The idle load's cascode has its own bias line VCI, a half-current copy of VC's diode branch
+(about 3 uA more on VDDE), so IDLE no longer moves VC. A gate switch of W=1.26 with a W=0.63
+dummy settles the top write at ss as well, but it bends the read-back line at tt and ff, where
+the lowest level reads 55 to 60 uV over the line and the middle levels up to 69 uV under it.
+That charge does not cancel, so the switch stays at W=0.84, and the top write at ss is still
+open.
 
-Each row is one ``signoff sim signoff/julpeakchannel.toml readback --corner ss`` run on a scratch
-copy of the tree with the change:
+Each row is one ``signoff sim signoff/julpeakchannel.toml readback --corner CORNER`` run on a
+scratch copy of the tree with the change named, 6 to 17 minutes each on a loaded machine:
 
-==============================  =========  =========  ==============
-Circuit                         error_pct  spread_mv  write_error_mv
-==============================  =========  =========  ==============
-f9d80e0                         0.299      0.423      0.213
-switch W=1.26 only              0.045      0.041      0.0072
-own line VCI only               0.312      0.434      0.215
-both (this tree)                0.018      0.016      0.0082
-==============================  =========  =========  ==============
+==============================  ======  =========  =========  ==============
+Circuit                         Corner  error_pct  spread_mv  write_error_mv
+==============================  ======  =========  =========  ==============
+f9d80e0                         tt      0.0686     0.0312     0.0021
+f9d80e0                         ss      0.299      0.423      0.213
+own line VCI (this tree)        tt      0.0144     0.0131     0.0021
+own line VCI (this tree)        ss      0.312      0.434      0.215
+switch W=1.26 only              ss      0.045      0.041      0.0072
+VCI and switch W=1.26           tt      0.135      0.0226     0.0033
+VCI and switch W=1.26           ss      0.018      0.016      0.0082
+VCI and switch W=1.26           ff      0.153      0.147      0.0164
+==============================  ======  =========  =========  ==============
 
-With both, every level at ss lies within 11 uV of the line.
+The tt figure of f9d80e0 is the read-back log of the merged tree. On that tree the frozen gate
+at read scattered by up to 10 uV around a smooth trend from event to event, three times that
+on VOUT. With VCI, every level at tt lies within 0.015% of the line. At ff with W=1.26 the frozen
+gate rose 45 to 49 uV in the 300 ns after PEAK at both ends of the range.
