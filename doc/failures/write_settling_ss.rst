@@ -94,8 +94,8 @@ the lowest level reads 55 to 60 uV over the line and the middle levels up to 69 
 That charge does not cancel, so the switch stays at W=0.84, and the top write at ss is still
 open.
 
-Each row is one ``signoff sim signoff/julpeakchannel.toml readback --corner CORNER`` run on a
-scratch copy of the tree with the change named, 6 to 17 minutes each on a loaded machine:
+Each row is one ``signoff sim signoff/julpeakchannel.toml readback --corner CORNER`` run on this
+tree or on a scratch copy with the change named, 6 to 17 minutes each on a loaded machine:
 
 ==============================  ======  =========  =========  ==============
 Circuit                         Corner  error_pct  spread_mv  write_error_mv
@@ -104,6 +104,7 @@ f9d80e0                         tt      0.0686     0.0312     0.0021
 f9d80e0                         ss      0.299      0.423      0.213
 own line VCI (this tree)        tt      0.0144     0.0131     0.0021
 own line VCI (this tree)        ss      0.312      0.434      0.215
+own line VCI (this tree)        ff      0.0407     0.0976     0.0099
 switch W=1.26 only              ss      0.045      0.041      0.0072
 VCI and switch W=1.26           tt      0.135      0.0226     0.0033
 VCI and switch W=1.26           ss      0.018      0.016      0.0082
@@ -112,5 +113,7 @@ VCI and switch W=1.26           ff      0.153      0.147      0.0164
 
 The tt figure of f9d80e0 is the read-back log of the merged tree. On that tree the frozen gate
 at read scattered by up to 10 uV around a smooth trend from event to event, three times that
-on VOUT. With VCI, every level at tt lies within 0.015% of the line. At ff with W=1.26 the frozen
+on VOUT. With VCI, every level at tt lies within 0.015% of the line. At ff the cells of 123 and 205 mV
+read 50 and 48 uV to either side of the line, so spread_mv is still missed there, and the frozen
+gate rose 25 uV in 300 ns at 41 mV. At ff with W=1.26 the frozen
 gate rose 45 to 49 uV in the 300 ns after PEAK at both ends of the range.
