@@ -36,7 +36,8 @@ tt      0.0125     -0.025      -0.1125     0.039      0.051
 ss      -0.1125    -0.225      -0.7125     0.042      0.245
 ======  =========  ==========  ==========  =========  ==================
 
-On this tree, with the switch back at W=0.84, the ff run gave thresholds of 0.0875, 0.125 and
+On this tree, with the switch back at W=0.84, the tt run gave thresholds of -0.0125, -0.025 and
+-0.1125 mV, offset_mv 0.016 and gain_mismatch_pct 0.041 (a little over 6 minutes), and the ff run gave thresholds of 0.0875, 0.125 and
 0.0125 mV, offset_mv 0.127 and gain_mismatch_pct 0.032 (7.5 minutes). The merged tree before the
 change gave 0.0885 mV and 0.180% at tt. At ss the gain mismatch is
 still above the specification's 0.2%. What is left is the written cell's own start, which moves
