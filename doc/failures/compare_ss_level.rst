@@ -39,7 +39,8 @@ ss      -0.1125    -0.225      -0.7125     0.042      0.245
 On this tree, with the switch back at W=0.84, the tt run gave thresholds of -0.0125, -0.025 and
 -0.1125 mV, offset_mv 0.016 and gain_mismatch_pct 0.041 (a little over 6 minutes), and the ff run gave thresholds of 0.0875, 0.125 and
 0.0125 mV, offset_mv 0.127 and gain_mismatch_pct 0.032 (7.5 minutes). The merged tree before the
-change gave 0.0885 mV and 0.180% at tt. At ss the gain mismatch is
-still above the specification's 0.2%. What is left is the written cell's own start, which moves
+change gave 0.0885 mV and 0.180% at tt. At ss on this tree, with the switch at W=0.84, the thresholds are -0.1125 mV at 40 mV and -0.2 mV
+at 150 mV, and at 290 mV they lie beyond the bench's reach again, so the run prints no figure
+(6.9 minutes). With W=1.26 the gain mismatch at ss was still above the specification's 0.2%. What is left is the written cell's own start, which moves
 VC while the comparator reads, and a line with a lower impedance, or one switched to the written
 cell alone, is still needed there.
