@@ -44,3 +44,7 @@ is 11 to 27 mV below rest at the end of CLAMP after 7 and 20 fC, so the release 
 cancel there. At ff the CSA output is still 73 mV above rest at the end of CLAMP after 7 fC and 237 mV after
 20 fC, which means the reset window of 4 phases is too short for the loop to settle from the
 overload. Both need a reset whose settling does not depend on the booster's slew.
+
+The pull-up limit and XCBP have since been removed, because XCBP, pumped up while X sat at
+VSS, held VCPB past a 4-phase reset at ff. ``overload_recovery_corners.rst`` gives the circuit
+that replaced them and its figures at tt, ss and ff.
