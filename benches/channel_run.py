@@ -14,7 +14,7 @@ from julpeak.decks import run_shared  # noqa: E402
 from julpeak.measure import MeasureError, crossing, edges, high_at, read_waveforms, value_at  # noqa: E402
 from julpeak.schedule import (AFTER_PEAK_STROBES, AFTER_SEQUENCE_NS, BASELINE, CLEAR_NS, FLAG_LIMIT_NS,  # noqa: E402
                               FLAG_STROBES, LONE, RACE_NS, READ_AFTER_NS, TAIL_NS, channel_decks, channel_order,
-                              race_deck)
+                              race_deck, scaled_staircase)
 
 NAMES = ["flag", "hold_on", "hit", "peak", "strobe", "vout", "shout", "reset", "sequence", "enable",
          "g1", "g2", "g3", "rd1", "rd2", "rd3", "n1", "n2", "n3"]
@@ -396,6 +396,22 @@ def main():
         """Judge every run so far as each ends, and stop the bench at the first failed case."""
         waves.append(load(deck, path, logic))
         decks.append(deck)
+
+        # move the staircase to this corner's threshold, from the follower's level at PEAK for 1 fC
+        if deck.name == "one":
+            charge = deck.events[0].time_ns * NS
+            time_axis, follower = waves[-1]["time"], waves[-1]["shout"]
+            peak = crossing(time_axis, waves[-1]["peak"], logic, after=charge)
+            if peak is None:
+                raise MeasureError("one: no PEAK, so the staircase cannot be placed")
+            step_mv = (value_at(time_axis, follower, peak) - value_at(time_axis, follower, charge - NS)) * 1e3
+            stairs = [index for index, queued in enumerate(queue) if queued.name.startswith("near_threshold")]
+            for index in reversed(stairs):
+                del queue[index]
+            moved = scaled_staircase(step_mv)
+            queue.extend(moved)
+            print(f"channel: the follower stands {step_mv:.2f} mV at PEAK for 1 fC, so the staircase runs "
+                  f"{', '.join(f'{deck.events[0].charge_fc:.2f}' for deck in moved)} fC", flush=True)
 
         # time the race from the typical case, which runs the same charge from the same start
         if deck.name == "typical":

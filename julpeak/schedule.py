@@ -77,6 +77,23 @@ def lone(name, charge_fc, clear=True):
     return Schedule(name, t + FLAG_LIMIT_NS + READ_AFTER_NS + 10, [Event(name, charge_fc, t)], stop_after_read=True)
 
 
+# The staircase at tt, and the follower's level at PEAK for 1 fC there. VTHR is a fixed voltage,
+# so at another corner the threshold's charge scales with 1 / that level. The steps span about
+# 8% either side, because the discriminator's own threshold moves by about 1 mV over the corners.
+STAIRCASE_CENTRE_FC = 0.52
+STAIRCASE_SPACING_FC = 0.02
+STAIRCASE_STEPS = 5
+NOMINAL_STEP_MV = 41.2
+
+
+def scaled_staircase(step_mv):
+    """The staircase moved to the threshold of a channel whose follower stands step_mv at PEAK for 1 fC."""
+    scale = NOMINAL_STEP_MV / step_mv
+    first = STAIRCASE_CENTRE_FC - STAIRCASE_SPACING_FC * (STAIRCASE_STEPS - 1) / 2
+    return [staircase(round(scale * (first + STAIRCASE_SPACING_FC * step), 2), 1)[0]
+            for step in range(STAIRCASE_STEPS)]
+
+
 def staircase(first_fc, steps, step_fc=0.01):
     """Pulses just above the threshold, one run each, with a RESET edge after HIT falls and a clearing edge.
 
@@ -126,8 +143,8 @@ def channel_decks():
 
     decks.append(reset_after_peak())
 
-    # staircase across the threshold in 0.01 fC steps
-    decks += staircase(0.50, 5)
+    # staircase across the threshold, moved to the corner's once the 1 fC event has run
+    decks += scaled_staircase(NOMINAL_STEP_MV)
     return decks
 
 

@@ -211,15 +211,23 @@ def test_baseline_moments_follow_a_finished_sequence_and_precede_a_charge():
 
 
 def test_staircase_steps_run_apart():
-    print("the near-threshold staircase in 0.01 fC steps, one armed run each")
+    print("the near-threshold staircase in 0.02 fC steps about 0.52 fC at tt, one armed run each")
     runs = [run for run in schedule.channel_decks() if run.name.startswith("near_threshold")]
-    assert [run.events[0].charge_fc for run in runs] == pytest.approx([0.50, 0.51, 0.52, 0.53, 0.54])
+    assert [run.events[0].charge_fc for run in runs] == pytest.approx([0.48, 0.50, 0.52, 0.54, 0.56])
     assert len({run.name for run in runs}) == len(runs)
     for run in runs:
         event = run.events[0]
         assert len(run.events) == 1 and event.expect == "either"
         assert [rise - event.time_ns for rise, _ in event.resets] == [360]
         assert run.after_hit_ns == schedule.AFTER_HIT_NS
+
+
+def test_staircase_follows_the_follower_level():
+    print("a follower a fifth lower at PEAK moves the staircase a quarter higher in charge")
+    nominal = [run.events[0].charge_fc for run in schedule.scaled_staircase(schedule.NOMINAL_STEP_MV)]
+    moved = [run.events[0].charge_fc for run in schedule.scaled_staircase(schedule.NOMINAL_STEP_MV * 0.8)]
+    assert moved == pytest.approx([round(charge * 1.25, 2) for charge in nominal], abs=0.011)
+    assert len({run.name for run in schedule.scaled_staircase(schedule.NOMINAL_STEP_MV * 0.8)}) == 5
 
 
 def test_edge_after_hit_is_placed_by_the_run():
