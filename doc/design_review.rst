@@ -30,8 +30,10 @@ First review
      - The channel bench measures the frozen gate from PEAK to RESET and fails on a move
        of 0.05% of reading. In ``signoff sim channel`` at tt it moved 0.0385%, 0.0111% and 0.0039% of what was
        written at 1, 4.9 and 7 fC. The planted fault ``write_gate_removed`` removes the
-       cell's write gate. Because RUN also stops N(k+1), no figure moves, and the fault is
-       listed as a miss (finding 16).
+       cell's write gate. Since the clock runs on from PEAK to FLAG, the next phase writes
+       the frozen cell without it: a patched copy of commit f9d80e0 read 206.79 mV for 1 fC
+       in ``signoff sim channel`` at tt. The fault is aimed at ``droop``, where it is not
+       caught (finding 16).
    * - 2
      - Reading VOUT from the frozen cell's gate adds that cell's threshold, about 2% of
        reading per sigma at 1 fC.
@@ -53,9 +55,10 @@ First review
      - Powered up with ENABLE high, the first RESET left VDDE drawing 125 uA.
      - serious
      - An accepted RESET clears ENABLE, HOLD_ON, PEAK, FLAG and the blanking count.
-     - ``make logic`` starts the control from zeros, ones and unknown state: 519 checks,
-       no failure in each. ``standby`` powers the channel up with the enable latch set
-       and reads 0.0067 uA on VDDE at tt after the first RESET.
+     - ``make logic`` starts the control from zeros, ones and unknown state: 3491 checks,
+       no failure in each (the full run of commit 2618aa2). ``standby`` powers the channel up with the enable latch set
+       and reads 0.325 uA drawn by the event-powered blocks at ff and 70 C after the first
+       RESET (the full run of commit 2618aa2).
    * - 5
      - A RESET 10 ns after a short HIT was accepted mid-event, and a RESET held through
        an event erased it.
@@ -63,7 +66,8 @@ First review
      - Only a rising edge of RESET with HIT low is accepted, and it clears the channel.
        The enable latch cannot set during the sequence.
      - The channel bench holds the cases RESET during HIT, RESET held through an event,
-       RESET 2 ns after HIT and a staircase of 0.01 fC steps across the threshold. The
+       RESET 2 ns after HIT and a staircase of five steps across the threshold, 0.48 to
+       0.56 fC at tt and moved with the follower's level at other corners. The
        planted fault ``reset_during_hit`` accepts the edge while HIT is high.
    * - 6
      - Waking the v2i kicked the passive shaper, 1.9% of reading at 1 fC.
@@ -175,16 +179,20 @@ figure marked "scratch" comes from a deck that is not committed.
        with readback at 28.2 minutes and the fault reruns took 13.2 more. That still misses
        the 30 minutes, listed in ``signoff/pending`` (``doc/failures/ci_time.rst``).
    * - 16
-     - With the write gate removed, RUN still stops the next write, so
-       ``write_gate_removed`` is a fault that no row can show.
+     - With the write gate removed, RUN still stopped the next write, so
+       ``write_gate_removed`` was a fault that no row could show.
      - serious
-     - It stays listed as a miss. ``decision_inverted`` hands the PEAK latch the inverted
-       decision, a real slip aimed at function_typical.
+     - ``decision_inverted`` hands the PEAK latch the inverted decision, a real slip aimed
+       at function_typical. ``write_gate_removed`` is aimed at ``droop``, a 2-minute run at
+       ff, and stays listed as a miss there.
      - ``decision_inverted`` is caught by function_typical: the three lone events froze
        before the follower's peak, FLAG 120 to 146 ns after the charge and VOUT 6 to 13%
        low (signoff run, the fault at tt). ``reset_during_hit`` is caught too: the event
-       under a RESET edge while HIT was high raised no FLAG. ``write_gate_removed``
-       passed every case, as expected, and is listed as a miss in ``signoff/pending``.
+       under a RESET edge while HIT was high raised no FLAG. Once the clock ran on to FLAG,
+       ``write_gate_removed`` failed the channel bench at tt (a patched copy of commit
+       f9d80e0, the lone 1 fC event read 206.79 mV against a follower peak of 40.76 mV),
+       but ``droop`` at ff on the same copy gave 0.598% of full scale against 0.066%
+       unpatched, inside the 1% limit, so it stays listed in ``signoff/pending``.
    * - 17
      - The read-back loop's gain carries the V2I's gm times the VI load, 1.3 to 2.2 over
        the range, so a buffer compensated as a follower could lose most of its margin.
@@ -208,7 +216,9 @@ figure marked "scratch" comes from a deck that is not committed.
      - The power margin was 16 uA, and the cascodes and the new comparator add to it.
      - serious
      - The current came out of the always-on front end: the CSA's input branch went from about 165 to 120 uA and its folding sinks from 60 to 19 uA, and the four front-end reference lines were halved. VDDA fell from 270 to 197 uA (``doc/failures/awake_power.rst``).
-     - ``power`` at tt: 0.799 mW, VDDA 197.5 uA, VDDE 242.0 uA and VDDD 4.6 uA (signoff run).
+     - ``power`` at tt: 0.8392 mW, VDDA 197.26 uA, VDDE 261.60 uA and VDDD 7.39 uA
+       (the full run of commit 2618aa2). An earlier run gave VDDE 242.0 uA and VDDD 4.6 uA, before the
+       comparator, the cells' idle load and the control's FLAG count were changed.
    * - 21
      - VOUT's start error at PEAK: PEAK latches 1 to 2.5 Ts after the true peak, and VI sat
        below VBL while cells were written.
@@ -255,9 +265,10 @@ Project review of the plan
      - CSA stability was checked only with the reset switch open. With it closed the
        feedback factor nears 1.
      - moderate
-     - The reset switch is W=2 with a W=1 dummy and the folding current is 60 uA.
-     - ``csa_loop`` runs both states and prints the lower margin: 106.8 degrees open and
-       70.8 degrees closed at tt, 77.6 at ff. At ss the CSA finds no operating point.
+     - The reset switch is W=2 with a W=1 dummy, and OUT carries 2 pF through a switch
+       while the reset switch is closed (``overload_recovery_corners.rst``).
+     - ``csa_loop`` runs both states and prints the lower margin: 112.7 degrees open and
+       82.3 degrees closed at tt, 80.8 closed at ss and 78.9 at ff (the full run of commit 2618aa2).
    * - 26
      - Power was averaged over a window in which the clock stops at PEAK.
      - moderate

@@ -79,9 +79,9 @@ def lone(name, charge_fc, clear=True):
 
 # The staircase at tt, and the follower's level at PEAK for 1 fC there. VTHR is a fixed voltage,
 # so at another corner the threshold's charge scales with 1 / that level. The steps span about
-# 8% either side, because the discriminator's own threshold moves by about 1 mV over the corners.
+# 12% either side, because the discriminator's own threshold moves by 1 to 1.5 mV over the corners.
 STAIRCASE_CENTRE_FC = 0.52
-STAIRCASE_SPACING_FC = 0.02
+STAIRCASE_SPACING_FC = 0.03
 STAIRCASE_STEPS = 5
 NOMINAL_STEP_MV = 41.2
 

@@ -211,9 +211,9 @@ def test_baseline_moments_follow_a_finished_sequence_and_precede_a_charge():
 
 
 def test_staircase_steps_run_apart():
-    print("the near-threshold staircase in 0.02 fC steps about 0.52 fC at tt, one armed run each")
+    print("the near-threshold staircase in 0.03 fC steps about 0.52 fC at tt, one armed run each")
     runs = [run for run in schedule.channel_decks() if run.name.startswith("near_threshold")]
-    assert [run.events[0].charge_fc for run in runs] == pytest.approx([0.48, 0.50, 0.52, 0.54, 0.56])
+    assert [run.events[0].charge_fc for run in runs] == pytest.approx([0.46, 0.49, 0.52, 0.55, 0.58])
     assert len({run.name for run in runs}) == len(runs)
     for run in runs:
         event = run.events[0]
