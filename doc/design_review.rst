@@ -276,3 +276,155 @@ Project review of the plan
      - ``power`` averages VDDA, VDDE and VDDD over whole phases, from the end of wake-up
        (the third STROBE) to the STROBE that latched PEAK, with the hold buffer on:
        0.821 mW at tt.
+
+Review of the corners
+---------------------
+
+The channel of commit 55be574 was run at ss and ff with more nodes saved, and the revised plan
+was reviewed once more. Findings 27 to 33 come from those runs and 34 to 38 from the review of
+the revised plan. Figures named ``signoff sim`` are one bench at one corner on the commit
+given, and those named ``make`` are runs outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and what it showed
+   * - 27
+     - At ss, 0 C and 1.7 V the write did not settle. The idle switch let VI climb to 1.31 V
+       between writes, and the frozen gate of 4.9 fC ended 4.9 mV high, so VOUT read 9.7% high.
+     - serious
+     - The idle load is a replica of a cell's write path, so idle and write put VI at the same
+       level at every corner. Write switches are W=6, and the replica's cascode has its own
+       bias line (VCI), because its switching moved the cells' line by 40 mV at ss
+       (``write_settling_ss.rst``).
+     - ``readback`` now times its staircase from the clock. ``signoff sim`` on commit
+       33013ac: 0.0144% and 0.0131 mV at tt, 0.0407% and 0.0976 mV at ff, 0.312% and 0.434 mV
+       at ss, where the top write (287 mV) still rings with a period near 13 ns. A wider gate
+       switch settled it (0.018%) but bent the line at tt and ff, so it was taken back. The
+       ss and ff misses stand in ``signoff/pending``. the full run of commit 2618aa2 gave the same figures.
+   * - 28
+     - VOUT rang and was 1.8% low 50 ns after FLAG at ss for 7 fC.
+     - serious
+     - FLAG rises on the third STROBE after PEAK, so its delay follows Ts
+       (``flag_before_settling.rst``).
+     - ``signoff sim event`` at tt: FLAG 234.46 ns after the charge, VOUT 198.71 mV above
+       the baseline (``make event`` on commit b173a81, 5.0 minutes, 1.2 GB). At ff 200.79 ns
+       on commit 9d9be40. The linearity bench, read 50 ns after FLAG, gives 0.5975% of
+       reading at tt, 0.4978% at ss and 0.4130% at ff (the full run of commit 2618aa2).
+   * - 29
+     - The comparator found no threshold at ff or ss, and at ff the latch seemed to decide
+       against 13 mV.
+     - serious
+     - The gain stages were too slow and Y had not settled from the cell change. The
+       comparator was rebuilt with four 5 uA stages, a buffer and an equalized latch, its
+       window running from the end of SEL to the middle of tick C, timed by the clock's own RC
+       timers (``comparator_corner_decisions.rst``). The latch alone decided down to 0.08 mV.
+     - ``compare`` is timed from the clock's writes. ``signoff sim`` on commit 33013ac:
+       offset 0.0156 mV and gain mismatch 0.041% at tt, 0.127 mV and 0.032% at ff. At ss
+       the thresholds are -0.11 mV at 40 mV and -0.2 mV at 150 mV and out of reach at
+       290 mV, because the write of the next cell moves the cells' cascode line while the
+       comparator reads (``compare_ss_level.rst``), listed in ``signoff/pending``. In
+       the full run of commit 2618aa2 the ss thresholds were -0.2 mV at 150 mV and -0.5625 mV at 290 mV, where
+       the two pairs of cells lay 0.6 mV apart and neither found its own threshold.
+   * - 30
+     - Runs started armed from an operating point left the decision latch at its balance
+       point.
+     - serious
+     - The armed start sets every flop and latch, the decision latch included
+       (``armed_start_state.rst``). The linearity bench counts a charge without FLAG as 100%
+       of reading and stops there.
+     - ``peak_error_mismatch`` prints a figure at each of its 5 samples, and every charge
+       raised FLAG: 0.2891, 0.6257, 0.1753, 0.4571 and 0.3203% of reading (the full run of commit 2618aa2).
+   * - 31
+     - Under mismatch sample 1 the comparator's threshold was about 0.9 mV off.
+     - moderate
+     - Each stage now stores from the decision until its own window ends, in stage order, so
+       each release is stored by the stage after it (``comparator_mismatch_offset.rst``).
+       What the last stage, the buffer and the latch leave is not cancelled yet.
+     - ``make compare_seeds`` on commit 85a3cbf: 0.017 mV nominal, 0.151 and 0.217 mV at
+       seeds 2 and 5, and no figure at seeds 1, 3 and 4, against 0.15 mV. Listed in
+       ``signoff/pending``. It has not been rerun on the current tree.
+   * - 32
+     - A 1.1 ns write at the end of the reset sequence moved a cell's gate by up to 30 mV.
+     - moderate
+     - pd_core holds the sequence until the open write ends, so the last write is a whole
+       phase (``sequence_end_write.rst``).
+     - ``blanking`` at tt: old cells 13.052 and -8.811 mV apart, against 13.866 and
+       -35.090 mV with the glitch (``signoff sim``, commits 26feabd and a6d9fa4), and 13.682
+       and -9.910 mV with PEAK 41.4 and 41.3 ns after the follower's maximum in
+       the full run of commit 2618aa2.
+   * - 33
+     - Decks and scripts named the kit by the machine's path.
+     - moderate
+     - Every deck and script takes the kit from ``$PDK_ROOT``.
+     - ``tests/test_kit.py`` finds no absolute kit path in any deck or script.
+   * - 34
+     - The v2i's output current moved with VI at ff, 70 C and 1.7 V, 0.15% per 0.1 V.
+     - serious
+     - The output cascode is a high-threshold PMOS, W=64 and L=1.5, with its gate at VSS
+       (``v2i_vi_sensitivity.rst``).
+     - ``v2i`` at tt, ss and ff: 0.0097, 0.0122 and 0.0120% per 0.1 V (``signoff sim``,
+       commit 33013ac, and the same in the full run of commit 2618aa2). At ff, 70 C and 1.7 V it gives 0.0334%,
+       against 0.02, listed with the crossings.
+   * - 35
+     - A RESET between PEAK and a delayed FLAG left FLAG's count running through the
+       sequence.
+     - serious
+     - SEQUENCE holds PEAK, FLAG, FLAG's count and the blanking count clear as levels, and
+       blanking counts from the first STROBE after ENABLE (``delayed_flag_clear.rst``).
+     - ``make logic``: an edge one STROBE after PEAK and HIT 1 ns after the sequence, 3491
+       checks from each start, no failure. The channel bench's ``reset_after_peak`` and
+       ``after_sequence`` cases passed at tt, ss and ff (the full run of commit 2618aa2).
+   * - 36
+     - Two STROBEs after PEAK left about 23 ns at ff to settle a start 2 to 5.5% low.
+     - serious
+     - Three STROBEs.
+     - As finding 28. ``flag_delay`` is 234.46 ns at tt, 309.57 ns at ss and 202.61 ns at ff
+       (the full run of commit 2618aa2).
+   * - 37
+     - The comparator's targets were three times its share of the 0.5% stretch.
+     - moderate
+     - 0.15 mV and 0.2% stay the targets for the 1% limit, and 0.05 mV and 0.05% are printed
+       as stretch rows.
+     - ``compare_offset_stretch`` and ``compare_gain_mismatch_stretch``: 0.0156 mV and
+       0.041% at tt, 0.127 mV and 0.032% at ff, no figure at ss (the full run of commit 2618aa2).
+   * - 38
+     - A leakage target of 100 pA broke the droop budget.
+     - moderate
+     - 10 pA at ff and 70 C.
+     - ``droop`` at ff and 70 C: 0.0657% of full scale over 5 us (the full run of commit 2618aa2). The
+       channel bench's frozen-node check.
+
+The crossings
+~~~~~~~~~~~~~
+
+``make crossings`` runs each block's shortest bench at ss (0 C, 1.7 V), at ff with 70 C and
+1.7 V, at ss with low resistance and capacitance, and at ff with high. It was run once, on
+commit 02553eb, before the front end's clamp, the CSA's recovery and the idle load's own line
+were merged. It took about 60 minutes, two runs at a time, the compare bench 12.4 to 13.1 minutes of it
+at each crossing. The rows that it missed:
+
+=================== ==================== ================================================
+Crossing            Bench                What it printed
+=================== ==================== ================================================
+ss                  compare              no threshold within reach
+ss                  readback             0.2989% and 0.42274 mV
+ff, 1.7 V           v2i                  0.0334% per 0.1 V
+ff, 1.7 V           compare              no threshold within reach
+ff, 1.7 V           readback             spread 0.0528 mV
+ss, low passives    compare              no threshold within reach
+ss, low passives    readback             23.0% and 28.4 mV
+ss, low passives    buffer_loop          59.2 degrees
+ff, high passives   compare              gain mismatch 0.081%, against the 0.05% stretch
+ff, high passives   readback             0.0840% and 0.0766 mV
+=================== ==================== ================================================
+
+Every other row was met: csa_loop 65.4 to 75.2 degrees, enc 170.5 to 181.1 electrons,
+threshold 0.4463 to 0.5621 fC over 16 samples, clock_start, and buffer_loop 66.7 to 81.8
+degrees elsewhere. These misses stand in ``signoff/pending`` under ``corner_crossings``. The
+readback at ss with low passives has not been traced yet.
