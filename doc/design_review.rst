@@ -176,8 +176,11 @@ figure marked "scratch" comes from a deck that is not committed.
        since raised to 40. After the linearity bench stopped at the first charge without
        FLAG and the small benches were shortened, .ci/run on a clean clone of 673be81 took
        41.5 minutes and about 128 core-minutes, with no run timed out: the main phase ended
-       with readback at 28.2 minutes and the fault reruns took 13.2 more. That still misses
-       the 30 minutes, listed in ``signoff/pending`` (``doc/failures/ci_time.rst``).
+       with readback at 28.2 minutes and the fault reruns took 13.2 more. Once FLAG waited
+       three STROBEs and the channel ran at all three corners, the full run of commit 2618aa2
+       took 63.9 minutes and 376 CPU-minutes, with no run killed or timed out. That misses the
+       30 minutes and the CPU budget of about 200 CPU-minutes, listed in ``signoff/pending``
+       (``doc/failures/ci_time.rst``).
    * - 16
      - With the write gate removed, RUN still stopped the next write, so
        ``write_gate_removed`` was a fault that no row could show.
@@ -406,8 +409,9 @@ The crossings
 ``make crossings`` runs each block's shortest bench at ss (0 C, 1.7 V), at ff with 70 C and
 1.7 V, at ss with low resistance and capacitance, and at ff with high. It was run once, on
 commit 02553eb, before the front end's clamp, the CSA's recovery and the idle load's own line
-were merged. It took about 60 minutes, two runs at a time, the compare bench 12.4 to 13.1 minutes of it
-at each crossing. The rows that it missed:
+were merged. It took about 60 minutes with two runs at a time, and the compare bench took 12.4
+to 13.1 minutes of it at each crossing. The script now runs one bench at a time. The rows that
+it missed:
 
 =================== ==================== ================================================
 Crossing            Bench                What it printed

@@ -4,12 +4,9 @@
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "benches/crossings.toml"
-# two runs at a time, as signoff runs its own corners
-WORKERS = 2
 CORNERS = ["ss", "ff_low_supply", "ss_passives_low", "ff_passives_high"]
 BENCHES = {
     "csa": "csa_loop",
@@ -45,7 +42,7 @@ def main():
     folder = Path("build/crossings")
     folder.mkdir(parents=True, exist_ok=True)
     jobs = [(corner, block, bench) for corner in CORNERS for block, bench in BENCHES.items() if bench in wanted]
-    print(f"crossings: {len(jobs)} runs, {WORKERS} at a time", flush=True)
+    print(f"crossings: {len(jobs)} runs, one at a time", flush=True)
 
     # run each bench at each crossing
     def one(job):
@@ -56,8 +53,7 @@ def main():
         print("\n".join(lines + [f"  {row}" for row in rows]), flush=True)
         return [f"{corner}\t{bench}\t{row}" for row in rows]
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        summary = [line for rows in pool.map(one, jobs) for line in rows]
+    summary = [line for job in jobs for line in one(job)]
 
     # sum up
     (folder / "summary.tsv").write_text("\n".join(summary) + "\n")
