@@ -341,8 +341,8 @@ for line in sys.stdin:
 """
 
 
-def test_session_sends_runs_a_group_at_a_time(monkeypatch, tmp_path, capsys):
-    print("the pipe session reads the netlist once, reports each run and quits cleanly")
+def use_fake_ngspice(monkeypatch, tmp_path):
+    """Put the fake ngspice first on the path, with the control netlist as the channel's."""
     tool = tmp_path / "bin"
     tool.mkdir()
     (tool / "ngspice").write_text(FAKE_NGSPICE)
@@ -351,6 +351,11 @@ def test_session_sends_runs_a_group_at_a_time(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("PATH", f"{tool}:/usr/bin:/bin")
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+
+
+def test_session_sends_runs_a_group_at_a_time(monkeypatch, tmp_path, capsys):
+    print("the pipe session reads the netlist once, reports each run and quits cleanly")
+    use_fake_ngspice(monkeypatch, tmp_path)
     runs = schedule.channel_decks()
     with decks.Session("channel", ["flag", "hit", "reset"], tmp_path / "work", 4) as session:
         first = session.run(runs[:3])
@@ -401,14 +406,7 @@ def test_hold_lifts_the_step_limit_only_between_the_read_and_the_clear():
 
 def test_shared_runs_take_the_queue_in_two_processes(monkeypatch, tmp_path, capsys):
     print("two sessions run every queued schedule once, take added ones and stop when told")
-    tool = tmp_path / "bin"
-    tool.mkdir()
-    (tool / "ngspice").write_text(FAKE_NGSPICE)
-    (tool / "ngspice").chmod(0o755)
-    (tmp_path / "n.spice").write_text(control_text())
-    monkeypatch.setenv("PATH", f"{tool}:/usr/bin:/bin")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    use_fake_ngspice(monkeypatch, tmp_path)
     runs = schedule.linearity_decks()
     names = ["flag", "vout"]
 
@@ -440,14 +438,7 @@ def test_shared_runs_take_the_queue_in_two_processes(monkeypatch, tmp_path, caps
 
 def test_a_decided_bench_ends_the_run_under_way(monkeypatch, tmp_path, capsys):
     print("when a run decides the bench, the other session's run is ended and listed as not run")
-    tool = tmp_path / "bin"
-    tool.mkdir()
-    (tool / "ngspice").write_text(FAKE_NGSPICE)
-    (tool / "ngspice").chmod(0o755)
-    (tmp_path / "n.spice").write_text(control_text())
-    monkeypatch.setenv("PATH", f"{tool}:/usr/bin:/bin")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    use_fake_ngspice(monkeypatch, tmp_path)
     fast, slow, later = (schedule.Schedule(name, 100.0, [schedule.Event(name, 1.0, 20.0)]) for name in ("fast", "slow", "later"))
     began = time.monotonic()
     left = decks.run_shared("ch", ["flag", "hit"], tmp_path, [slow, fast, later], lambda run, path: run is not fast, 2, 3)
