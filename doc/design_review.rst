@@ -178,9 +178,10 @@ figure marked "scratch" comes from a deck that is not committed.
        41.5 minutes and about 128 core-minutes, with no run timed out: the main phase ended
        with readback at 28.2 minutes and the fault reruns took 13.2 more. Once FLAG waited
        three STROBEs and the channel ran at all three corners, the full run of commit 2618aa2
-       took 63.9 minutes and 376 CPU-minutes, with no run killed or timed out. That misses the
-       30 minutes and the CPU budget of about 200 CPU-minutes, listed in ``signoff/pending``
-       (``doc/failures/ci_time.rst``).
+       took 63.9 minutes and 376 CPU-minutes, with no run killed or timed out. With the
+       interlock's case run early, the full run of commit 3452c87 took 53.5 minutes and
+       352 CPU-minutes. That misses the 30 minutes and the CPU budget of about 200
+       CPU-minutes, listed in ``signoff/pending`` (``doc/failures/ci_time.rst``).
    * - 16
      - With the write gate removed, RUN still stopped the next write, so
        ``write_gate_removed`` was a fault that no row could show.
@@ -194,8 +195,8 @@ figure marked "scratch" comes from a deck that is not committed.
        under a RESET edge while HIT was high raised no FLAG. Once the clock ran on to FLAG,
        ``write_gate_removed`` failed the channel bench at tt (a patched copy of commit
        f9d80e0, the lone 1 fC event read 206.79 mV against a follower peak of 40.76 mV),
-       but ``droop`` at ff on the same copy gave 0.598% of full scale against 0.066%
-       unpatched, inside the 1% limit, so it stays listed in ``signoff/pending``.
+       but ``droop`` at ff gave 0.635% of full scale against 0.066% unpatched, inside the 1%
+       limit (the full run of commit 3452c87), so it stays listed in ``signoff/pending``.
    * - 17
      - The read-back loop's gain carries the V2I's gm times the VI load, 1.3 to 2.2 over
        the range, so a buffer compensated as a follower could lose most of its margin.

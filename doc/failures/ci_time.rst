@@ -283,6 +283,36 @@ Attempts
    and took 1.7 minutes and 206 s of CPU. Finished, the overload run would have added 425 to
    468 s (the two ``signoff sim`` runs of the channel bench at tt in this note and the one
    before it on commit 252d899).
+9. The RESET interlock's case, ``reset_during_hit``, runs right after the lone events
+   instead of ninth, so the planted fault that breaks the interlock stops the bench after
+   five runs. The fault phase of the full run took 15.8 minutes on commit 2618aa2 and
+   9.3 minutes on commit 3452c87, the rest of CI being the same. No figure of the unpatched
+   channel bench moved.
+
+The full runs of the current circuits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - .ci/run on a clean clone
+     - Wall time on 8 cores
+     - CPU time
+     - Specification rows
+     - Faults
+   * - commit 2618aa2
+     - 63.9 minutes
+     - 376 minutes
+     - 47.9 minutes
+     - 15.8 minutes
+   * - commit 3452c87
+     - 53.5 minutes
+     - 352 minutes
+     - 44.1 minutes
+     - 9.3 minutes
+
+In both, the channel bench took 29 to 38 minutes at each corner and the linearity bench 14 to
+25 minutes at each corner and sample, all side by side. The estimate below was made before
+them and agrees with them.
 
 CPU time of CI
 --------------

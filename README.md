@@ -7,12 +7,22 @@ is held on VOUT and announced on FLAG until the readout answers with RESET. Betw
 photons only the amplifier, the shaper, the discriminator and their bias draw current.
 The peak detector, its clock and the hold buffer wake on the event.
 
-The peak detector samples the follower output on a grid started by the discriminator.
-A voltage-to-current stage writes three switched-current cells in turn, and a current
-comparator compares the two stored samples that are not being written, through the same
-devices, and freezes the earlier one when the later is smaller. In hold, the
-voltage-to-current stage takes VOUT as its input, and the hold buffer servos VOUT until
-its current equals the frozen cell's.
+## How it works
+
+The discriminator's HIT wakes pd_core. Its phase clock, an RC ring that runs only while
+an event is being caught, writes the follower's level into three switched-current cells in
+turn through a voltage-to-current stage (v2i). In every phase the comparator compares the
+two cells that are not being written, through one PMOS memory and a chain of auto-zeroed
+stages, and PEAK latches when the later sample is the smaller. The earlier cell is then
+frozen, because PEAK gates every cell's write. The clock runs on for three more STROBEs
+while the hold buffer settles, and FLAG rises on the third.
+
+In hold the v2i takes VOUT as its input, and the hold buffer servos VOUT until the v2i's
+current equals the frozen cell's, so the cell's threshold and the v2i's gain cancel. You
+read VOUT 50 ns after FLAG. A rising edge of RESET while HIT is low starts a sequence of 12
+phases that closes the CSA's reset switch for 4, clamps the shaper for the rest, clears
+FLAG and pd_core, and blanks the first decisions of the next event, which would compare
+cells written before it.
 
 ```
           VTHR  TRIM[2:0]
@@ -30,83 +40,6 @@ IN -> CSA -> SHAPER + FOLLOWER -+-> DISCRIMINATOR -HIT-> CHANNEL_CONTROL <- RESE
                  HOLD_BUFFER <------------------------------+ --> VOUT
 ```
 
-## Status
-
-The channel works at the typical corner, from the schematic, with no layout. The whole
-channel runs in ngspice with its logic as kit cells. At tt it catches, holds, reads and
-clears every case of the channel bench, and the stored peak of 1 to 7 fC lies within
-0.69% of reading of a fitted line. The slow and fast corners are not closed yet, and
-pd_core is not drawn. Every unmet row and every part that is not built yet is listed in
-`signoff/pending`, which CI prints.
-
-## Results
-
-Figures are from the schematic, from the full sign-off run of commit 673be81 (`make test` in a
-clean clone, 41.5 minutes on 8 cores) unless the run column names another. A row
-judged at several corners gives tt first. Runtimes are each bench's own serial time in that
-run, on one core, with the machine loaded by the rest of CI.
-
-| Row | Figure at tt | Limit | Run | Bench runtime at tt |
-|---|---|---|---|---|
-| function_typical | function_ok = 1, every case passed, the RESET edge fell between HIT and FLAG in 2 of 5 near-threshold steps | 1 | signoff run | 16.6 min, 12 runs in one ngspice process |
-| function_corners | function_ok = 0 at ss and ff, listed in `signoff/pending` | 1 | signoff run | stops after the first group, 3.2 min at ss, 3.8 min at ff |
-| flag_delay | 195.9 ns (254.7 at ss, 172.8 at ff), worst of 1.0, 4.9 and 7.0 fC | 450 ns | signoff run | (channel) |
-| peak_error | 0.694% of reading (7.98% at ss, 5.78% at ff, listed) | 1% | signoff run | 5.7 min, 7 charges |
-| peak_error_mismatch | 0.51% and 7.27% in samples 3 and 4; samples 1, 2 and 5 gave no FLAG at 1 fC and the bench stopped there, listed | 1% | signoff run | 4.8 to 5.5 min, 1.9 to 2.1 min for a sample that stops |
-| compare_offset | 0.064 mV | 0.15 mV | signoff run | 5.8 min |
-| compare_gain_mismatch | 0.019% | 0.2% | signoff run | (compare) |
-| readback_error | 0.062% of reading, listed: the first hold of the run reads 25 uV above the line, every other within 0.021% | 0.05% | signoff run | 20.7 min |
-| readback_spread | 0.040 mV | 0.05 mV | signoff run | (readback) |
-| enc | 174.3 electrons at 70 C (171.3 at ss) | 300 | signoff run | 5 s |
-| threshold | 0.463 to 0.528 fC over 16 samples | 0.4 to 0.6 fC | signoff run | about 35 s a sample |
-| threshold_pretrim_spread | 0.121 fC sigma at the mid code | printed | signoff run | (trim) |
-| droop | 0.018% of full scale at ff and 70 C, the row's only corner | 1% | signoff run | 2.0 min at ff |
-| power_awake | 0.797 mW (VDDA 197.5 uA, VDDE 240.5 uA, VDDD 4.8 uA) | 0.85 mW | signoff run | 2.0 min |
-| standby | 0.296 uA at ff and 70 C, the row's only corner | 2 uA | signoff run | 1.8 min at ff |
-| csa_stability | 69.1 degrees (69.0 at ss, 71.2 at ff), reset switch closed | 60 | signoff run | 3 s |
-| buffer_stability | 77.7 degrees (81.2 at ss, 70.0 at ff), lowest of following and read-back at 1 and 7 fC | 60 | signoff run | 1 s |
-| clock_startup | started = 1, Ts 24.7 ns (33.1 at ss, 18.8 at ff) | 1 | signoff run | 1.7 min |
-| blanking_both_orders | blank_ok = 1 | 1 | signoff run | 3.6 min |
-| model_agreement, logic_bench, logic_routing, logic_setup_slack, logic_hold_slack | not built, listed | | | |
-
-Each whole-channel ngspice process held about 1.06 GB in the full run of 03c3015; the run
-of 673be81 was not measured for memory. The readback bench (20.7 min) was the longest of the
-main phase and set its end at 28.2 minutes, because signoff starts it after the rows of the
-specification. The planted faults, each a patch in `tests/faults/` that signoff applies to a
-copy, ran after it and were judged by function_typical at tt:
-
-| Fault | Slip | Result |
-|---|---|---|
-| `decision_inverted` | the PEAK latch takes the inverted decision | caught in the first group (2.2 min): the lone events froze before the peak and read 6 to 13% low |
-| `reset_during_hit` | the control accepts a RESET edge while HIT is high | caught in the second group (4.3 min): the event under that edge raised no FLAG |
-| `write_gate_removed` | PEAK no longer gates the cell's write | not caught, listed: RUN still stops the write at PEAK, so no figure moves; its copy runs the whole channel bench (13.2 min) |
-
-The channel bench judges every event of 1 to 7 fC in full: FLAG within 450 ns, VOUT read
-50 ns after FLAG within 3% of the follower's peak, held within 0.25% until the clearing
-RESET, the frozen gate still within 0.05% of what was written, and FLAG and HOLD_ON low
-30 ns after the clearing edge. The 0.50 to 0.54 fC steps and the 20 fC overload lie outside
-that range. They are there for the RESET interlock and the recovery, so their FLAG and
-clearing are judged and their VOUT is printed only. The bench stops at the first group with
-a failing case and names the cases that it did not run.
-The earlier bench judged their readings too, and held every event for about 200 ns after
-the read instead of 100 ns. Both narrowings, the 7 charges of the linearity bench (13
-before) and the trim search's acceptance of a completed gmin fallback stand in
-`signoff/pending` as checks to restore.
-
-Runs outside CI, recorded in `doc/design_review.rst`. They were made while the circuits were
-being finished and were not repeated on commit 03c3015 or later, whose last circuit changes were the
-hold buffer's load devices and pd_core's idle-load delay cell:
-
-| Run | What it printed at tt | Target |
-|---|---|---|
-| `make wake_kick` | -0.078 mV at the 1 fC peak time, -0.044 mV at 7 fC | 0.05 mV |
-| `make tail_settling` | settled to 1e-4 from 3.47 Ts after ENABLE at ss and 0 C, and from 4.48 Ts at ff, 70 C and 1.7 V | 2 Ts |
-| `make csa_residual` | 0.0114% at tt, 0.0260% at ss, 0.0362% at ff | 0.05% |
-| `make recovery` | 7 fC after 20 fC 0.22% low, SHOUT 0.10 to 0.28 mV off 200 ns after CLAMP | 0.1%, 0.05 mV |
-
-The reset test of the control (`make logic`) runs 520 checks from each of all zeros, all
-ones and unknown state, with RESET pulsed and with RESET held high, with no failure.
-
 ## Ports
 
 | Port | Kind | Use |
@@ -121,8 +54,132 @@ ones and unknown state, with RESET pulsed and with RESET held high, with no fail
 | VTHR | bias | hit threshold, VBL plus 0.5 fC of the typical channel (0.9185 V) |
 | TRIM2, TRIM1, TRIM0 | digital input | threshold trim code |
 | RESET | digital input | readout request to clear, acted on at its rising edge while HIT is low |
-| FLAG | digital output | a peak is frozen |
+| FLAG | digital output | a peak is held on VOUT |
 | VOUT | analog output | held peak, read 50 ns after FLAG, drives 2 pF |
+
+## Set-up
+
+You need ngspice, Yosys with read_slang, Icarus Verilog, the sky130A kit under `$PDK_ROOT`,
+Python 3 with pip, and `signoff`, the project's sign-off command, on your path. Every deck
+takes the kit from `$PDK_ROOT`. Install the Python packages (numpy, scipy, pytest) with:
+
+    make deps
+
+## Running one event
+
+    make event
+
+runs one 4.9 fC event through the whole channel at tt: power-up, an accepted RESET and its
+sequence, the charge at 500 ns, FLAG, and VOUT read 50 ns later. It prints a progress line
+every 20 s and each stage as it is reached. It takes about 5 minutes of one core and holds
+about 1.2 GB (5.0 minutes and 1.2 GB at commit b173a81). At commit 59a305d it printed:
+
+    event tt: baseline=0.90093, tflag=7.3418e-07, vread=1.0993, flag_delay_ns=234.18, vout_held_v=1.0993, vout_step_mv=198.34
+
+FLAG comes 234 ns after the charge, and VOUT stands 198.3 mV above the baseline for 4.9 fC.
+`signoff sim signoff/julpeakchannel.toml event --corner ss` (or ff) runs the same event at
+another corner, and `signoff sim signoff/julpeakchannel.toml BENCH --corner CORNER` runs any
+bench of the configuration on its own.
+
+## Running the checks
+
+    make test
+
+builds the control's cell netlist, then runs pytest, the Icarus reset test of the control and
+`signoff run` on `signoff/julpeakchannel.toml`. Only a `signoff` run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`, which CI prints. `.ci/run` installs what it needs, runs `make test` with
+an empty home, and prints `signoff/pending`. On this machine `.ci/run` on a clean clone of commit
+3452c87 ended SIGNOFF OPEN in 53.5 minutes on 8 cores and took 352 CPU-minutes, with no run
+killed or timed out. That is longer than the 30 minutes that CI aims at and the CPU budget of
+about 200 CPU-minutes. The channel bench at three corners (29 to 33 minutes each on two
+ngspice processes), the linearity bench at three corners and five samples (14 to 25 minutes
+each) and the fault reruns (9.3 minutes) are most of it, and `doc/failures/ci_time.rst`
+records what was tried.
+
+## Results
+
+Figures are from the schematic, from the full run of commit 3452c87 (`.ci/run` on a clean clone), unless the
+run column names another. The channel's figures come from ngspice on the whole channel, with
+the control as kit cells and no layout. A row judged at several corners gives tt, then ss and
+ff. Bench time is the wall time of the bench at tt in that run, with the machine fully
+loaded by the rest of CI.
+
+| Row | Figure | Limit | Met | Bench time at tt |
+|---|---|---|---|---|
+| function_typical | every case of the channel bench passed, 3 of 5 near-threshold steps put the RESET edge between HIT and FLAG | 1 | yes | 29.0 min, 13 runs on two processes |
+| function_corners | every case passed at tt, ss and ff, with 3, 4 and 3 of 5 near-threshold steps exercised | 1 | yes | 29.5 min at ss, 33.0 at ff |
+| flag_delay | 234.46, 309.57 and 202.61 ns, worst of 1.0, 4.9 and 7.0 fC | 450 ns | yes | (channel) |
+| peak_error | 0.5975, 0.4978 and 0.4130% of reading | 1% | yes | 21.6 min, 7 charges |
+| peak_error_mismatch | 0.2891, 0.6257, 0.1753, 0.4571 and 0.3203% at 5 samples, every charge flagged | 1% | yes | 14.3 to 21.5 min a sample |
+| enc | 174.1 electrons at 70 C, 171.2 at ss | 300 | yes | 6 s |
+| threshold | 0.4543 to 0.5426 fC over 16 samples, trimmed | 0.4 to 0.6 fC | yes | 28 to 41 s a sample |
+| threshold_pretrim_spread | 0.092 fC sigma at the mid code | printed | | (trim) |
+| droop | 0.0657% of full scale at ff and 70 C, the row's only corner | 1% | yes | 5.5 min at ff |
+| power_awake | 0.8392 mW (VDDA 197.26 uA, VDDE 261.60 uA, VDDD 7.39 uA) | 0.85 mW | yes | 4.8 min |
+| standby | 0.325 uA at ff and 70 C, the row's only corner | 2 uA | yes | 3.9 min at ff |
+| csa_stability | 82.3, 80.8 and 78.9 degrees, reset switch closed | 60 | yes | 6 s |
+| buffer_stability | 75.6, 78.3 and 68.1 degrees, lowest of following and read-back at 1 and 7 fC | 60 | yes | 1 s |
+| clock_startup | started, Ts 24.76, 33.21 and 18.85 ns | 1 | yes | 3.2 min |
+| readback_error | 0.0144, 0.3124 and 0.0407% of reading | 0.05% | no at ss | 10.9 min |
+| readback_spread | 0.0131, 0.4340 and 0.0976 mV | 0.05 mV | no at ss and ff | (readback) |
+| compare_offset | 0.0156 mV, no figure at ss, 0.127 mV | 0.15 mV | no at ss | 6.9 min |
+| compare_gain_mismatch | 0.041%, no figure at ss, 0.032% | 0.2% | no at ss | (compare) |
+| compare_offset_stretch | as compare_offset | 0.05 mV | no at ss and ff | (compare) |
+| compare_gain_mismatch_stretch | as compare_gain_mismatch | 0.05% | no at ss | (compare) |
+| v2i_vi_sensitivity | 0.0097, 0.0122 and 0.0120% for 0.1 V | 0.02 | yes | 1 s |
+| blanking_both_orders | PEAK 41.4 and 41.3 ns after the follower's maximum with the old cells 13.7 and -9.9 mV apart | 1 | yes | 6.7 min |
+| model_agreement, logic_bench, logic_routing, logic_setup_slack, logic_hold_slack | not built | | no | |
+
+The readback, compare, v2i and blanking rows are the project's own. The stretch rows are
+printed and do not fail CI.
+
+The planted faults are patches in `tests/faults/` that signoff applies to a copy:
+
+| Fault | Slip | Result |
+|---|---|---|
+| `decision_inverted` | the PEAK latch takes the inverted decision | caught by function_typical: the 1 fC event read 39.52 mV against a follower peak of 42.07 mV, and the bench stopped there |
+| `reset_during_hit` | the control accepts a RESET edge while HIT is high | caught by function_typical: the event under a RESET edge while HIT was high raised no FLAG, and the bench stopped there |
+| `write_gate_removed` | PEAK no longer gates the cell's write | not caught by droop, which read 0.635% of full scale, inside the 1% limit; listed |
+
+The channel bench judges every event of 1 to 7 fC in full: FLAG within 450 ns, VOUT read
+50 ns after FLAG within 3% of the follower's peak, held within 0.25% for 200 ns, the frozen
+gate within 0.05% of what was written, and FLAG and HOLD_ON low 30 ns after the clearing edge.
+The near-threshold steps and the 20 fC overload lie outside that range, so their FLAG and
+clearing are judged and their VOUT is printed only. The steps run 0.46 to 0.58 fC at tt and
+move with the follower's level at PEAK for 1 fC at other corners, so that they straddle the
+threshold there too.
+
+Runs outside CI are recorded in `doc/design_review.rst`:
+
+| Run | What it printed | Target |
+|---|---|---|
+| `make crossings` | 66 rows at four crossings, 20 missed or not judged, on commit 02553eb | every row |
+| `make recovery CORNER=tt` (ss, ff) | 7 fC after 20 fC -0.109% (-0.068%, +0.087%); the follower 0.78 mV (0.87, 1.95) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
+| `make wake_kick` | -0.078 mV at the 1 fC peak time, on an earlier tree | 0.05 mV |
+| `make tail_settling` | 3.47 Ts at ss and 0 C, 4.48 Ts at ff, 70 C and 1.7 V, on an earlier tree | 2 Ts |
+| `make csa_residual` | 0.0114%, 0.0260% and 0.0362%, on an earlier tree | 0.05% |
+| `make compare_seeds` | not run on this tree | 0.15 mV |
+
+`make logic` runs the reset test of the control from all zeros, all ones and unknown state,
+with RESET pulsed and held high: 3491 checks each, no failure.
+
+## Open items
+
+Every unmet row and every part that is not built yet is listed in `signoff/pending`, which
+CI prints. The main ones:
+
+- At ss, 0 C and 1.7 V the top write of the cells still rings, so the read-back misses its
+  rows there, and the next cell's write moves the cells' cascode line while the comparator
+  reads, so the compare bench finds no threshold at 290 mV.
+- The comparator's offset under mismatch is not cancelled by construction (0.151 and
+  0.217 mV at two of five seeds on an earlier tree, and out of the bench's reach at three).
+- After a reset sequence with no charge, the follower is still up to 1.95 mV off its rest
+  when the next charge comes.
+- The crossings missed the rows listed in `doc/design_review.rst`.
+- pd_core is not drawn, the model, the configuration logic and its flow are not built, and
+  the leaf blocks are SPICE subcircuits, not xschem schematics.
+- CI takes longer than its 30 minutes and its CPU budget (53.5 minutes and 352 CPU-minutes in the run above).
 
 ## Files
 
@@ -130,9 +187,9 @@ ones and unknown state, with RESET pulsed and with RESET held high, with no fail
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, plus `pd_core.spice` and `channel.spice` above them |
 | `rtl/` | `channel_control.sv` and its Yosys script |
-| `tools/` | the cell-netlist generator of the control, the trim search, the deck generator |
+| `tools/` | the cell-netlist generator of the control, the trim search, the deck generator, the crossings |
 | `benches/` | sign-off benches: ngspice decks and the command benches of the channel, linearity and trim |
-| `julpeak/` | measurement code: peak finding, the fitted line, error in % of reading, worst case; bench schedules |
+| `julpeak/` | measurement code and the schedules of the whole-channel benches |
 | `tests/` | pytest tests, the Icarus reset test of the control, test inputs and the planted faults |
 | `doc/` | the design review and a note for each design failure met so far |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
@@ -141,28 +198,3 @@ The leaf blocks are hand-written SPICE subcircuits rather than xschem schematics
 `build/control/channel_control.spice` is generated from the synthesised netlist and is not
 committed. `benches/droop.sp`, `benches/power.sp`, `benches/standby.sp` and
 `benches/event.sp` are generated by `tools/make_benches.py` and committed with it.
-
-## Using it
-
-You need the tools this machine has on its path: ngspice, Yosys with read_slang, Icarus
-Verilog, the sky130A kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the
-project's sign-off command. Only a `signoff` run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
-
-Run one 4.9 fC event through the whole channel at tt, printing the FLAG delay and the
-held VOUT:
-
-    make event
-
-Build everything, then run pytest, the Icarus reset test and `signoff run` on the
-configuration:
-
-    make test
-
-`make test` installs numpy, scipy and pytest from `requirements.txt` first. The whole
-sign-off run of commit 673be81 took 41.5 minutes on 8 cores in a clean clone and about
-128 core-minutes (busy CPU time of the machine over the run), against the 30 minutes that CI
-aims at. Its main phase ended at 28.2 minutes with the readback bench, and the fault reruns
-took 13.2 minutes more. The fault `write_gate_removed`, which is not caught, reruns the whole
-channel bench, so the wall time cannot fall below about twice that bench's serial time.
-`doc/failures/ci_time.rst` records what was tried.
