@@ -411,7 +411,7 @@ def main():
             moved = scaled_staircase(step_mv)
             queue.extend(moved)
             print(f"channel: the follower stands {step_mv:.2f} mV at PEAK for 1 fC, so the staircase runs "
-                  f"{', '.join(f'{deck.events[0].charge_fc:.2f}' for deck in moved)} fC", flush=True)
+                  f"{', '.join(f'{run.events[0].charge_fc:.2f}' for run in moved)} fC", flush=True)
 
         # time the race from the typical case, which runs the same charge from the same start
         if deck.name == "typical":

@@ -90,8 +90,7 @@ def scaled_staircase(step_mv):
     """The staircase moved to the threshold of a channel whose follower stands step_mv at PEAK for 1 fC."""
     scale = NOMINAL_STEP_MV / step_mv
     first = STAIRCASE_CENTRE_FC - STAIRCASE_SPACING_FC * (STAIRCASE_STEPS - 1) / 2
-    return [staircase(round(scale * (first + STAIRCASE_SPACING_FC * step), 2), 1)[0]
-            for step in range(STAIRCASE_STEPS)]
+    return staircase(scale * first, STAIRCASE_STEPS, scale * STAIRCASE_SPACING_FC)
 
 
 def staircase(first_fc, steps, step_fc=0.01):

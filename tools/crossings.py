@@ -45,15 +45,14 @@ def main():
     print(f"crossings: {len(jobs)} runs, one at a time", flush=True)
 
     # run each bench at each crossing
-    def one(job):
-        corner, block, bench = job
+    summary = []
+    for corner, block, bench in jobs:
         began = time.monotonic()
         rows = run(bench, corner, folder)
-        lines = [f"crossings: {block} ({bench}) at {corner}, {time.monotonic() - began:.0f} s"]
-        print("\n".join(lines + [f"  {row}" for row in rows]), flush=True)
-        return [f"{corner}\t{bench}\t{row}" for row in rows]
-
-    summary = [line for job in jobs for line in one(job)]
+        print(f"crossings: {block} ({bench}) at {corner}, {time.monotonic() - began:.0f} s", flush=True)
+        for row in rows:
+            print(f"  {row}", flush=True)
+        summary += [f"{corner}\t{bench}\t{row}" for row in rows]
 
     # sum up
     (folder / "summary.tsv").write_text("\n".join(summary) + "\n")
