@@ -99,8 +99,8 @@ records what was tried.
 
 ## Results
 
-Figures are from the schematic, from the full run of commit 3452c87 (`.ci/run` on a clean clone), unless the
-run column names another. The channel's figures come from ngspice on the whole channel, with
+Figures are from the schematic, from the full run of commit 3452c87 (`.ci/run` on a clean
+clone). The channel's figures come from ngspice on the whole channel, with
 the control as kit cells and no layout. A row judged at several corners gives tt, then ss and
 ff. Bench time is the wall time of the bench at tt in that run, with the machine fully
 loaded by the rest of CI.
@@ -155,11 +155,11 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 | Run | What it printed | Target |
 |---|---|---|
 | `make crossings` | 66 rows at four crossings, 20 missed or not judged, on commit 02553eb | every row |
-| `make recovery CORNER=tt` (ss, ff) | 7 fC after 20 fC -0.109% (-0.068%, +0.087%); the follower 0.78 mV (0.87, 1.95) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
-| `make wake_kick` | -0.078 mV at the 1 fC peak time, on an earlier tree | 0.05 mV |
-| `make tail_settling` | 3.47 Ts at ss and 0 C, 4.48 Ts at ff, 70 C and 1.7 V, on an earlier tree | 2 Ts |
-| `make csa_residual` | 0.0114%, 0.0260% and 0.0362%, on an earlier tree | 0.05% |
-| `make compare_seeds` | not run on this tree | 0.15 mV |
+| `make recovery CORNER=tt` (ss, ff), commit 9d9be40 | 7 fC after 20 fC -0.109% (-0.068%, +0.087%); the follower 0.78 mV (0.87, 1.95) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
+| `make wake_kick` | -0.078 mV at the 1 fC peak time, before commit 03c3015 | 0.05 mV |
+| `make tail_settling` | 3.47 Ts at ss and 0 C, 4.48 Ts at ff, 70 C and 1.7 V, before commit 03c3015 | 2 Ts |
+| `make csa_residual` | 0.0114%, 0.0260% and 0.0362%, before commit 03c3015 | 0.05% |
+| `make compare_seeds` | 0.151 and 0.217 mV at seeds 2 and 5, none at 1, 3 and 4, on commit 85a3cbf; not rerun since | 0.15 mV |
 
 `make logic` runs the reset test of the control from all zeros, all ones and unknown state,
 with RESET pulsed and held high: 3491 checks each, no failure.
@@ -173,7 +173,8 @@ CI prints. The main ones:
   rows there, and the next cell's write moves the cells' cascode line while the comparator
   reads, so the compare bench finds no threshold at 290 mV.
 - The comparator's offset under mismatch is not cancelled by construction (0.151 and
-  0.217 mV at two of five seeds on an earlier tree, and out of the bench's reach at three).
+  0.217 mV at two of five seeds and out of the bench's reach at three, `make compare_seeds`
+  on commit 85a3cbf).
 - After a reset sequence with no charge, the follower is still up to 1.95 mV off its rest
   when the next charge comes.
 - The crossings missed the rows listed in `doc/design_review.rst`.
