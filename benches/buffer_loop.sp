@@ -1,4 +1,4 @@
-* buffer_loop: hold buffer loop gain with 2 pF, following and in the read-back
+* buffer_loop: hold buffer loop gain with 2 pF, zeroing and in the read-back
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies, the buffer's bias line and the baseline
@@ -12,6 +12,8 @@ CRF VREF 0 100p
 * controls and the follower output through source resistors
 VEN ENS 0 {vdd}
 REN ENS EN 1k
+VBK BLANKS 0 {vdd}
+RBK BLANKS BLANK 1k
 VPK PEAKS 0 0
 RPK PEAKS PEAK 1k
 VWR WRS 0 {vdd}
@@ -22,7 +24,7 @@ VSH SHS 0 1.05
 RSH SHS SHOUT 6.2k
 
 * hold buffer, the probe sits between its output and both of its feedback paths
-XHB VDDE 0 IBH EN PEAK SHOUT VREF VI VOUT VS hold_buffer
+XHB VDDE 0 IBH EN BLANK PEAK VREF VI VOUT VS hold_buffer
 CL VOUT 0 2p
 VPR VOUT VS dc 0 ac 0
 IPR 0 VOUT dc 0 ac 0
@@ -39,6 +41,16 @@ RYP VDDE YP 100k
 VHOLD HOLDS 0 0.9
 RHOLD HOLDS XC.G 10Meg
 
+* hold the stored offset in the read-back
+* The gates of the buffer's input pair float on their capacitors in the hold, so a 10 GOhm path
+* from a copy of each bottom plate keeps the difference that the zero left.
+EG1 G1C 0 XHB.VIS 0 1
+VG1 G1S G1C dc 0
+RG1 G1S XHB.G1 10G
+EG2 G2C 0 XHB.VIS2 0 1
+VG2 G2S G2C dc 0
+RG2 G2S XHB.G2 10G
+
 .control
 set num_threads=1
 op
@@ -47,11 +59,14 @@ set vsup = "$&vsup"
 set lowest = 1000
 set crossed = 1
 
-* follow SHOUT, then read back the 1 fC and 7 fC levels
+* zero the offset, then read back the 1 fC and 7 fC levels
 foreach case 0 1 2
   alter VPK dc = 0
   alter VWR dc = $vsup
   alter VRD dc = 0
+  alter VBK dc = $vsup
+  alter VG1 dc = 0
+  alter VG2 dc = 0
   if $case = 0
     alter VSH dc = 1.05
     op
@@ -63,7 +78,12 @@ foreach case 0 1 2
     end
     op
     let vstored = v(xc.g)
+    let zero1 = v(xhb.g1) - v(xhb.vis)
+    let zero2 = v(xhb.g2) - v(xhb.vis2)
     alter VHOLD dc = $&vstored
+    alter VG1 dc = $&zero1
+    alter VG2 dc = $&zero2
+    alter VBK dc = 0
     alter VWR dc = 0
     alter VPK dc = $vsup
     alter VRD dc = $vsup
@@ -104,7 +124,7 @@ foreach case 0 1 2
     let fu_mhz = fu/1e6
     echo "case $case: loop gain $&tdc dB, crossover $&fu_mhz MHz, margin $&pm degrees"
     if $case = 0
-      echo "follow_margin_deg = $&pm"
+      echo "zero_margin_deg = $&pm"
     end
     if $case = 1
       echo "readback_1fc_margin_deg = $&pm"

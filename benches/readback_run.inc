@@ -18,7 +18,8 @@ CSH SHOUT 0 30f
 
 * ENABLE, SEQUENCE, BLANK and the hold buffer's enable through kit inverters
 * SEQUENCE first runs the clock alone, as the reset sequence does, so that every cell holds a
-* known level. The run raises ENABLE for each event and drops BLANK after the second write.
+* known level. The run raises ENABLE for each event and drops BLANK after the second write,
+* and puts the hold buffer to sleep and wakes it before each event.
 VENI ENI 0 pwl(0 {vdd})
 XIEN ENI 0 0 VDDD VDDD ENABLE sky130_fd_sc_hd__inv_1
 VSQI SQI 0 pwl(0 {vdd} 4.5n {vdd} 5.5n 0 99.5n 0 100.5n {vdd})
@@ -30,8 +31,11 @@ XIHO HOI 0 0 VDDD VDDD HOLD sky130_fd_sc_hd__inv_1
 
 * pd_core, the hold buffer and their loads
 XPD VDDE 0 IBP VBL ENABLE SEQUENCE BLANK PEAK SHOUT VOUT VI PEAK STROBE pd_core
-XHB VDDE 0 IBH HOLD PEAK SHOUT VBL VI VOUT VOUT hold_buffer
+XHB VDDE 0 IBH HOLD BLANK PEAK VBL VI VOUT VOUT hold_buffer
 CVO VOUT 0 2p
+XIHB HOLD 0 0 VDDD VDDD HOLDB sky130_fd_sc_hd__inv_1
+XPKN VOUT HOLDB VBL 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPKP VOUT HOLD VBL VDDE sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSTL STROBE 0 0 VDDD VDDD STROBEL sky130_fd_sc_hd__inv_1
 
 * a v2i writing one cell all the time from the same follower output
@@ -43,9 +47,11 @@ XRC VDDE 0 RVI RY VDDE 0 0 0 0 RVP RVC VDDE delay_cell
 RRY VDDE RY 100k
 RRP VDDE RVP 100k
 
-* Tighten the tolerance: with the default of 1e-3 the gate switch's turn-off was integrated
-* differently from event to event, and identical cells read back up to 0.3 mV apart.
-.option klu reltol=1e-4
+* Tighten the tolerances: with the default reltol of 1e-3 the gate switch's turn-off was
+* integrated differently from event to event, and identical cells read back up to 0.3 mV apart.
+* The hold now starts from VBL and swings VI by up to 0.25 V, and with the default chgtol of
+* 10 fC the lowest level read 41 uV away from a run at chgtol 1e-16, against 5 uV at 1e-15.
+.option klu reltol=1e-4 chgtol=1e-15
 .control
 set num_threads=1
 save v(vdde) v(shout) v(vout) v(peak) v(xpd.n1) v(xpd.n2) v(xpd.n3) v(xpd.rd1) v(xpd.rd2) v(xpd.rd3)
@@ -56,6 +62,11 @@ let vsup = v(vdde)[length(time) - 1]
 let vh = 0.5*vsup
 set vsup = "$&vsup"
 set vh = "$&vh"
+
+* take the phase from the sequence's clock, for the first event's wake
+meas tran seqn1 when v(xpd.n1)=$vh rise=1
+meas tran seqn2 when v(xpd.n2)=$vh rise=1
+let phase = seqn2 - seqn1
 
 * choose the levels, 10 at 1.8 V and 4 at the corners' supplies, in mV above the baseline
 if $short_levels = 0 & vsup > 1.75 & vsup < 1.85
@@ -78,7 +89,7 @@ let lost = 0
 * run each event: level e in cell e mod 3 + 1, its steps placed at the ends of the writes
 * Phases before the cell's own write rise 10 mV each, the next write drops by 10% plus 20 mV,
 * so that the comparator freezes this cell, and SHOUT then stands 5.5% under the level, as the
-* follower does when PEAK latches, so that the hold starts from there.
+* follower does when PEAK latches.
 let e = 0
 while e < nlev
   let level = 0.9 + 1e-3*levels[e]
@@ -87,14 +98,33 @@ while e < nlev
   let now = time[length(time) - 1]
   let vnow = v(shout)[length(time) - 1]
   let first = level - 0.01*(cell - 1)
+  if e > 0
+    let phase = ts[e - 1]
+  end
+
+  * zero the hold buffer, park VOUT while it sleeps, and wake it 2.4 phases before ENABLE
+  * The channel zeroes the buffer through the reset sequence, parks VOUT while it sleeps, wakes it
+  * with ENABLE and zeroes it until the fifth STROBE, about 4.5 phases later. BLANK falls here
+  * after the second write, about 2.1 phases after ENABLE, so the early wake gives the same zero.
+  let sleep = now + 4*phase
+  let wake = sleep + 30n
+  let enable = wake + 2.4*phase
   let ta = now + 1n
   let tb = now + 2n
-  alter @vsh[pwl] = [ 0 $&vnow $&ta $&vnow $&tb $&first ]
+  let tc = enable - 2n
+  let td = enable - 1n
+  alter @vsh[pwl] = [ 0 $&vnow $&ta $&vnow $&tb 0.9 $&tc 0.9 $&td $&first ]
+  let ha = sleep - 0.5n
+  let hb = sleep + 0.5n
+  let hc = wake - 0.5n
+  let hd = wake + 0.5n
+  alter @vhoi[pwl] = [ 0 0 $&ha 0 $&hb $&vsup $&hc $&vsup $&hd 0 ]
   let ea = now + 0.5n
   let eb = now + 1.5n
-  let ec = now + 14n
-  let ed = now + 15n
-  * drop ENABLE for 14 ns and raise BLANK, both taken from where the last event left them
+  let ec = enable - 0.5n
+  let ed = enable + 0.5n
+
+  * drop ENABLE and raise BLANK, both taken from where the last event left them
   let blanking = vsup
   if e = 0
     let blanking = 0
@@ -102,7 +132,7 @@ while e < nlev
   let enabling = vsup - blanking
   alter @veni[pwl] = [ 0 $&enabling $&ea $&enabling $&eb $&vsup $&ec $&vsup $&ed 0 ]
   alter @vbli[pwl] = [ 0 $&blanking $&ea $&blanking $&eb 0 ]
-  let last = now + 16n
+  let last = enable + 1n
   delete all
   stop when time > $&last
   resume
@@ -163,7 +193,7 @@ while e < nlev
     let k = k + 1
   end
 
-  * wait for PEAK, then hold to the read, 2.2 phases and 50 ns after it, as FLAG and the reader
+  * wait for PEAK, then hold to the read, 4.2 phases and 50 ns after it, as FLAG and the reader
   * do in the channel, and hold the lowest and highest levels 300 ns to see them settle
   if ok = 1
     let limit = time[length(time) - 1] + 60n
@@ -178,7 +208,7 @@ while e < nlev
   end
   if ok = 1
     let tpeak[e] = now
-    let tread[e] = now + 2.2*ts[e] + 50n
+    let tread[e] = now + 4.2*ts[e] + 50n
     let tkeep[e] = tread[e] + 10n
     if e = 0 | e = nlev - 1
       let tkeep[e] = now + 300n

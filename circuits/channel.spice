@@ -13,14 +13,15 @@ XDIS VDDA VSS IB_DIS SHOUT VTHR TRIMP TRIMN HIT discriminator
 XTRM VDDA VSS IB_TRIM TRIM2 TRIM1 TRIM0 TRIMP TRIMN trim_dac
 
 * peak detector and read-back
-* The hold buffer follows SHOUT until PEAK, then servos VI to VBL, where the read-back balances.
+* The hold buffer zeroes its offset while BLANK is high and holds VOUT at VBL until PEAK, then
+* servos VI to VBL, where the read-back balances.
 XPD VDDE VSS IB_PD VBL ENABLE SEQUENCE BLANK FLAG SHOUT VOUT VI PEAK STROBE pd_core
-XHB VDDE VSS IB_HB HOLD_EN PEAK SHOUT VBL VI VOUT VOUT hold_buffer
+XHB VDDE VSS IB_HB HOLD_EN BLANK PEAK VBL VI VOUT VOUT hold_buffer
 
 * park VOUT on VBL between events
-* An idle VOUT floated to about 1.7 V, and the buffer's slew from there at the next wake kicked
-* the follower by 44 mV. The buffer also follows through the reset sequence, where CLAMP holds
-* SHOUT at the baseline, so VOUT is already near VBL when the park switch closes.
+* An idle VOUT floated to about 1.7 V, and the wake from there took the whole zero. The buffer
+* zeroes through the reset sequence with VOUT on VBL, so VOUT is already there when the park
+* switch closes.
 XHEN HOLD_ON SEQUENCE VSS VSS VDDE VDDE HOLD_EN sky130_fd_sc_hd__or2_1
 XHEI HOLD_EN VSS VSS VDDE VDDE HOLD_ENB sky130_fd_sc_hd__inv_1
 XPKN VOUT HOLD_ENB VBL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, VOUT is idle

@@ -149,11 +149,12 @@ figure marked "scratch" comes from a deck that is not committed.
      - VOUT started each hold from about 0.1 V and was still 190 mV low 50 ns after FLAG
        at 7 fC.
      - serious
-     - The hold buffer follows the follower output while sampling and turns to the
-       read-back at PEAK. VOUT is parked on VBL while the buffer is off and follows the clamped follower through the reset sequence, so every event starts from the baseline. The mode change waits about 4 ns after PEAK, and the idle pairs' drains are held up, so every hold after an idle starts alike. A hold about 100 ns after the last one still starts from lower drains (``doc/failures/readback_first_hold.rst``).
+     - The hold buffer holds VOUT near VBL until PEAK and reads back from there, and FLAG
+       waits five STROBEs after PEAK, so the hold settles from VBL (finding 39). VOUT is
+       parked on VBL while the buffer is off, and the read-back waits about 4 ns after PEAK
+       for the load to pull VI up.
      - The channel bench's read 50 ns after FLAG and its held check. ``buffer_loop``
-       prints the lowest margin over following and the read-back at 1 and 7 fC:
-       77.7 degrees at tt, 81.2 at ss and 70.0 at ff (signoff sim, each corner).
+       prints the lowest margin over the zero and the read-back at 1 and 7 fC (finding 17).
    * - 14
      - The reset sequence waited for RESET to fall, so an event under a held RESET raised
        no FLAG.
@@ -201,9 +202,10 @@ figure marked "scratch" comes from a deck that is not committed.
      - The read-back loop's gain carries the V2I's gm times the VI load, 1.3 to 2.2 over
        the range, so a buffer compensated as a follower could lose most of its margin.
      - serious
-     - Each mode has its own input pair and degeneration, and ``buffer_loop`` runs both
-       modes at the 1 and 7 fC levels.
-     - ``buffer_loop``: 77.7 degrees at tt, 81.2 at ss and 70.0 at ff (signoff sim, each corner).
+     - The input pair is degenerated for the read-back's gain, and ``buffer_loop`` runs
+       the zero, where the buffer follows, and the read-back at the 1 and 7 fC levels.
+     - ``buffer_loop``: 75.5 degrees at tt, 78.0 at ss and 68.4 at ff (signoff sim, each
+       corner, on the auto-zeroed buffer of finding 39).
    * - 18
      - The droop budget ignored the read-back's gain of about 3 from the frozen gate to
        VOUT.
@@ -286,7 +288,7 @@ Review of the corners
 
 The channel of commit 55be574 was run at ss and ff with more nodes saved, and the revised plan
 was reviewed once more. Findings 27 to 33 come from those runs and 34 to 38 from the review of
-the revised plan. Figures named ``signoff sim`` are one bench at one corner on the commit
+the revised plan. Finding 39 comes from a mismatch sample of the whole channel. Figures named ``signoff sim`` are one bench at one corner on the commit
 given, and those named ``make`` are runs outside CI.
 
 .. list-table::
@@ -314,7 +316,7 @@ given, and those named ``make`` are runs outside CI.
    * - 28
      - VOUT rang and was 1.8% low 50 ns after FLAG at ss for 7 fC.
      - serious
-     - FLAG rises on the third STROBE after PEAK, so its delay follows Ts
+     - FLAG rises a fixed count of STROBEs after PEAK, now five, so its delay follows Ts
        (``flag_before_settling.rst``).
      - ``signoff sim event`` at tt: FLAG 234.46 ns after the charge, VOUT 198.71 mV above
        the baseline (``make event`` on commit b173a81, 5.0 minutes, 1.2 GB). At ff 200.79 ns
@@ -387,7 +389,7 @@ given, and those named ``make`` are runs outside CI.
    * - 36
      - Two STROBEs after PEAK left about 23 ns at ff to settle a start 2 to 5.5% low.
      - serious
-     - Three STROBEs.
+     - Three STROBEs, and five since the hold starts from VBL (finding 39).
      - As finding 28. ``flag_delay`` is 234.46 ns at tt, 309.57 ns at ss and 202.61 ns at ff
        (the full run of commit 2618aa2).
    * - 37
@@ -403,6 +405,12 @@ given, and those named ``make`` are runs outside CI.
      - 10 pA at ff and 70 C.
      - ``droop`` at ff and 70 C: 0.0657% of full scale over 5 us (the full run of commit 2618aa2). The
        channel bench's frozen-node check.
+   * - 39
+     - The buffer's offset held VI off VBL, and the load's current read 1 fC 2.1% off at a
+       mismatch sample.
+     - serious
+     - The buffer auto-zeroes while BLANK is high (``readback_buffer_offset.rst``).
+     - ``readback_offset`` at tt: 1.023% before, 0.0480% after (signoff sim).
 
 The crossings
 ~~~~~~~~~~~~~

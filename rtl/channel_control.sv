@@ -18,8 +18,8 @@ module channel_control (
 
     localparam int SWITCH_PHASES = 4;
     localparam int SEQUENCE_PHASES = 12;
-    localparam int BLANK_PHASES = 4;
-    localparam int FLAG_STROBES = 3;
+    localparam int BLANK_PHASES = 5;
+    localparam int FLAG_STROBES = 5;
 
     logic                    request;
     logic                    start;
@@ -79,9 +79,10 @@ module channel_control (
         else
             enable <= 1'b1;
 
-    // ignore the decisions of the first four phases
+    // ignore the decisions of the first five phases
     // The first two read a cell written before the event, and the third the cell written in the
-    // first phase after the wake, while the transconductor's mirror is still settling.
+    // first phase after the wake, while the transconductor's mirror is still settling. The hold
+    // buffer zeroes its offset while BLANK is high, and its wake needs the fourth and fifth.
     assign blank_clear = !enable || request;
 
     always_ff @(posedge strobe or posedge blank_clear)
@@ -90,7 +91,7 @@ module channel_control (
         else if (blank_count != BLANK_PHASES[2:0])
             blank_count <= blank_count + 3'd1;
 
-    // raise FLAG on the third STROBE after PEAK
+    // raise FLAG on the fifth STROBE after PEAK
     // The count is a thermometer, so that one bit moves on each STROBE and FLAG cannot glitch.
     assign flag_clear = !peak || !enable || request;
 

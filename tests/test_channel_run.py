@@ -156,16 +156,18 @@ def test_dropped_event_needs_its_edge_between_peak_and_flag():
     good = judged(230.0)
     assert good.faults == [] and good.strobes == 1
     assert any("0 STROBEs after PEAK" in fault for fault in judged(210.0).faults)
-    assert any("3 STROBEs after PEAK" in fault for fault in judged(282.0).faults)
+    late = 215.0 + 25.0 * (schedule.FLAG_STROBES - 1) + 2.0
+    assert any(f"{schedule.FLAG_STROBES} STROBEs after PEAK" in fault for fault in judged(late).faults)
     assert any("FLAG rose" in fault for fault in judged(230.0, flag=[(600, 700)]).faults)
     assert any("started no sequence" in fault for fault in judged(230.0, sequence=(300, 560)).faults)
     assert any("had not ended" in fault for fault in judged(230.0, sequence=(230, 800)).faults)
 
 
-def test_flag_must_rise_on_the_third_strobe_after_peak():
-    print("a FLAG on the second or fourth STROBE after PEAK fails, on the third it passes")
+def test_flag_must_rise_on_its_strobe_after_peak():
+    print("a FLAG one STROBE early or late after PEAK fails, on its own STROBE it passes")
     event = schedule.Event("probe", 4.9, 20.0, [(700.0, 720.0)])
-    for flag, fails in ((265.4, False), (240.4, True), (290.4, True)):
+    own = 215.4 + 25.0 * (schedule.FLAG_STROBES - 1)
+    for flag, fails in ((own, False), (own - 25.0, True), (own + 25.0, True)):
         wave = logic_wave(peak=[(203, 700)], strobe=STROBES, flag=[(flag, 700)])
         wave.update(caught_wave(200.0, 199.0, stop_ns=1000.0))
         wave["flag"] = logic_wave(flag=[(flag, 700)])["flag"]
@@ -174,7 +176,7 @@ def test_flag_must_rise_on_the_third_strobe_after_peak():
         wave["rd1"][wave["time"] > 205 * NS] = 1.8
         case = channel_run.Case(event, 1000 * NS, wave, channel_run.PENDING)
         channel_run.judge_hold(case, wave, 0.9, 700 * NS)
-        assert any("not on STROBE 3" in fault for fault in case.faults) is fails, (flag, case.faults)
+        assert any(f"not on STROBE {schedule.FLAG_STROBES}" in fault for fault in case.faults) is fails, (flag, case.faults)
 
 
 def test_placed_times_are_read_from_reset_and_sequence():

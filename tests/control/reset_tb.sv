@@ -67,9 +67,9 @@ module reset_tb;
         hit = 1'b1;
         #2 expect_value({what, ": enable set by hit"}, enable, 1'b1);
         expect_value({what, ": hold on set by hit"}, hold_on, 1'b1);
-        for (int k = 1; k <= 4; k++) begin
+        for (int k = 1; k <= 5; k++) begin
             @(posedge strobe);
-            #2 expect_value({what, ": blank for the first four STROBEs"}, blank, k < 4 ? 1'b1 : 1'b0);
+            #2 expect_value({what, ": blank for the first five STROBEs"}, blank, k < 5 ? 1'b1 : 1'b0);
         end
         @(negedge strobe);
         #3 peak = 1'b1;
@@ -122,9 +122,9 @@ module reset_tb;
         expect_value("csa reset open", csa_reset, 1'b0);
         expect_value("blank while idle", blank, 1'b1);
 
-        // take an event, FLAG three STROBEs after PEAK
+        // take an event, FLAG five STROBEs after PEAK
         catch_event("first event");
-        expect_flag_after("first event", 3);
+        expect_flag_after("first event", 5);
 
         // ignore a RESET edge while HIT is high
         reset = 1'b1;
@@ -171,7 +171,7 @@ module reset_tb;
             expect_sequence_end("reset after peak");
         #1;
         catch_event("event after sequence");
-        expect_flag_after("event after sequence", 3);
+        expect_flag_after("event after sequence", 5);
         hit = 1'b0;
         #20 reset = 1'b1;
         #2 expect_value("event after sequence: cleared", flag, 1'b0);

@@ -14,15 +14,20 @@ an event is being caught, writes the follower's level into three switched-curren
 turn through a voltage-to-current stage (v2i). In every phase the comparator compares the
 two cells that are not being written, through one PMOS memory and a chain of auto-zeroed
 stages, and PEAK latches when the later sample is the smaller. The earlier cell is then
-frozen, because PEAK gates every cell's write. The clock runs on for three more STROBEs
-while the hold buffer settles, and FLAG rises on the third.
+frozen, because PEAK gates every cell's write. The clock runs on for five more STROBEs
+while the hold buffer settles, and FLAG rises on the fifth.
 
-In hold the v2i takes VOUT as its input, and the hold buffer servos VOUT until the v2i's
-current equals the frozen cell's, so the cell's threshold and the v2i's gain cancel. You
-read VOUT 50 ns after FLAG. A rising edge of RESET while HIT is low starts a sequence of 12
-phases that closes the CSA's reset switch for 4, clamps the shaper for the rest, clears
-FLAG and pd_core, and blanks the first decisions of the next event, which would compare
-cells written before it.
+The hold buffer wakes with pd_core. Through the reset sequence and for the five blanked
+phases of an event it stores its own input offset on two capacitors at its input pair, with
+VOUT held near VBL, and it then waits there for PEAK. In hold the v2i takes VOUT as its
+input, and the hold buffer servos VOUT until the v2i's current equals the frozen cell's, so
+the cell's threshold and the v2i's gain cancel. The stored offset keeps VI on VBL, so the
+read-back load carries no current from the buffer's mismatch. You read VOUT 50 ns after
+FLAG.
+
+A rising edge of RESET while HIT is low starts a sequence of 12 phases that closes the CSA's
+reset switch for 4, clamps the shaper for the rest, clears FLAG and pd_core, and blanks the
+first decisions of the next event, which would compare cells written before it.
 
 ```
           VTHR  TRIM[2:0]
