@@ -9,8 +9,10 @@ VA VDDA 0 {vdd}
 IBC VDDA IBC 5u
 
 * follower output through its output resistance
-* Each reset sequence writes the cells from a ramp, falling before the first event and rising
-* before the second, so the old cells are unequal in both orders when the event starts.
+* Each reset sequence writes the cells from a ramp, so the old cells are unequal in both orders
+* when the event starts. The first falls and steps back up after the write of cell 2, so cell 3
+* ends higher. The second falls steadily through the last three writes of its sequence, so the
+* later of cells 2 and 3 ends lower, wherever the ring stood when the clock stopped at FLAG.
 VSH SHS 0 PWL(
 + 0.0n 0.90000
 + 130.0n 0.90000
@@ -108,8 +110,8 @@ VSH SHS 0 PWL(
 + 756.0n 0.98824
 + 770.0n 0.90000
 + 860.0n 0.90000
-+ 1010.0n 0.94000
-+ 1020.0n 0.90000
++ 1000.0n 0.94000
++ 1070.0n 0.90000
 + 1100.0n 0.90000
 + 1104.0n 0.91345
 + 1108.0n 0.92611

@@ -167,7 +167,7 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 | `make compare_seeds` | 0.151 and 0.217 mV at seeds 2 and 5, none at 1, 3 and 4, on commit 85a3cbf; not rerun since | 0.15 mV |
 
 `make logic` runs the reset test of the control from all zeros, all ones and unknown state,
-with RESET pulsed and held high: 3491 checks each, no failure.
+with RESET pulsed and held high: 3778 checks each, no failure.
 
 ## Open items
 
