@@ -54,6 +54,28 @@ channel. The hold's start from VBL swings VI by up to 0.25 V, and with the defau
 the first level read 33 to 45 uV away from runs at chgtol 1e-16 or reltol 1e-5. The bench
 runs at chgtol 1e-15, within 5 uV of those, and takes about twice as long.
 
+Open: the 1 fC event at ff
+--------------------------
+
+In the full run of commit bda2b29 the channel bench at ff read the lone 1 fC event 45.55 mV
+against a follower peak of 47.27 mV, 3.6% against the bench's 3%, and stopped there, so
+``function_corners`` missed at ff and ``flag_delay`` had no figure there. ``signoff sim
+channel --corner ff`` repeats it. PEAK latched in the eighth phase after ENABLE (212.5 ns),
+where the buffer of commit 811ddee, in the same bench, latched it in the sixth (174.5 ns),
+and the frozen sample lay 2.5 phases past the follower's maximum. The old buffer followed
+the follower while sampling. This one holds VOUT near VBL, swings it 0.3 V as it wakes and
+steps it when the zero ends, and the v2i's input node, which the follower drives while
+sampling, sees VOUT through the open VOUT switch. With four blanked phases (a scratch copy
+of the control) PEAK came earlier and the event read 47.10 mV, but the bench's follower peak
+read 49.00 mV. That figure is the follower's level at PEAK: the follower takes a kick there,
+and the old buffer's run shows it too (48.66 mV at PEAK against a maximum of 47.27 mV before
+it in the new run), so the bench's 3% is judged against a peak about 1.5 mV high when PEAK
+comes early. With W=1 gates the event read 46.10 against 47.89 mV. A zero held until PEAK
+(ZERO from EN and not PEAK, a scratch copy) latched PEAK in the sixth phase as the old buffer
+did, so the zero's end was what delayed the decision, but it read 46.56 against 48.99 mV,
+0.6 mV under the frozen sample: a remainder that depends on when PEAK comes. The row stays
+listed in ``signoff/pending`` after these three attempts.
+
 Figures
 -------
 
@@ -76,3 +98,9 @@ the nominal run, and the miss was the comparator's, which froze 80.48 mV at 2 fC
 81.32 mV sample. ``power`` at tt gave 0.8391 mW and ``standby`` at ff 0.322 uA, as before.
 Under eight mismatch samples at tt ``buffer_loop`` put VOUT -0.7 to +0.8 mV from the written
 level at 1 fC in its operating points, against -47.7 to +5.9 mV before.
+
+The full run of commit 6b7496d (``.ci/run`` on a clean clone) gave ``readback`` 0.0111%,
+0.3488% and 0.0354% of reading at tt, ss and ff with spreads of 0.0063, 0.4732 and
+0.0306 mV, ``readback_offset`` 0.0480%, ``linearity`` 0.5397%, 0.4711% and 0.0963% and
+0.1929 to 0.4993% at the five mismatch samples at tt, ``buffer_loop`` 75.5, 78.0 and 68.4
+degrees and ``power`` 0.8406 mW. The channel bench missed at ff as described above.

@@ -76,12 +76,12 @@ takes the kit from `$PDK_ROOT`. Install the Python packages (numpy, scipy, pytes
 
 runs one 4.9 fC event through the whole channel at tt: power-up, an accepted RESET and its
 sequence, the charge at 500 ns, FLAG, and VOUT read 50 ns later. It prints a progress line
-every 20 s and each stage as it is reached. It takes about 5 minutes of one core and holds
-about 1.2 GB (5.0 minutes and 1.2 GB at commit b173a81). At commit 59a305d it printed:
+every 20 s and each stage as it is reached. It takes about 6 minutes of one core and holds
+about 1.2 GB (5.7 minutes and 1.2 GB at commit 6b7496d), and printed:
 
-    event tt: baseline=0.90093, tflag=7.3418e-07, vread=1.0993, flag_delay_ns=234.18, vout_held_v=1.0993, vout_step_mv=198.34
+    event tt: baseline=0.90095, tflag=7.8312e-07, vread=1.0991, flag_delay_ns=283.12, vout_held_v=1.0992, vout_step_mv=198.2
 
-FLAG comes 234 ns after the charge, and VOUT stands 198.3 mV above the baseline for 4.9 fC.
+FLAG comes 283 ns after the charge, and VOUT stands 198.2 mV above the baseline for 4.9 fC.
 `signoff sim signoff/julpeakchannel.toml event --corner ss` (or ff) runs the same event at
 another corner, and `signoff sim signoff/julpeakchannel.toml BENCH --corner CORNER` runs any
 bench of the configuration on its own.
@@ -95,16 +95,16 @@ builds the control's cell netlist, then runs pytest, the Icarus reset test of th
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which CI prints. `.ci/run` installs what it needs, runs `make test` with
 an empty home, and prints `signoff/pending`. On this machine `.ci/run` on a clean clone of commit
-3452c87 ended SIGNOFF OPEN in 53.5 minutes on 8 cores and took 352 CPU-minutes, with no run
+6b7496d ended SIGNOFF OPEN in 73.4 minutes on 8 cores and took 432 CPU-minutes, with no run
 killed or timed out. That is longer than the 30 minutes that CI aims at and the CPU budget of
-about 200 CPU-minutes. The channel bench at three corners (29 to 33 minutes each on two
-ngspice processes), the linearity bench at three corners and five samples (14 to 25 minutes
-each) and the fault reruns (9.3 minutes) are most of it, and `doc/failures/ci_time.rst`
-records what was tried.
+about 200 CPU-minutes. The channel bench at three corners (31.9 and 30.8 minutes at tt and ss
+on two ngspice processes), the linearity bench at three corners and five samples (18 to 27
+minutes each), the read-back bench at tt (26.9 minutes) and the fault reruns (13.1 minutes)
+are most of it, and `doc/failures/ci_time.rst` records what was tried.
 
 ## Results
 
-Figures are from the schematic, from the full run of commit 3452c87 (`.ci/run` on a clean
+Figures are from the schematic, from the full run of commit 6b7496d (`.ci/run` on a clean
 clone). The channel's figures come from ngspice on the whole channel, with
 the control as kit cells and no layout. A row judged at several corners gives tt, then ss and
 ff. Bench time is the wall time of the bench at tt in that run, with the machine fully
@@ -112,28 +112,29 @@ loaded by the rest of CI.
 
 | Row | Figure | Limit | Met | Bench time at tt |
 |---|---|---|---|---|
-| function_typical | every case of the channel bench passed, 3 of 5 near-threshold steps put the RESET edge between HIT and FLAG | 1 | yes | 29.0 min, 13 runs on two processes |
-| function_corners | every case passed at tt, ss and ff, with 3, 4 and 3 of 5 near-threshold steps exercised | 1 | yes | 29.5 min at ss, 33.0 at ff |
-| flag_delay | 234.46, 309.57 and 202.61 ns, worst of 1.0, 4.9 and 7.0 fC | 450 ns | yes | (channel) |
-| peak_error | 0.5975, 0.4978 and 0.4130% of reading | 1% | yes | 21.6 min, 7 charges |
-| peak_error_mismatch | 0.2891, 0.6257, 0.1753, 0.4571 and 0.3203% at 5 samples, every charge flagged | 1% | yes | 14.3 to 21.5 min a sample |
+| function_typical | every case of the channel bench passed, 3 of 5 near-threshold steps put the RESET edge between HIT and FLAG | 1 | yes | 31.9 min, 13 runs on two processes |
+| function_corners | every case passed at tt and ss, with 3 and 4 of 5 near-threshold steps exercised; at ff the 1 fC event read 45.55 mV against a follower peak of 47.27 mV and the bench stopped there | 1 | no at ff | 30.8 min at ss, 5.9 at ff |
+| flag_delay | 308.25 and 375.99 ns, worst of 1.0, 4.9 and 7.0 fC, no figure at ff | 450 ns | no figure at ff | (channel) |
+| peak_error | 0.5397, 0.4711 and 0.0963% of reading | 1% | yes | 24.2 min, 7 charges |
+| peak_error_mismatch | 0.4993, 0.1929, 0.3281, 0.2996 and 0.3731% at 5 samples, every charge flagged | 1% | yes | 18.2 to 23.9 min a sample |
 | enc | 174.1 electrons at 70 C, 171.2 at ss | 300 | yes | 6 s |
 | threshold | 0.4543 to 0.5426 fC over 16 samples, trimmed | 0.4 to 0.6 fC | yes | 28 to 41 s a sample |
 | threshold_pretrim_spread | 0.092 fC sigma at the mid code | printed | | (trim) |
-| droop | 0.0657% of full scale at ff and 70 C, the row's only corner | 1% | yes | 5.5 min at ff |
-| power_awake | 0.8392 mW (VDDA 197.26 uA, VDDE 261.60 uA, VDDD 7.39 uA) | 0.85 mW | yes | 4.8 min |
-| standby | 0.325 uA at ff and 70 C, the row's only corner | 2 uA | yes | 3.9 min at ff |
-| csa_stability | 82.3, 80.8 and 78.9 degrees, reset switch closed | 60 | yes | 6 s |
-| buffer_stability | 75.6, 78.3 and 68.1 degrees, lowest of following and read-back at 1 and 7 fC | 60 | yes | 1 s |
+| droop | 0.0685% of full scale at ff and 70 C, the row's only corner | 1% | yes | 6.2 min at ff |
+| power_awake | 0.8406 mW (VDDA 197.26 uA, VDDE 261.90 uA, VDDD 7.84 uA) | 0.85 mW | yes | 4.9 min |
+| standby | 0.322 uA at ff and 70 C, the row's only corner | 2 uA | yes | 4.1 min at ff |
+| csa_stability | 82.3, 80.8 and 78.9 degrees, reset switch closed | 60 | yes | 5 s |
+| buffer_stability | 75.5, 78.0 and 68.4 degrees, lowest of the zero and the read-back at 1 and 7 fC | 60 | yes | 2 s |
 | clock_startup | started, Ts 24.76, 33.21 and 18.85 ns | 1 | yes | 3.2 min |
-| readback_error | 0.0144, 0.3124 and 0.0407% of reading | 0.05% | no at ss | 10.9 min |
-| readback_spread | 0.0131, 0.4340 and 0.0976 mV | 0.05 mV | no at ss and ff | (readback) |
-| compare_offset | 0.0156 mV, no figure at ss, 0.127 mV | 0.15 mV | no at ss | 6.9 min |
+| readback_error | 0.0111, 0.3488 and 0.0354% of reading | 0.05% | no at ss | 26.9 min |
+| readback_spread | 0.0063, 0.4732 and 0.0306 mV | 0.05 mV | no at ss | (readback) |
+| readback_offset | 0.0480% of reading for the 41 mV level with the read pair's reference-side threshold 12 mV high | 1% | yes | 13.7 min |
+| compare_offset | 0.0156 mV, no figure at ss, 0.127 mV | 0.15 mV | no at ss | 10.1 min |
 | compare_gain_mismatch | 0.041%, no figure at ss, 0.032% | 0.2% | no at ss | (compare) |
 | compare_offset_stretch | as compare_offset | 0.05 mV | no at ss and ff | (compare) |
 | compare_gain_mismatch_stretch | as compare_gain_mismatch | 0.05% | no at ss | (compare) |
-| v2i_vi_sensitivity | 0.0097, 0.0122 and 0.0120% for 0.1 V | 0.02 | yes | 1 s |
-| blanking_both_orders | PEAK 41.4 and 41.3 ns after the follower's maximum with the old cells 13.7 and -9.9 mV apart | 1 | yes | 6.7 min |
+| v2i_vi_sensitivity | 0.0097, 0.0122 and 0.0120% for 0.1 V | 0.02 | yes | 10 s |
+| blanking_both_orders | PEAK 41.7 and 41.7 ns after the follower's maximum with the old cells 13.9 and -4.9 mV apart | 1 | yes | 8.8 min |
 | model_agreement, logic_bench, logic_routing, logic_setup_slack, logic_hold_slack | not built | | no | |
 
 The readback, compare, v2i and blanking rows are the project's own. The stretch rows are
@@ -143,9 +144,9 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 
 | Fault | Slip | Result |
 |---|---|---|
-| `decision_inverted` | the PEAK latch takes the inverted decision | caught by function_typical: the 1 fC event read 39.52 mV against a follower peak of 42.07 mV, and the bench stopped there |
+| `decision_inverted` | the PEAK latch takes the inverted decision | caught by function_typical: the 4.9 fC event read 192.89 mV against a follower peak of 200.82 mV, and the bench stopped there |
 | `reset_during_hit` | the control accepts a RESET edge while HIT is high | caught by function_typical: the event under a RESET edge while HIT was high raised no FLAG, and the bench stopped there |
-| `write_gate_removed` | PEAK no longer gates the cell's write | not caught by droop, which read 0.635% of full scale, inside the 1% limit; listed |
+| `write_gate_removed` | PEAK no longer gates the cell's write | not caught by droop, which read 0.0291% of full scale on the patched copy, inside the 1% limit; listed |
 
 The channel bench judges every event of 1 to 7 fC in full: FLAG within 450 ns, VOUT read
 50 ns after FLAG within 3% of the follower's peak, held within 0.25% for 200 ns, the frozen
@@ -174,6 +175,9 @@ with RESET pulsed and held high: 3778 checks each, no failure.
 Every unmet row and every part that is not built yet is listed in `signoff/pending`, which
 CI prints. The main ones:
 
+- At ff the lone 1 fC event reads 3.6% under the follower's peak in the channel bench, against
+  3%: since the hold buffer waits near VBL instead of following, PEAK latches two phases
+  later there (`doc/failures/readback_buffer_offset.rst`).
 - At ss, 0 C and 1.7 V the top write of the cells still rings, so the read-back misses its
   rows there, and the next cell's write moves the cells' cascode line while the comparator
   reads, so the compare bench finds no threshold at 290 mV.
@@ -185,7 +189,7 @@ CI prints. The main ones:
 - The crossings missed the rows listed in `doc/design_review.rst`.
 - pd_core is not drawn, the model, the configuration logic and its flow are not built, and
   the leaf blocks are SPICE subcircuits, not xschem schematics.
-- CI takes longer than its 30 minutes and its CPU budget (53.5 minutes and 352 CPU-minutes in the run above).
+- CI takes longer than its 30 minutes and its CPU budget (73.4 minutes and 432 CPU-minutes in the run above).
 
 ## Files
 
