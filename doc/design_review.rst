@@ -204,8 +204,8 @@ figure marked "scratch" comes from a deck that is not committed.
      - serious
      - The input pair is degenerated for the read-back's gain, and ``buffer_loop`` runs
        the zero, where the buffer follows, and the read-back at the 1 and 7 fC levels.
-     - ``buffer_loop``: 75.5 degrees at tt, 78.0 at ss and 68.4 at ff (signoff sim, each
-       corner, on the auto-zeroed buffer of finding 39).
+     - ``buffer_loop``: 75.5 degrees at tt, 78.0 at ss and 68.4 at ff (the full run of
+       commit 6b7496d, on the auto-zeroed buffer of finding 39).
    * - 18
      - The droop budget ignored the read-back's gain of about 3 from the frozen gate to
        VOUT.
@@ -261,12 +261,12 @@ Project review of the plan
        decision on old, nearly equal cells could freeze the event and stop the clock.
      - serious
      - BLANK goes from the control to the comparator and holds the PEAK latch cleared
-       until the third STROBE, so the decisions of the first two phases, which read a
-       cell written before the event, are never latched.
-     - ``blanking`` writes the old cells from a falling and then a rising ramp, so they
-       differ by -1.6 mV and +21.2 mV at the two events. PEAK comes 10.1 ns and 9.4 ns
-       after the follower's maximum (blank_ok = 1). It is a row of the project's own,
-       ``blanking_both_orders``.
+       for the first five STROBEs after ENABLE, so the decisions that read a cell written
+       before the event are never latched (four STROBEs before finding 39).
+     - ``blanking`` writes the old cells of the two events from two ramps, so they differ
+       by 13.9 mV and -4.9 mV, and PEAK comes 41.7 ns after the follower's maximum in
+       both (blank_ok = 1, the full run of commit 6b7496d). It is a row of the project's
+       own, ``blanking_both_orders``.
    * - 25
      - CSA stability was checked only with the reset switch open. With it closed the
        feedback factor nears 1.
@@ -322,6 +322,8 @@ given, and those named ``make`` are runs outside CI.
        the baseline (``make event`` on commit b173a81, 5.0 minutes, 1.2 GB). At ff 200.79 ns
        on commit 9d9be40. The linearity bench, read 50 ns after FLAG, gives 0.5975% of
        reading at tt, 0.4978% at ss and 0.4130% at ff (the full run of commit 2618aa2).
+       With five STROBEs: FLAG 283.12 ns and VOUT 198.2 mV (``make event`` on commit
+       6b7496d), and 0.5397%, 0.4711% and 0.0963% (the full run of commit 6b7496d).
    * - 29
      - The comparator found no threshold at ff or ss, and at ff the latch seemed to decide
        against 13 mV.
@@ -390,8 +392,9 @@ given, and those named ``make`` are runs outside CI.
      - Two STROBEs after PEAK left about 23 ns at ff to settle a start 2 to 5.5% low.
      - serious
      - Three STROBEs, and five since the hold starts from VBL (finding 39).
-     - As finding 28. ``flag_delay`` is 234.46 ns at tt, 309.57 ns at ss and 202.61 ns at ff
-       (the full run of commit 2618aa2).
+     - As finding 28. ``flag_delay`` was 234.46 ns at tt, 309.57 ns at ss and 202.61 ns at ff
+       with three STROBEs (the full run of commit 2618aa2), and is 308.25 ns at tt and
+       375.99 ns at ss with five, with no figure at ff (the full run of commit 6b7496d).
    * - 37
      - The comparator's targets were three times its share of the 0.5% stretch.
      - moderate
@@ -410,7 +413,8 @@ given, and those named ``make`` are runs outside CI.
        mismatch sample.
      - serious
      - The buffer auto-zeroes while BLANK is high (``readback_buffer_offset.rst``).
-     - ``readback_offset`` at tt: 1.023% before, 0.0480% after (signoff sim).
+     - ``readback_offset`` at tt: 1.023% (commit 811ddee), 0.0480% (the full run of
+       commit 6b7496d).
 
 The crossings
 ~~~~~~~~~~~~~

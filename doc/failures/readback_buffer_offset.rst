@@ -8,7 +8,8 @@ over the load and the v2i's gm, and the gm falls at low levels, so the shift gre
 1 fC, where the reading is smallest. A mismatch sample of the whole channel at tt held VI
 12 mV under VBL and read the 1 fC event 2.1% off the line of the others, against the 1%
 limit. In ``buffer_loop``'s operating points under eight mismatch samples VOUT sat -47.7 to
-+5.9 mV from the written level at 1 fC.
++5.9 mV from the written level at 1 fC (``signoff sim buffer_loop --corner tt --samples 8``
+on the buffer of commit 811ddee).
 
 ``readback_offset`` gives the read pair's reference-side device a threshold 12 mV high and
 reads the 41 mV level against the line of the three higher levels. On the buffer with the
@@ -45,14 +46,18 @@ buffer's wake leaves VOUT about 0.2 V low and its recovery had not ended at the 
 at ss. Ended at a fixed point, whatever is left of it is the same in every event, where a
 zero held to PEAK would leave each event a different remainder. With four blanked phases the
 zero ended 85 ns after ENABLE at tt, while VOUT was still about 2 mV from its rest, and VI sat
-1.4 to 2.1 mV off VBL in the holds of 1, 2 and 3 fC in linearity runs at tt, nominal and at mismatch sample 3 alike. The
-blanking is now five phases, so the zero runs about 110 ns at tt.
+1.4 to 2.1 mV off VBL in the holds of 1, 2 and 3 fC, nominal and at mismatch sample 3 alike
+(``signoff sim linearity --corner tt --samples 5`` on the first cut with W=1 gates, with VI
+saved in scratch reruns of its decks). The blanking is now five phases, so the zero runs
+about 110 ns at tt.
 
 The read-back bench now puts the buffer to sleep between events and wakes it 2.4 phases
 before ENABLE, so that it zeroes from a parked VOUT until BLANK falls, as long as in the
 channel. The hold's start from VBL swings VI by up to 0.25 V, and with the default chgtol
-the first level read 33 to 45 uV away from runs at chgtol 1e-16 or reltol 1e-5. The bench
-runs at chgtol 1e-15, within 5 uV of those, and takes about twice as long.
+the first level read 33 to 45 uV away from runs at chgtol 1e-16 or reltol 1e-5 (scratch
+copies of the read-back deck at tt on the first cut, not committed). The bench runs at
+chgtol 1e-15, within 5 uV of those, and takes about twice as long: 26.9 minutes at tt in the
+full run of commit 6b7496d.
 
 Open: the 1 fC event at ff
 --------------------------

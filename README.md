@@ -176,8 +176,8 @@ Every unmet row and every part that is not built yet is listed in `signoff/pendi
 CI prints. The main ones:
 
 - At ff the lone 1 fC event reads 3.6% under the follower's peak in the channel bench, against
-  3%: since the hold buffer waits near VBL instead of following, PEAK latches two phases
-  later there (`doc/failures/readback_buffer_offset.rst`).
+  3% (the full run of commit 6b7496d): since the hold buffer waits near VBL instead of
+  following, PEAK latches two phases later there (`doc/failures/readback_buffer_offset.rst`).
 - At ss, 0 C and 1.7 V the top write of the cells still rings, so the read-back misses its
   rows there, and the next cell's write moves the cells' cascode line while the comparator
   reads, so the compare bench finds no threshold at 290 mV.
