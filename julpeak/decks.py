@@ -44,6 +44,8 @@ PROBES = {
     "hold_tail": "@m.xch.xhb.xmt2.msky130_fd_pr__nfet_01v8[id]",
     "hold_output_tail": "@m.xch.xhb.xmo1.msky130_fd_pr__nfet_01v8[id]",
     "v2i_branch": "@m.xch.xpd.xv2i.xmc.msky130_fd_pr__nfet_01v8[id]",
+    "comparator_line": "@m.xch.xpd.xcmp.xmnb.msky130_fd_pr__nfet_01v8[id]",
+    "hold_line": "@m.xch.xhb.xmnb.msky130_fd_pr__nfet_01v8[id]",
 }
 
 # Registers of channel_control that keep their state while the channel is idle, so the

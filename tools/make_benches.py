@@ -86,10 +86,19 @@ STANDBY_IC = """* power up with the enable latch set
 .ic v(xch.xctl.xq_enable.a_1108_47#)=1.7 v(xch.xctl.xq_enable.a_1283_21#)=0 v(xch.enable)=1.7
 """
 
-STANDBY_CONTROL = """meas tran forced FIND v(xch.enable) AT=30n
+# the bias lines are read at the diode that ends each of them in its block
+STANDBY_LINES = probe_list(["comparator_line", "hold_line"])
+
+STANDBY_CONTROL = f"""meas tran forced FIND v(xch.enable) AT=30n
 meas tran idle AVG i(ve) FROM=500n TO=1000n
+meas tran comparator_line AVG {PROBES['comparator_line']} FROM=500n TO=1000n
+meas tran hold_line AVG {PROBES['hold_line']} FROM=500n TO=1000n
 if forced > 0.9
-  let standby = -1e6 * idle
+  let vdde_ua = -1e6 * idle
+  let comparator_ua = 1e6 * comparator_line
+  let hold_ua = 1e6 * hold_line
+  echo "standby: VDDE $&vdde_ua uA, IB_PD $&comparator_ua uA, IB_HB $&hold_ua uA"
+  let standby = vdde_ua + comparator_ua + hold_ua
   echo "event_blocks_ua = $&standby"
 else
   echo "standby: ENABLE was not high before the first RESET, so the case did not run"
@@ -164,7 +173,7 @@ BENCHES = [
     ("power", "power: whole channel awake on a 4.9 fC event", lone("power", 4.9, 400),
      f"{POWER_PROBES} {SEQUENCE_SAVE}", POWER_CONTROL, "", POWER_STAGES),
     ("standby", "standby: whole channel idle after RESET, powered up with ENABLE high",
-     Schedule("standby", 1000.0, [], resets=[FIRST_RESET]), f"{probe_list(['enable'])} {SEQUENCE_SAVE} i(ve)",
+     Schedule("standby", 1000.0, [], resets=[FIRST_RESET]), f"{probe_list(['enable'])} {SEQUENCE_SAVE} i(ve) {STANDBY_LINES}",
      STANDBY_CONTROL, STANDBY_IC, STANDBY_STAGES),
 ]
 
