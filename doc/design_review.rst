@@ -56,9 +56,9 @@ First review
      - serious
      - An accepted RESET clears ENABLE, HOLD_ON, PEAK, FLAG and the blanking count.
      - ``make logic`` starts the control from zeros, ones and unknown state: 3491 checks,
-       no failure in each (the full run of commit 2618aa2). ``standby`` powers the channel up
-       with the enable latch set and reads 1.160 uA drawn by VDDE and the two event bias lines
-       at ff and 70 C after the first RESET (``signoff sim standby`` on commit 16ddb1e).
+       no failure in each (the full run of commit 2618aa2). ``standby`` powers the channel up with the enable latch set
+       and reads 0.325 uA drawn by the event-powered blocks at ff and 70 C after the first
+       RESET (the full run of commit 2618aa2).
    * - 5
      - A RESET 10 ns after a short HIT was accepted mid-event, and a RESET held through
        an event erased it.
@@ -74,19 +74,18 @@ First review
      - serious
      - The shaper ends in an always-on follower, which drives the discriminator and the
        v2i.
-     - ``make wake_kick`` at tt on commit 16ddb1e: the follower moves 22.7 mV within 10 ns
-       of ENABLE, +0.26 and -0.38 mV at the next two samples, and +0.041 mV at the 1 fC peak
-       time and +0.038 mV at the 7 fC one, against 0.05 mV. Before VOUT was parked and the follower pair's drains were
+     - ``make wake_kick`` at tt: the follower moves 17.1 mV within 10 ns of ENABLE,
+       -0.07 to -0.08 mV at the samples after the first, and -0.078 mV at the 1 fC peak
+       time and -0.044 mV at the 7 fC one, against 0.05 mV. The 1 fC miss is listed in
+       ``signoff/pending``. Before VOUT was parked and the follower pair's drains were
        held, the same run gave 43.8 mV, -1.9 mV at the second sample and -0.059 mV.
    * - 7
      - Samples were written while the gated bias settled.
      - moderate
-     - The event bias lines wait at a keep-alive current (finding 40), and each VDDE tail
-       is gated at a series device.
-     - ``make tail_settling`` on commit 16ddb1e: at ss and 0 C the hold buffer's tail settles
-       to 1e-4 from 4.48 Ts after ENABLE, its output tail and the v2i branch from 5.48 Ts,
-       against 2 Ts. At ff, 70 C and 1.7 V the tail takes 5.48 Ts, the output tail 7.48 Ts
-       and the v2i branch 3.49 Ts. The miss is listed in ``signoff/pending``. The blanking
+     - The mirror gate lines stay biased, and each VDDE tail is gated at a series device.
+     - ``make tail_settling``: at ss and 0 C the hold buffer's tail and the v2i branch
+       settle to 1e-4 from 3.47 Ts after ENABLE, and the output tail from 2.47 Ts,
+       against 2 Ts. At ff, 70 C and 1.7 V the hold buffer's output tail takes 3.48 Ts and the v2i branch 4.48 Ts. The miss is listed in ``signoff/pending``. The blanking
        now also covers the decision on the first cell written after the wake
        (``doc/failures/first_write_settling.rst``).
    * - 8
@@ -289,7 +288,7 @@ Review of the corners
 
 The channel of commit 55be574 was run at ss and ff with more nodes saved, and the revised plan
 was reviewed once more. Findings 27 to 33 come from those runs and 34 to 38 from the review of
-the revised plan. Finding 39 comes from a mismatch sample of the whole channel, and finding 40 from the standby bench. Figures named ``signoff sim`` are one bench at one corner on the commit
+the revised plan. Finding 39 comes from a mismatch sample of the whole channel. Figures named ``signoff sim`` are one bench at one corner on the commit
 given, and those named ``make`` are runs outside CI.
 
 .. list-table::
@@ -416,12 +415,6 @@ given, and those named ``make`` are runs outside CI.
      - The buffer auto-zeroes while BLANK is high (``readback_buffer_offset.rst``).
      - ``readback_offset`` at tt: 1.023% (commit 811ddee), 0.0480% (the full run of
        commit 6b7496d).
-   * - 40
-     - Between photons the bias fed 5 uA into each sleeping block's diode, 10.26 uA against
-       2 uA.
-     - serious
-     - The event lines run from a switched chain of their own (``standby_bias_lines.rst``).
-     - ``standby`` at ff: 10.2623 uA on commit 0c3d00e, 1.160 uA on commit 16ddb1e.
 
 The crossings
 ~~~~~~~~~~~~~

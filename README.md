@@ -25,12 +25,6 @@ the cell's threshold and the v2i's gain cancel. The stored offset keeps VI on VB
 read-back load carries no current from the buffer's mismatch. You read VOUT 50 ns after
 FLAG.
 
-The bias block feeds pd_core and the hold buffer from a mirror chain of its own, which runs
-at 5 uA a line while HOLD_EN is high. Between events a keep-alive device holds each line at
-about 0.4 uA, so the mirror gates of the sleeping blocks wait near their level and wake within
-the blanked phases. The front end takes its reference through a 1 us filter, so the chain's
-wake does not reach its bias.
-
 A rising edge of RESET while HIT is low starts a sequence of 12 phases that closes the CSA's
 reset switch for 4, clamps the shaper for the rest, clears FLAG and pd_core, and blanks the
 first decisions of the next event, which would compare cells written before it.
@@ -168,8 +162,8 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 |---|---|---|
 | `make crossings` | 66 rows at four crossings, 20 missed or not judged, on commit 02553eb | every row |
 | `make recovery CORNER=tt` (ss, ff), commit 9d9be40 | 7 fC after 20 fC -0.109% (-0.068%, +0.087%); the follower 0.78 mV (0.87, 1.95) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
-| `make wake_kick` | +0.041 mV at the 1 fC peak time and +0.038 mV at the 7 fC one, on commit 16ddb1e | 0.05 mV |
-| `make tail_settling` | 5.48 Ts at ss and 0 C, 7.48 Ts at ff, 70 C and 1.7 V (the hold buffer's output tail), on commit 16ddb1e | 2 Ts |
+| `make wake_kick` | -0.078 mV at the 1 fC peak time, before commit 03c3015 | 0.05 mV |
+| `make tail_settling` | 3.47 Ts at ss and 0 C, 4.48 Ts at ff, 70 C and 1.7 V, before commit 03c3015 | 2 Ts |
 | `make csa_residual` | 0.0114%, 0.0260% and 0.0362%, before commit 03c3015 | 0.05% |
 | `make compare_seeds` | 0.151 and 0.217 mV at seeds 2 and 5, none at 1, 3 and 4, on commit 85a3cbf; not rerun since | 0.15 mV |
 
