@@ -1,0 +1,79 @@
+Event bias lines left on between photons
+========================================
+
+The bias block fed IB_PD and IB_HB from VDDA all the time, so that the comparator's and the
+hold buffer's mirror gates were already at their level when an event woke them. Between
+photons both lines ran into the bias diodes of the sleeping blocks. The standby bench read
+VDDE alone and printed 0.322 uA, while the event-powered blocks drew 10.2623 uA with their
+lines (``signoff sim standby`` at ff on commit 0c3d00e: VDDE 0.3223 uA, IB_PD 4.9696 uA,
+IB_HB 4.9704 uA).
+
+Switching the line units on VBP
+-------------------------------
+
+The first attempt put a series switch at the drain of each line's two units and kept 0.2 uA
+on each line from a narrow device on VBP. A unit whose current stops goes from saturation to
+triode at Vds = 0, and its gate takes about a third of its channel charge more. The four units
+pulled VBP down by 60 mV at the wake, every front-end line moved by up to 40%, and the lines
+themselves settled to 1e-4 only 270 ns after the wake (a scratch bench of the bias with the
+real comparator and hold buffer on its lines and diodes on the front-end lines, at tt, not
+committed).
+
+A second attempt cancelled that charge with a third unit per line switched at its source,
+whose channel empties when it is off. Its source and well dropped by more than its overdrive,
+and VBP rose by 50 to 80 mV instead (same scratch bench, at tt and ff).
+
+Third attempt, taken back
+-------------------------
+
+The third attempt hung the event lines on a chain of their own (commit 16ddb1e). XMN2, a unit on IREF, feeds the chain's
+PMOS diode while WAKE (the hold buffer's HOLD_EN) is high. Between events the keep-alive device
+XMN2K feeds it instead with about 0.2 uA, so each line carries about 0.4 uA and its mirror
+gates wait near their level. XMN2K has the gate area of XMN2 and changes state on the same
+edge the other way, and each branch is emptied by its own switch, so the two channel charges
+cancel on IREF. The front end's reference XMN1 takes IREF through a 500 kOhm and 2 pF filter,
+so what is left of the kick does not reach VBP. The chain's unit is W=1 L=2, a quarter of the
+front end's in area, so its diode line settles within about 20 ns of the wake.
+
+In the scratch bench at tt the IREF kick fell from 41 mV with no keep-alive (30 mV with a
+keep-alive that emptied slowly) to 4.8 mV, VBP moved by under 0.01 mV against 0.30 mV with
+the lines always on, and the comparator's line settled to 1e-3 54 ns after the wake against
+49 ns before, the hold buffer's 128 ns against 117 ns.
+
+Figures
+-------
+
+On commit 16ddb1e, before its full run:
+
+- ``signoff sim standby`` at ff: 1.160 uA (VDDE 0.3223 uA, IB_PD 0.4188 uA, IB_HB 0.4189 uA).
+  The chain's own diode branch draws about 0.2 uA more from VDDA between events, and is not
+  part of the row's figure.
+- ``signoff sim power`` at tt: 0.8457 mW (VDDA 199.74 uA), against 0.8406 mW, because the
+  chain's diode branch takes 2.5 uA while awake.
+- ``make wake_kick`` at tt: +0.041 mV at the 1 fC peak time and +0.038 mV at the 7 fC one,
+  against -0.078 and -0.044 mV before, so that run now meets 0.05 mV. The step within 10 ns
+  of ENABLE is 22.7 mV, against about 17 mV before.
+- ``make tail_settling``, run on the fixed circuit and on commit 0c3d00e side by side: the
+  hold buffer's tails and the v2i branch reach 1e-4 within one or two phases of where they
+  did, and none within 2 Ts in either (at ff, 70 C and 1.7 V the output tail at 7.48 Ts
+  against 5.49 Ts, and 1.36e-3 against 4.5e-4 after 2 Ts).
+- ``signoff sim noise`` at tt and ss: 174.18 and 171.23 electrons, as before.
+- ``signoff sim trim`` at tt: 0.4589 to 0.5397 fC trimmed, with a pre-trim spread of 0.147 fC
+  sigma against 0.092 fC on commit 0c3d00e. The new devices change the mismatch draws of every
+  later device, and with ``--seed 2`` the same bench gives 0.100 fC on the fixed circuit and
+  0.089 fC on commit 0c3d00e, so the difference is the draw and not the circuit.
+
+Why it was taken back
+---------------------
+
+The first full run of that circuit (the ``.ci/run`` of commit badb54e, which also failed on
+an old port list in the csa_loop deck and on time-outs) found the channel bench's 20 fC overload
+case at ss without a FLAG before its clearing RESET, 450 ns after the charge. PEAK latched only
+316 ns after the charge, in the tenth phase after ENABLE, while the saturated cells' gates lay
+within 7 mV of each other and the follower fell slowly from its 1.465 V clip. The full run of
+commit 6b7496d, with the lines always on, passed every case at ss. The case is not traced yet.
+The second ``.ci/run``, on commit 1b42bd3 with nothing else on the machine, again timed out on
+the channel bench at tt and on the linearity bench at ff and at one sample: each run of seven
+charges took about 370 s against about 210 s before, so the circuit of commit 16ddb1e simulates
+much more slowly, for a reason not traced yet. Commits 2f09f6b and the two before it take the
+attempt back, and the standby row stays listed in ``signoff/pending``.
