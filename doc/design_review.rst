@@ -57,8 +57,9 @@ First review
      - An accepted RESET clears ENABLE, HOLD_ON, PEAK, FLAG and the blanking count.
      - ``make logic`` starts the control from zeros, ones and unknown state: 3491 checks,
        no failure in each (the full run of commit 2618aa2). ``standby`` powers the channel up with the enable latch set
-       and reads 0.325 uA drawn by the event-powered blocks at ff and 70 C after the first
-       RESET (the full run of commit 2618aa2).
+       and reads 10.2623 uA drawn by VDDE and the two event bias lines at ff and 70 C after
+       the first RESET (``signoff sim standby`` on commit 0c3d00e), against 2 uA, listed in
+       ``signoff/pending``.
    * - 5
      - A RESET 10 ns after a short HIT was accepted mid-event, and a RESET held through
        an event erased it.

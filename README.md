@@ -122,7 +122,7 @@ loaded by the rest of CI.
 | threshold_pretrim_spread | 0.092 fC sigma at the mid code | printed | | (trim) |
 | droop | 0.0685% of full scale at ff and 70 C, the row's only corner | 1% | yes | 6.2 min at ff |
 | power_awake | 0.8406 mW (VDDA 197.26 uA, VDDE 261.90 uA, VDDD 7.84 uA) | 0.85 mW | yes | 4.9 min |
-| standby | 0.322 uA at ff and 70 C, the row's only corner | 2 uA | yes | 4.1 min at ff |
+| standby | 10.2623 uA at ff and 70 C, the row's only corner: VDDE 0.3223 uA and the event bias lines 4.9696 and 4.9704 uA (`signoff sim standby` on commit 0c3d00e) | 2 uA | no | 4.1 min at ff |
 | csa_stability | 82.3, 80.8 and 78.9 degrees, reset switch closed | 60 | yes | 5 s |
 | buffer_stability | 75.5, 78.0 and 68.4 degrees, lowest of the zero and the read-back at 1 and 7 fC | 60 | yes | 2 s |
 | clock_startup | started, Ts 24.76, 33.21 and 18.85 ns | 1 | yes | 3.2 min |
@@ -178,6 +178,9 @@ CI prints. The main ones:
 - At ff the lone 1 fC event reads 3.6% under the follower's peak in the channel bench, against
   3% (the full run of commit 6b7496d): since the hold buffer waits near VBL instead of
   following, PEAK latches two phases later there (`doc/failures/readback_buffer_offset.rst`).
+- Between photons the bias block still feeds both event lines, so the event-powered blocks draw
+  10.26 uA at ff against 2 uA. A switched chain with a keep-alive current met the row but was
+  taken back (`doc/failures/standby_bias_lines.rst`).
 - At ss, 0 C and 1.7 V the top write of the cells still rings, so the read-back misses its
   rows there, and the next cell's write moves the cells' cascode line while the comparator
   reads, so the compare bench finds no threshold at 290 mV.
