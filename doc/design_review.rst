@@ -289,7 +289,7 @@ Review of the corners
 
 The channel of commit 55be574 was run at ss and ff with more nodes saved, and the revised plan
 was reviewed once more. Findings 27 to 33 come from those runs and 34 to 38 from the review of
-the revised plan. Finding 39 comes from a mismatch sample of the whole channel. Figures named ``signoff sim`` are one bench at one corner on the commit
+the revised plan. Finding 39 comes from a mismatch sample of the whole channel, and finding 40 from the standby bench. Figures named ``signoff sim`` are one bench at one corner on the commit
 given, and those named ``make`` are runs outside CI.
 
 .. list-table::
@@ -416,6 +416,12 @@ given, and those named ``make`` are runs outside CI.
      - The buffer auto-zeroes while BLANK is high (``readback_buffer_offset.rst``).
      - ``readback_offset`` at tt: 1.023% (commit 811ddee), 0.0480% (the full run of
        commit 6b7496d).
+   * - 40
+     - Between photons the bias fed 5 uA into each sleeping block's diode, 10.26 uA against
+       2 uA.
+     - serious
+     - None yet. A switched chain was taken back (``standby_bias_lines.rst``).
+     - ``standby`` at ff: 10.2623 uA on commit 0c3d00e, listed in ``signoff/pending``.
 
 The crossings
 ~~~~~~~~~~~~~

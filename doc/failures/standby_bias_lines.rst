@@ -26,8 +26,8 @@ and VBP rose by 50 to 80 mV instead (same scratch bench, at tt and ff).
 Third attempt, taken back
 -------------------------
 
-The third attempt hung the event lines on a chain of their own (commit 16ddb1e). XMN2, a unit on IREF, feeds the chain's
-PMOS diode while WAKE (the hold buffer's HOLD_EN) is high. Between events the keep-alive device
+The third attempt hung the event lines on a chain of their own (commit 16ddb1e). XMN2, a unit
+on IREF, feeds the chain's PMOS diode while WAKE (the hold buffer's HOLD_EN) is high. Between events the keep-alive device
 XMN2K feeds it instead with about 0.2 uA, so each line carries about 0.4 uA and its mirror
 gates wait near their level. XMN2K has the gate area of XMN2 and changes state on the same
 edge the other way, and each branch is emptied by its own switch, so the two channel charges
@@ -53,7 +53,7 @@ On commit 16ddb1e, before its full run:
 - ``make wake_kick`` at tt: +0.041 mV at the 1 fC peak time and +0.038 mV at the 7 fC one,
   against -0.078 and -0.044 mV before, so that run now meets 0.05 mV. The step within 10 ns
   of ENABLE is 22.7 mV, against about 17 mV before.
-- ``make tail_settling``, run on the fixed circuit and on commit 0c3d00e side by side: the
+- ``make tail_settling``, run on commit 16ddb1e's circuits and on commit 0c3d00e side by side: the
   hold buffer's tails and the v2i branch reach 1e-4 within one or two phases of where they
   did, and none within 2 Ts in either (at ff, 70 C and 1.7 V the output tail at 7.48 Ts
   against 5.49 Ts, and 1.36e-3 against 4.5e-4 after 2 Ts).
@@ -72,8 +72,10 @@ case at ss without a FLAG before its clearing RESET, 450 ns after the charge. PE
 316 ns after the charge, in the tenth phase after ENABLE, while the saturated cells' gates lay
 within 7 mV of each other and the follower fell slowly from its 1.465 V clip. The full run of
 commit 6b7496d, with the lines always on, passed every case at ss. The case is not traced yet.
-The second ``.ci/run``, on commit 1b42bd3 with nothing else on the machine, again timed out on
-the channel bench at tt and on the linearity bench at ff and at one sample: each run of seven
-charges took about 370 s against about 210 s before, so the circuit of commit 16ddb1e simulates
-much more slowly, for a reason not traced yet. Commits 2f09f6b and the two before it take the
+In the second ``.ci/run``, on commit 1b42bd3 with nothing else on the machine, the channel bench
+at tt and the linearity bench at ff and at one sample stopped before their last runs, as signoff
+stops a bench at its time-out. That run was stopped before its verdict. Its linearity runs took
+about 370 s a charge, against 24.2 minutes for seven charges at tt in the full run of commit
+6b7496d, which points at the circuit of commit 16ddb1e simulating more slowly. The reason is not
+traced yet. Commits 2f09f6b and the two before it take the
 attempt back, and the standby row stays listed in ``signoff/pending``.
