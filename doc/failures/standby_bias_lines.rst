@@ -26,14 +26,15 @@ and VBP rose by 50 to 80 mV instead (same scratch bench, at tt and ff).
 Third attempt, taken back
 -------------------------
 
-The third attempt hung the event lines on a chain of their own (commit 16ddb1e). XMN2, a unit
-on IREF, feeds the chain's PMOS diode while WAKE (the hold buffer's HOLD_EN) is high. Between events the keep-alive device
-XMN2K feeds it instead with about 0.2 uA, so each line carries about 0.4 uA and its mirror
-gates wait near their level. XMN2K has the gate area of XMN2 and changes state on the same
-edge the other way, and each branch is emptied by its own switch, so the two channel charges
-cancel on IREF. The front end's reference XMN1 takes IREF through a 500 kOhm and 2 pF filter,
-so what is left of the kick does not reach VBP. The chain's unit is W=1 L=2, a quarter of the
-front end's in area, so its diode line settles within about 20 ns of the wake.
+The third attempt hung the event lines on a chain of their own (commit 16ddb1e). XMN2, a unit on
+IREF, feeds the chain's PMOS diode while WAKE (the hold buffer's HOLD_EN) is high. Between
+events the keep-alive device XMN2K feeds it instead with about 0.2 uA, so each line carries
+about 0.4 uA and its mirror gates wait near their level. XMN2K has the gate area of XMN2 and
+changes state on the same edge the other way, and each branch is emptied by its own switch, so
+the two channel charges cancel on IREF. The front end's reference XMN1 takes IREF through a 500
+kOhm and 2 pF filter, so what is left of the kick does not reach VBP. The chain's unit is W=1
+L=2, a quarter of the front end's in area, so its diode line settles within about 20 ns of the
+wake.
 
 In the scratch bench at tt the IREF kick fell from 41 mV with no keep-alive (30 mV with a
 keep-alive that emptied slowly) to 4.8 mV, VBP moved by under 0.01 mV against 0.30 mV with
