@@ -5,7 +5,7 @@ CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__t
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONTROL := build/control/channel_control.spice
 
-.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual recovery crossings compare_seeds clean
+.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual recovery startup crossings compare_seeds clean
 
 all: control
 
@@ -62,20 +62,22 @@ crossings: control
 compare_seeds: control
 	signoff sim signoff/julpeakchannel.toml compare --corner tt --samples 5 --out build/compare_seeds
 
-# the front end through CLAMP and the reset sequence, at one corner: make recovery CORNER=ss
+# the front end alone at one corner: make recovery CORNER=ss
+# recovery: through CLAMP and the reset sequence; startup: from a supply ramp to its first RESET
 CORNER ?= tt
 PHASE_tt := 24.7n
 PHASE_ss := 33.1n
 PHASE_ff := 18.8n
 
-recovery:
-	@test -n "$(PHASE_$(CORNER))" || { echo "recovery: no corner $(CORNER), the corners are tt, ss and ff"; exit 1; }
-	mkdir -p build/recovery/$(CORNER)
-	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/recovery/$(CORNER)/.spiceinit
+recovery startup:
+	@test -n "$(PHASE_$(CORNER))" || { echo "$@: no corner $(CORNER), the corners are tt, ss and ff"; exit 1; }
+	mkdir -p build/$@/$(CORNER)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/$@/$(CORNER)/.spiceinit
 	$(PYTHON) -c "from julpeak import kit; print(kit.header(kit.corner('$(CORNER)')) + '.param phase=$(PHASE_$(CORNER))')" \
-		> build/recovery/$(CORNER)/header.spice
-	cd build/recovery/$(CORNER) && ngspice -b ../../../benches/recovery.sp > recovery.log 2>&1; status=$$?; \
-		grep -E '^(recovery:|[a-z0-9_]+ = )' recovery.log; exit $$status
+		> build/$@/$(CORNER)/header.spice
+	@cd build/$@/$(CORNER) && ngspice -b ../../../benches/$@.sp > $@.log 2>&1; status=$$?; \
+		grep -E '^($@:|[a-z0-9_]+ = )' $@.log; \
+		if grep -qE '^[a-z0-9_]+ = *$$' $@.log; then echo "$@: a figure came out empty, see build/$@/$(CORNER)/$@.log"; exit 1; fi; exit $$status
 
 # reset test of the control logic in Icarus
 logic:

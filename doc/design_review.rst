@@ -289,7 +289,7 @@ Review of the corners
 
 The channel of commit 55be574 was run at ss and ff with more nodes saved, and the revised plan
 was reviewed once more. Findings 27 to 33 come from those runs and 34 to 38 from the review of
-the revised plan. Finding 39 comes from a mismatch sample of the whole channel, and finding 40 from the standby bench. Figures named ``signoff sim`` are one bench at one corner on the commit
+the revised plan. Finding 39 comes from a mismatch sample of the whole channel, finding 40 from the standby bench, and finding 41 from a start-up run of the front end. Figures named ``signoff sim`` are one bench at one corner on the commit
 given, and those named ``make`` are runs outside CI.
 
 .. list-table::
@@ -422,6 +422,11 @@ given, and those named ``make`` are runs outside CI.
      - serious
      - None yet. A switched chain was taken back (``standby_bias_lines.rst``).
      - ``standby`` at ff: 10.2623 uA on commit 0c3d00e, listed in ``signoff/pending``.
+   * - 41
+     - A RESET 100 us after power-up read 4.9 fC at 177 against 200 mV; no wait was documented.
+     - moderate
+     - The README asks for 1 ms.
+     - ``make startup``, tt, ss, ff: no HIT after the sequence, 4.9 fC within 0.11%.
 
 The crossings
 ~~~~~~~~~~~~~

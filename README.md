@@ -29,6 +29,13 @@ A rising edge of RESET while HIT is low starts a sequence of 12 phases that clos
 reset switch for 4, clamps the shaper for the rest, clears FLAG and pd_core, and blanks the
 first decisions of the next event, which would compare cells written before it.
 
+After the supplies and IREF come up, wait 1 ms before the first RESET: the CSA's DC-feedback
+gate line reaches 99% of its level only 270 to 330 us after the supplies, and until then HIT
+fires by itself. With the RESET at 1 ms no HIT followed its sequence, and 4.9 fC 50 us later
+read within 0.11% of a front end started from its operating point, at tt, ss and ff (`make
+startup CORNER=tt`, `ss` or `ff`: the front end alone, about half a minute). The benches start
+from a DC operating point instead.
+
 ```
           VTHR  TRIM[2:0]
             |      |
