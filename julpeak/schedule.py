@@ -168,16 +168,16 @@ def reset_after_peak():
 def channel_order(decks):
     """The runs in the order in which two processes take them: each lone event, with the longest runs beside them.
 
-    A lone event that fails stops the bench early, so they start first. The runs that give the
-    cell baseline are the longest, so one of them starts beside the first lone event and the
-    other soon after, and the short staircase runs fill the end. The RESET interlock's case runs
-    right after the lone events, so that a broken interlock also stops the bench early.
+    A lone event that fails stops the bench early, so they start first. The RESET interlock's
+    case starts beside the first of them, so that a broken interlock stops the bench after one
+    run. The runs that give the cell baseline are the longest, so one of them starts next and
+    the other soon after, and the short staircase runs fill the end.
     """
     names = [deck.name for deck in decks]
     by_name = {deck.name: deck for deck in decks}
     if not set(LONE) | set(BASELINE) <= set(names):
         raise ValueError(f"the channel runs {names} lack a lone event or a baseline run")
-    first = [LONE[0], BASELINE[1], LONE[1], "reset_during_hit", "reset_after_peak", LONE[2], BASELINE[0]]
+    first = [LONE[0], "reset_during_hit", BASELINE[1], LONE[1], "reset_after_peak", LONE[2], BASELINE[0]]
     first = [name for name in first if name in by_name]
     return [by_name[name] for name in first] + [deck for deck in decks if deck.name not in first]
 

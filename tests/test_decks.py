@@ -277,11 +277,11 @@ def test_wake_channel_refuses_a_netlist_it_cannot_rewire():
 
 
 def test_order_starts_the_lone_events_first_with_the_long_runs_beside_them():
-    print("each run once, the lone events, the interlock and the baseline runs first, the staircase last")
+    print("each run once, the first lone event beside the interlock, then the baseline runs and the other lone events, the staircase last")
     runs = schedule.channel_decks()
     order = [run.name for run in schedule.channel_order(runs)]
     assert sorted(order) == sorted(run.name for run in runs)
-    assert order[:7] == ["one", "overload", "typical", "reset_during_hit", "reset_after_peak", "full", "reset_held"]
+    assert order[:7] == ["one", "reset_during_hit", "overload", "typical", "reset_after_peak", "full", "reset_held"]
     assert all(name.startswith("near_threshold") for name in order[-5:])
     with pytest.raises(ValueError, match="baseline"):
         schedule.channel_order([run for run in runs if run.name != "overload"])
