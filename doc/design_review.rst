@@ -75,18 +75,18 @@ First review
      - serious
      - The shaper ends in an always-on follower, which drives the discriminator and the
        v2i.
-     - ``make wake_kick`` at tt: the follower moves 17.1 mV within 10 ns of ENABLE,
-       -0.07 to -0.08 mV at the samples after the first, and -0.078 mV at the 1 fC peak
-       time and -0.044 mV at the 7 fC one, against 0.05 mV. The 1 fC miss is listed in
-       ``signoff/pending``. Before VOUT was parked and the follower pair's drains were
-       held, the same run gave 43.8 mV, -1.9 mV at the second sample and -0.059 mV.
+     - ``make wake_kick`` at tt on commit 664f42c: the follower moves 22.7 mV within 10 ns
+       of ENABLE, and +0.020 mV at the 1 fC peak time and +0.011 mV at the 7 fC one, against
+       0.05 mV. Before VOUT was parked and the follower pair's drains were held, the same run
+       gave 43.8 mV, -1.9 mV at the second sample and -0.059 mV.
    * - 7
      - Samples were written while the gated bias settled.
      - moderate
      - The mirror gate lines stay biased, and each VDDE tail is gated at a series device.
-     - ``make tail_settling``: at ss and 0 C the hold buffer's tail and the v2i branch
-       settle to 1e-4 from 3.47 Ts after ENABLE, and the output tail from 2.47 Ts,
-       against 2 Ts. At ff, 70 C and 1.7 V the hold buffer's output tail takes 3.48 Ts and the v2i branch 4.48 Ts. The miss is listed in ``signoff/pending``. The blanking
+     - ``make tail_settling`` on commit 664f42c: at ss and 0 C the hold buffer's tail and
+       the v2i branch settle to 1e-4 from 4.49 Ts after ENABLE, and the output tail from
+       5.49 Ts, against 2 Ts. At ff, 70 C and 1.7 V they take 4.49, 5.49 and 3.49 Ts. The
+       miss is listed in ``signoff/pending``. The blanking
        now also covers the decision on the first cell written after the wake
        (``doc/failures/first_write_settling.rst``).
    * - 8

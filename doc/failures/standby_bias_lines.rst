@@ -52,8 +52,9 @@ On commit 16ddb1e, before its full run:
 - ``signoff sim power`` at tt: 0.8457 mW (VDDA 199.74 uA), against 0.8406 mW, because the
   chain's diode branch takes 2.5 uA while awake.
 - ``make wake_kick`` at tt: +0.041 mV at the 1 fC peak time and +0.038 mV at the 7 fC one,
-  against -0.078 and -0.044 mV before, so that run now meets 0.05 mV. The step within 10 ns
-  of ENABLE is 22.7 mV, against about 17 mV before.
+  against 0.05 mV. The same run on commit 664f42c, whose circuits are those before the attempt,
+  gives +0.020 and +0.011 mV and the same step of 22.7 mV within 10 ns of ENABLE; the -0.078 mV
+  that this note compared with was older than commit 03c3015.
 - ``make tail_settling``, run on commit 16ddb1e's circuits and on commit 0c3d00e side by side: the
   hold buffer's tails and the v2i branch reach 1e-4 within one or two phases of where they
   did, and none within 2 Ts in either (at ff, 70 C and 1.7 V the output tail at 7.48 Ts

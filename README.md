@@ -169,8 +169,8 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 |---|---|---|
 | `make crossings` | 66 rows at four crossings, 20 missed or not judged, on commit 02553eb | every row |
 | `make recovery CORNER=tt` (ss, ff), commit 9d9be40 | 7 fC after 20 fC -0.109% (-0.068%, +0.087%); the follower 0.78 mV (0.87, 1.95) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
-| `make wake_kick` | -0.078 mV at the 1 fC peak time, before commit 03c3015 | 0.05 mV |
-| `make tail_settling` | 3.47 Ts at ss and 0 C, 4.48 Ts at ff, 70 C and 1.7 V, before commit 03c3015 | 2 Ts |
+| `make wake_kick`, commit 664f42c | +0.020 mV at the 1 fC peak time, +0.011 mV at the 7 fC one | 0.05 mV |
+| `make tail_settling`, commit 664f42c | 5.49 Ts at ss and 0 C and at ff, 70 C and 1.7 V (the hold buffer's output tail) | 2 Ts |
 | `make csa_residual` | 0.0114%, 0.0260% and 0.0362%, before commit 03c3015 | 0.05% |
 | `make compare_seeds` | 0.151 and 0.217 mV at seeds 2 and 5, none at 1, 3 and 4, on commit 85a3cbf; not rerun since | 0.15 mV |
 
