@@ -107,7 +107,11 @@ killed or timed out. That is longer than the 30 minutes that CI aims at and the 
 about 200 CPU-minutes. The channel bench at three corners (31.9 and 30.8 minutes at tt and ss
 on two ngspice processes), the linearity bench at three corners and five samples (18 to 27
 minutes each), the read-back bench at tt (26.9 minutes) and the fault reruns (13.1 minutes)
-are most of it, and `doc/failures/ci_time.rst` records what was tried.
+are most of it. On a slower machine, where the same event took 641 s of CPU against 5.7 minutes,
+`.ci/run` of commit a0b620b, with the same circuits and benches, ended SIGNOFF FAIL after
+110.4 minutes: the channel bench at tt, the linearity bench at tt and three samples, and the
+read-back bench at tt ran past signoff's time-outs. `doc/failures/ci_time.rst` records what
+was tried.
 
 ## Results
 
@@ -199,7 +203,8 @@ CI prints. The main ones:
 - The crossings missed the rows listed in `doc/design_review.rst`.
 - pd_core is not drawn, the model, the configuration logic and its flow are not built, and
   the leaf blocks are SPICE subcircuits, not xschem schematics.
-- CI takes longer than its 30 minutes and its CPU budget (73.4 minutes and 432 CPU-minutes in the run above).
+- CI takes longer than its 30 minutes and its CPU budget (73.4 minutes and 432 CPU-minutes in the run
+  above), and on a slower machine it fails on time-outs.
 
 ## Files
 
