@@ -71,7 +71,8 @@ let amps = 4.9*0.25u
 * first's, taken at the same step limit. That limit, 100 ns, serves the whole run: with
 * nostepsizelimit set it is a fiftieth of the run, and ngspice merges breakpoints closer than 5e-5
 * of it, so the charge's 1 ns corners were lost in runs over about 900 us. The sources take their
-* corners as vectors, because $& prints six digits, too few for 1 ns at 1 ms.
+* corners as vectors, because $& prints six digits, too few for 1 ns at 1 ms; the measures take
+* their times through $& and so move by up to 1 ns, where the follower is at rest or slow.
 foreach wait_us 0 1000
   let ramped = $wait_us gt 0
   let tedge = $wait_us*1u + (1 - ramped)*1u

@@ -423,10 +423,10 @@ given, and those named ``make`` are runs outside CI.
      - None yet. A switched chain was taken back (``standby_bias_lines.rst``).
      - ``standby`` at ff: 10.2623 uA on commit 0c3d00e, listed in ``signoff/pending``.
    * - 41
-     - A RESET 100 us after power-up read 4.9 fC at 177 against 200 mV; no wait was documented.
+     - A RESET 100 us after power-up read 4.9 fC 10% low (scratch start-up deck); no documented wait.
      - moderate
      - The README asks for 1 ms.
-     - ``make startup``, tt, ss, ff: no HIT after the sequence, 4.9 fC within 0.11%.
+     - ``make startup`` at 1 ms, tt, ss, ff: no HIT after the sequence, 4.9 fC within 0.11%.
 
 The crossings
 ~~~~~~~~~~~~~

@@ -169,9 +169,9 @@ def channel_order(decks):
     """The runs in the order in which two processes take them: each lone event, with the longest runs beside them.
 
     A lone event that fails stops the bench early, so they start first. The RESET interlock's
-    case starts beside the first of them, so that a broken interlock stops the bench after one
-    run. The runs that give the cell baseline are the longest, so one of them starts next and
-    the other soon after, and the short staircase runs fill the end.
+    case starts beside the first of them, so that a broken interlock stops the bench as soon as
+    that case ends. The runs that give the cell baseline are the longest, so one of them starts
+    next and the other soon after, and the short staircase runs fill the end.
     """
     names = [deck.name for deck in decks]
     by_name = {deck.name: deck for deck in decks}

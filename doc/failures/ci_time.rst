@@ -290,8 +290,8 @@ Attempts
    channel bench moved.
 
 10. The RESET interlock's case starts beside the first lone event (commit 664f42c), so a
-    copy with the interlock broken stops the channel bench after two runs instead of waiting
-    for the overload run. In the ``.ci/run`` of commit a0b620b the ``reset_during_hit`` copy
+    copy with the interlock broken stops the channel bench as soon as that case ends, instead
+    of waiting for the overload run. In the ``.ci/run`` of commit a0b620b the ``reset_during_hit`` copy
     failed that case after 434 s and the ``decision_inverted`` copy after 282 s, and the fault
     phase took 10.4 minutes, now set by the ``write_gate_removed`` copy's droop run at ff
     (about 10 minutes). signoff still failed both faults there, because the unpatched channel
@@ -328,19 +328,20 @@ The full runs of the current circuits:
      - 99.7 minutes
      - 10.4 minutes
 
-In both, the channel bench took 29 to 38 minutes at each corner and the linearity bench 14 to
-25 minutes at each corner and sample, all side by side. The estimate below was made before
-them and agrees with them.
+In the runs of commits 2618aa2 and 3452c87, the channel bench took 29 to 38 minutes at each
+corner and the linearity bench 14 to 25 minutes at each corner and sample, all side by side.
+The estimate below was made before them and agrees with them.
 
-The run of commit a0b620b is the first on a slower machine: the same ``event`` deck (one
-4.9 fC event at tt, run by hand from its ``signoff sim`` folder beside one other run) took
-641 s of CPU there, against 5.7 minutes of one core for ``make event`` at commit 6b7496d. Its circuits and benches are those of commit
-6b7496d but for the order of the channel bench's runs. The channel bench at tt passed its
-45-minute time-out after 8 of 13 runs, the linearity bench passed its 40-minute time-out at
-tt and at three of the five samples after six of seven charges (about 6 minutes a charge with
-up to 11 ngspice processes on 8 cores), and the read-back bench at tt, started only at the
-55th minute after the locked rows' benches, passed its 45-minute time-out alone on the
-machine. On such a machine CI needs about half of its present CPU time to finish at all.
+The run of commit a0b620b ran on a slower machine: the same ``event`` deck (one 4.9 fC event
+at tt, run by hand from its ``signoff sim`` folder beside one other run) took 641 s of CPU
+there, against 5.7 minutes of one core for ``make event`` at commit 6b7496d. Its circuits and
+benches are those of commit 6b7496d but for the order of the channel bench's runs. The channel
+bench at tt passed its 45-minute time-out after 8 of 13 runs. The linearity bench passed its
+40-minute time-out at tt and at three of the five samples after six of seven charges, at 5 to
+6.5 minutes a charge with up to 11 ngspice processes on 8 cores. The read-back bench at tt
+started only at the 55th minute, after the locked rows' benches, ran alone on the machine for
+its last ten minutes, and passed its 45-minute time-out. On such a machine CI needs about half
+of its present CPU time to finish at all.
 
 CPU time of CI
 --------------
