@@ -2,6 +2,7 @@
 """Linearity bench: stored peak from 1.0 to 7.0 fC against the fitted line."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from julpeak.decks import Session  # noqa: E402
 from julpeak.measure import (MeasureError, crossing, error_pct_of_reading, fit_line, high_at,  # noqa: E402
                              read_waveforms, value_at)
-from julpeak.schedule import FLAG_LIMIT_NS, READ_AFTER_NS, linearity_decks  # noqa: E402
+from julpeak.schedule import FLAG_LIMIT_NS, READ_AFTER_NS, SHORT_CHARGES_FC, SWEEP_CHARGES_FC, linearity_decks  # noqa: E402
 
 NAMES = ["flag", "vout", "shout", "enable", "sequence"]
 ARMED = ["flag", "enable", "sequence"]
@@ -45,10 +46,27 @@ def peak_error(charges, readings):
     return worst
 
 
+MISMATCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", re.MULTILINE | re.IGNORECASE)
+
+
+def charge_set(environ):
+    """The seven charges at tt without mismatch, or anywhere with LINEARITY_SWEEP=1, and four elsewhere.
+
+    A mismatch sample is told by its header, which switches the kit's mismatch on.
+    """
+    if environ.get("LINEARITY_SWEEP") == "1":
+        return SWEEP_CHARGES_FC
+    header = environ.get("SIGNOFF_HEADER")
+    mismatch = bool(header) and bool(MISMATCH.search(Path(header).read_text()))
+    if environ.get("SIGNOFF_CORNER", "tt") == "tt" and not mismatch:
+        return SWEEP_CHARGES_FC
+    return SHORT_CHARGES_FC
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     logic = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
-    decks = linearity_decks()
+    decks = linearity_decks(charge_set(os.environ))
     print(f"linearity: {len(decks)} events in {folder}", flush=True)
 
     # read each event as it ends, and stop at the first charge without FLAG

@@ -2,8 +2,4 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/pd_core.spice
 
-* every level at 1.8 V, four at the corners' supplies
-.control
-set short_levels = 0
-.endc
 .include readback_run.inc

@@ -2,11 +2,10 @@
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/pd_core.spice
 
-* four levels, and the read pair's reference-side device 12 mV higher in threshold
+* the read pair's reference-side device 12 mV higher in threshold
 * A mismatch sample left VI 12 mV under VBL in the hold. The threshold shift gives the buffer's
 * own input pair that offset, wherever the design takes its reference.
 .control
-set short_levels = 1
 let shifted = @m.xhb.xm2r.msky130_fd_pr__nfet_01v8_lvt[delvto] + 12m
 alter @m.xhb.xm2r.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&shifted
 .endc

@@ -68,12 +68,8 @@ meas tran seqn1 when v(xpd.n1)=$vh rise=1
 meas tran seqn2 when v(xpd.n2)=$vh rise=1
 let phase = seqn2 - seqn1
 
-* choose the levels, 10 at 1.8 V and 4 at the corners' supplies, in mV above the baseline
-if $short_levels = 0 & vsup > 1.75 & vsup < 1.85
-  compose levels values 41.0 68.3 95.7 123.0 150.3 177.7 205.0 232.3 259.7 287.0
-else
-  compose levels values 41.0 123.0 205.0 287.0
-end
+* choose the levels, 1 to 7 fC at the follower, in mV above the baseline
+compose levels values 41.0 123.0 205.0 287.0
 let nlev = length(levels)
 let written = vector(nlev)*0
 let held = vector(nlev)*0

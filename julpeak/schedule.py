@@ -194,10 +194,15 @@ def race_deck(hit_ns):
         Event("reset_at_hit", 4.9, t, [(race, race + 20), (late, late + 20)], expect="either")]))
 
 
-def linearity_decks():
-    """1.0 to 7.0 fC in 1 fC steps, one short run each, VOUT read 50 ns after FLAG.
+SWEEP_CHARGES_FC = tuple(1.0 + step for step in range(7))
+SHORT_CHARGES_FC = (1.0, 3.0, 5.0, 7.0)
 
-    Seven charges move the sampling grid against the peak in steps of about 0.2 Ts. The bench
-    runs them in this order and stops at the first charge without FLAG.
+
+def linearity_decks(charges=SWEEP_CHARGES_FC):
+    """One short run per charge, VOUT read 50 ns after FLAG.
+
+    The seven charges of the sweep move the sampling grid against the peak in steps of about
+    0.2 Ts, and the short set of four in steps of about 0.4 Ts. The bench runs them in this
+    order and stops at the first charge without FLAG.
     """
-    return [lone(f"q{1.0 + step:.1f}", 1.0 + step, clear=False) for step in range(7)]
+    return [lone(f"q{charge:.1f}", charge, clear=False) for charge in charges]

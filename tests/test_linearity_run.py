@@ -97,3 +97,17 @@ def test_the_bench_stops_at_the_first_charge_without_flag(monkeypatch, tmp_path,
     assert "charges_without_flag = 1" in text and "peak_error_pct = 100.0000" in text
     assert "not run after the charge without FLAG: 4.0, 5.0, 6.0, 7.0 fC" in text
     assert "gain_mv_per_fc" not in text
+
+
+def test_the_short_charge_set_runs_away_from_the_typical_corner(tmp_path):
+    print("seven charges at tt, four at the other corners and the mismatch samples, seven on request")
+    nominal = tmp_path / "nominal.spice"
+    nominal.write_text("* tt\n.param MC_MM_SWITCH=0\n")
+    sample = tmp_path / "sample.spice"
+    sample.write_text("* tt sample 1\n.param MC_MM_SWITCH=1\n")
+    assert linearity_run.charge_set({"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(nominal)}) == schedule.SWEEP_CHARGES_FC
+    assert linearity_run.charge_set({"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(sample)}) == schedule.SHORT_CHARGES_FC
+    assert linearity_run.charge_set({"SIGNOFF_CORNER": "ss", "SIGNOFF_HEADER": str(nominal)}) == schedule.SHORT_CHARGES_FC
+    assert linearity_run.charge_set({"SIGNOFF_CORNER": "ff", "SIGNOFF_HEADER": str(sample),
+                                     "LINEARITY_SWEEP": "1"}) == schedule.SWEEP_CHARGES_FC
+    assert [run.events[0].charge_fc for run in schedule.linearity_decks(schedule.SHORT_CHARGES_FC)] == [1.0, 3.0, 5.0, 7.0]
