@@ -5,7 +5,7 @@ CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__t
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONTROL := build/control/channel_control.spice
 
-.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual recovery startup crossings compare_seeds clean
+.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual recovery startup crossings compare_seeds linearity_sweep clean
 
 all: control
 
@@ -57,6 +57,10 @@ csa_residual:
 # each block's shortest bench at the crossings of the ranges
 crossings: control
 	$(PYTHON) tools/crossings.py $(BENCHES)
+
+# the linearity bench with all seven charges at one corner: make linearity_sweep CORNER=ss
+linearity_sweep: control
+	LINEARITY_SWEEP=1 signoff sim signoff/julpeakchannel.toml linearity --corner $(CORNER) --samples 0 --out build/linearity_sweep/$(CORNER)
 
 # the comparator at the nominal draw and the five seeds of the linearity bench
 compare_seeds: control

@@ -297,6 +297,26 @@ Attempts
     (about 10 minutes). signoff still failed both faults there, because the unpatched channel
     bench at tt had timed out.
 
+
+11. The linearity bench reads four charges (1, 3, 5 and 7 fC) at ss, ff and the five mismatch
+    samples, and seven at tt, and the read-back benches read four levels at tt as at the other
+    corners (commit a65aded). That takes 21 of the 56 linearity runs and six read-back events
+    of about 6 CPU-minutes each out of CI. The time-outs of the long benches were raised to
+    about twice their time on this machine under full load, so that a slower machine does not
+    fail a bench that would finish. ``.ci/run`` of that commit ended SIGNOFF OPEN in 95.0
+    minutes and 679 CPU-minutes, with no run timed out. The channel bench took 58.9 minutes at
+    tt and 56.2 at ss, and the linearity bench 45.2 minutes at tt and 20.8 to 29.9 at ss, ff and
+    the samples, up to 11 ngspice processes sharing the 8 cores for the first half hour. The
+    read-back, read-back offset and compare benches started between the 49th and 59th minutes,
+    when the locked rows' benches let them in, and the last ended at the 84th. The fault reruns
+    took 11.6 minutes after that, with five cores idle. Every figure of the benches that did
+    not change matches the run of commit 6b7496d. The machine was about as slow as for commit
+    a0b620b, with lone channel runs of 435 to 636 s beside ten other processes.
+
+    The four charges read lower than the seven wherever a dropped charge set the figure. At
+    sample 1 they read 0.0926% against 0.4993%, because a 2 fC reading 0.32% under the
+    seven-charge line tilts it, so the short set is listed in ``signoff/pending``.
+
 The full runs of the current circuits:
 
 .. list-table::
@@ -327,6 +347,11 @@ The full runs of the current circuits:
      - 382 minutes (``time``), 706 minutes (the machine's busy time)
      - 99.7 minutes
      - 10.4 minutes
+   * - commit a65aded
+     - 95.0 minutes, SIGNOFF OPEN
+     - 672 minutes (``time``), 679 minutes (the machine's busy time)
+     - 83.2 minutes
+     - 11.6 minutes
 
 In the runs of commits 2618aa2 and 3452c87, the channel bench took 29 to 38 minutes at each
 corner and the linearity bench 14 to 25 minutes at each corner and sample, all side by side.

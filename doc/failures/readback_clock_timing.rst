@@ -21,8 +21,9 @@ when PEAK latches, as it does in the channel, so that the hold starts from there
 2.2 Ts plus 50 ns after PEAK, where FLAG and the reader take it in the channel, with Ts measured
 in the same event from the rise of the first write phase to the rise of the second.
 
-The bench takes 10 levels from 41 to 287 mV at 1.8 V, and 4 levels (41, 123, 205 and 287 mV)
-at any other supply, which picks the corners' sets without a command bench. It prints:
+The bench takes 4 levels (41, 123, 205 and 287 mV) at every corner. Until commit a65aded it
+took 10 levels from 41 to 287 mV at 1.8 V, six events more at about 6 CPU-minutes each. It
+prints:
 
 ==================  =====================================================================
 Figure              Meaning

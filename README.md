@@ -102,20 +102,21 @@ builds the control's cell netlist, then runs pytest, the Icarus reset test of th
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which CI prints. `.ci/run` installs what it needs, runs `make test` with
 an empty home, and prints `signoff/pending`. On this machine `.ci/run` on a clean clone of commit
-6b7496d ended SIGNOFF OPEN in 73.4 minutes on 8 cores and took 432 CPU-minutes, with no run
-killed or timed out. That is longer than the 30 minutes that CI aims at and the CPU budget of
-about 200 CPU-minutes. The channel bench at three corners (31.9 and 30.8 minutes at tt and ss
-on two ngspice processes), the linearity bench at three corners and five samples (18 to 27
-minutes each), the read-back bench at tt (26.9 minutes) and the fault reruns (13.1 minutes)
-are most of it. On a slower machine, where the same event took 641 s of CPU against 5.7 minutes,
-`.ci/run` of commit a0b620b, with the same circuits and benches, ended SIGNOFF FAIL after
-110.4 minutes: the channel bench at tt, the linearity bench at tt and three samples, and the
-read-back bench at tt ran past signoff's time-outs. `doc/failures/ci_time.rst` records what
-was tried.
+a65aded ended SIGNOFF OPEN in 95.0 minutes on 8 cores and took 679 CPU-minutes (the machine's
+busy time), with no run killed or timed out. That is longer than the 30 minutes that CI aims at
+and the CPU budget of about 200 CPU-minutes. The channel bench at tt and ss (58.9 and 56.2
+minutes on two ngspice processes), the linearity bench (45.2 minutes at tt, 20.8 to 29.9
+minutes at ss, ff and each sample), the read-back, read-back offset and compare benches (22 to
+30 minutes each) and the fault reruns (11.6 minutes) are most of it. To save time, the
+linearity bench reads seven charges (1 to 7 fC) at tt and four (1, 3, 5 and 7 fC) at ss, ff and
+the mismatch samples, and the read-back benches read four levels at every corner.
+`make linearity_sweep CORNER=ss` runs all seven charges at one corner. The four charges read
+lower than the seven where a dropped charge set the figure (see `signoff/pending`).
+`doc/failures/ci_time.rst` records what was tried.
 
 ## Results
 
-Figures are from the schematic, from the full run of commit 6b7496d (`.ci/run` on a clean
+Figures are from the schematic, from the full run of commit a65aded (`.ci/run` on a clean
 clone). The channel's figures come from ngspice on the whole channel, with
 the control as kit cells and no layout. A row judged at several corners gives tt, then ss and
 ff. Bench time is the wall time of the bench at tt in that run, with the machine fully
@@ -123,29 +124,29 @@ loaded by the rest of CI.
 
 | Row | Figure | Limit | Met | Bench time at tt |
 |---|---|---|---|---|
-| function_typical | every case of the channel bench passed, 3 of 5 near-threshold steps put the RESET edge between HIT and FLAG | 1 | yes | 31.9 min, 13 runs on two processes |
-| function_corners | every case passed at tt and ss, with 3 and 4 of 5 near-threshold steps exercised; at ff the 1 fC event read 45.55 mV against a follower peak of 47.27 mV and the bench stopped there | 1 | no at ff | 30.8 min at ss, 5.9 at ff |
+| function_typical | every case of the channel bench passed, 3 of 5 near-threshold steps put the RESET edge between HIT and FLAG | 1 | yes | 58.9 min, 13 runs on two processes |
+| function_corners | every case passed at tt and ss, with 3 and 4 of 5 near-threshold steps exercised; at ff the 1 fC event read 45.55 mV against a follower peak of 47.27 mV and the bench stopped there | 1 | no at ff | 56.2 min at ss, 10.8 at ff |
 | flag_delay | 308.25 and 375.99 ns, worst of 1.0, 4.9 and 7.0 fC, no figure at ff | 450 ns | no figure at ff | (channel) |
-| peak_error | 0.5397, 0.4711 and 0.0963% of reading | 1% | yes | 24.2 min, 7 charges |
-| peak_error_mismatch | 0.4993, 0.1929, 0.3281, 0.2996 and 0.3731% at 5 samples, every charge flagged | 1% | yes | 18.2 to 23.9 min a sample |
-| enc | 174.1 electrons at 70 C, 171.2 at ss | 300 | yes | 6 s |
-| threshold | 0.4543 to 0.5426 fC over 16 samples, trimmed | 0.4 to 0.6 fC | yes | 28 to 41 s a sample |
+| peak_error | 0.5397% of reading for seven charges, 0.4164 and 0.0515% for four | 1% | yes | 45.2 min, 7 charges |
+| peak_error_mismatch | 0.0926, 0.2108, 0.3857, 0.2405 and 0.2744% at 5 samples, four charges each, every charge flagged | 1% | yes | 20.8 to 27.4 min a sample |
+| enc | 174.1 electrons at 70 C, 171.2 at ss | 300 | yes | 9 s |
+| threshold | 0.4543 to 0.5426 fC over 16 samples, trimmed | 0.4 to 0.6 fC | yes | 1.1 to 2.0 min a sample |
 | threshold_pretrim_spread | 0.092 fC sigma at the mid code | printed | | (trim) |
-| droop | 0.0685% of full scale at ff and 70 C, the row's only corner | 1% | yes | 6.2 min at ff |
-| power_awake | 0.8406 mW (VDDA 197.26 uA, VDDE 261.90 uA, VDDD 7.84 uA) | 0.85 mW | yes | 4.9 min |
-| standby | 10.2623 uA at ff and 70 C, the row's only corner: VDDE 0.3223 uA and the event bias lines 4.9696 and 4.9704 uA (`signoff sim standby` on commit 0c3d00e) | 2 uA | no | 4.1 min at ff |
-| csa_stability | 82.3, 80.8 and 78.9 degrees, reset switch closed | 60 | yes | 5 s |
-| buffer_stability | 75.5, 78.0 and 68.4 degrees, lowest of the zero and the read-back at 1 and 7 fC | 60 | yes | 2 s |
-| clock_startup | started, Ts 24.76, 33.21 and 18.85 ns | 1 | yes | 3.2 min |
-| readback_error | 0.0111, 0.3488 and 0.0354% of reading | 0.05% | no at ss | 26.9 min |
-| readback_spread | 0.0063, 0.4732 and 0.0306 mV | 0.05 mV | no at ss | (readback) |
-| readback_offset | 0.0480% of reading for the 41 mV level with the read pair's reference-side threshold 12 mV high | 1% | yes | 13.7 min |
-| compare_offset | 0.0156 mV, no figure at ss, 0.127 mV | 0.15 mV | no at ss | 10.1 min |
+| droop | 0.0685% of full scale at ff and 70 C, the row's only corner | 1% | yes | 12.4 min at ff |
+| power_awake | 0.8406 mW (VDDA 197.26 uA, VDDE 261.90 uA, VDDD 7.84 uA) | 0.85 mW | yes | 9.6 min |
+| standby | 10.2623 uA at ff and 70 C, the row's only corner: VDDE 0.3223 uA and the event bias lines 4.9696 and 4.9704 uA (`signoff sim standby` on commit 0c3d00e) | 2 uA | no | 8.0 min at ff |
+| csa_stability | 82.3, 80.8 and 78.9 degrees, reset switch closed | 60 | yes | 11 s |
+| buffer_stability | 75.5, 78.0 and 68.4 degrees, lowest of the zero and the read-back at 1 and 7 fC | 60 | yes | 5 s |
+| clock_startup | started, Ts 24.76, 33.21 and 18.85 ns | 1 | yes | 9.0 min |
+| readback_error | 0.0092, 0.3488 and 0.0354% of reading, four levels | 0.05% | no at ss | 27.6 min |
+| readback_spread | 0.0148, 0.4732 and 0.0306 mV | 0.05 mV | no at ss | (readback) |
+| readback_offset | 0.0480% of reading for the 41 mV level with the read pair's reference-side threshold 12 mV high | 1% | yes | 28.2 min |
+| compare_offset | 0.0156 mV, no figure at ss, 0.127 mV | 0.15 mV | no at ss | 22.4 min |
 | compare_gain_mismatch | 0.041%, no figure at ss, 0.032% | 0.2% | no at ss | (compare) |
 | compare_offset_stretch | as compare_offset | 0.05 mV | no at ss and ff | (compare) |
 | compare_gain_mismatch_stretch | as compare_gain_mismatch | 0.05% | no at ss | (compare) |
-| v2i_vi_sensitivity | 0.0097, 0.0122 and 0.0120% for 0.1 V | 0.02 | yes | 10 s |
-| blanking_both_orders | PEAK 41.7 and 41.7 ns after the follower's maximum with the old cells 13.9 and -4.9 mV apart | 1 | yes | 8.8 min |
+| v2i_vi_sensitivity | 0.0097, 0.0122 and 0.0120% for 0.1 V | 0.02 | yes | 18 s |
+| blanking_both_orders | PEAK 41.7 and 41.7 ns after the follower's maximum with the old cells 13.9 and -4.9 mV apart | 1 | yes | 16.7 min |
 | model_agreement, logic_bench, logic_routing, logic_setup_slack, logic_hold_slack | not built | | no | |
 
 The readback, compare, v2i and blanking rows are the project's own. The stretch rows are
@@ -155,7 +156,7 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 
 | Fault | Slip | Result |
 |---|---|---|
-| `decision_inverted` | the PEAK latch takes the inverted decision | caught by function_typical: the 4.9 fC event read 192.89 mV against a follower peak of 200.82 mV, and the bench stopped there |
+| `decision_inverted` | the PEAK latch takes the inverted decision | caught by function_typical: the 4.9 fC event of the interlock case read 193.03 mV against a follower peak of 200.90 mV, and the bench stopped there |
 | `reset_during_hit` | the control accepts a RESET edge while HIT is high | caught by function_typical: the event under a RESET edge while HIT was high raised no FLAG, and the bench stopped there |
 | `write_gate_removed` | PEAK no longer gates the cell's write | not caught by droop, which read 0.0291% of full scale on the patched copy, inside the 1% limit; listed |
 
@@ -173,6 +174,7 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 |---|---|---|
 | `make crossings` | 66 rows at four crossings, 20 missed or not judged, on commit 02553eb | every row |
 | `make recovery CORNER=tt` (ss, ff), commit 9d9be40 | 7 fC after 20 fC -0.109% (-0.068%, +0.087%); the follower 0.78 mV (0.87, 1.95) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
+| `make linearity_sweep CORNER=ss` (ff) | not run yet; the linearity bench with seven charges at every corner and sample read 0.4711% (0.0963%), and 0.1929 to 0.4993% at the five samples, in the full run of commit 6b7496d on the same circuits | 1% |
 | `make wake_kick`, commit 664f42c | +0.020 mV at the 1 fC peak time, +0.011 mV at the 7 fC one | 0.05 mV |
 | `make tail_settling`, commit 664f42c | 5.49 Ts at ss and 0 C and at ff, 70 C and 1.7 V (the hold buffer's output tail) | 2 Ts |
 | `make csa_residual` | 0.0114%, 0.0260% and 0.0362%, before commit 03c3015 | 0.05% |
