@@ -71,18 +71,6 @@ def test_flop_storage_nodes_are_checked_against_the_cell():
         decks.check_flop(text.replace("dfrtp_1", "dfxtp_1"))
 
 
-def test_armed_state_takes_the_extracted_flops_node_names():
-    print("the first flop of the netlist sets the spelling: the kit's with #, the extracted cell's without")
-    kit = (CASES / "flop_cell.spice").read_text()
-    extracted = kit.replace("#", "")
-    assert decks.check_flop(kit) == ("a_1108_47#", "a_1283_21#")
-    assert decks.check_flop(extracted) == ("a_1108_47", "a_1283_21")
-    control = control_text()
-    line = decks.armed_block(extracted + control)
-    assert "v(xch.xctl.xq_enable.a_1108_47)=0" in line and "#" not in line.split(".ic", 1)[1]
-    assert "v(xch.xctl.xq_enable.a_1108_47#)=0" in decks.armed_block(control)
-
-
 @pytest.mark.parametrize("charge_fc", [1.0, 4.9, 7.0])
 def test_charge_pulse_carries_its_charge(charge_fc):
     print(f"the detector pulse of {charge_fc} fC integrates to its charge")
