@@ -297,7 +297,6 @@ Attempts
     (about 10 minutes). signoff still failed both faults there, because the unpatched channel
     bench at tt had timed out.
 
-
 11. The linearity bench reads four charges (1, 3, 5 and 7 fC) at ss, ff and the five mismatch
     samples, and seven at tt, and the read-back benches read four levels at tt as at the other
     corners (commit a65aded). That takes 21 of the 56 linearity runs and six read-back events
