@@ -4,8 +4,10 @@ PYTHON ?= python3
 CELLS_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONTROL := build/control/channel_control.spice
+KIT_CELLS := $(shell sed -n 's/^name = "\(sky130_fd_sc_hd__[a-z0-9_]*\)"$$/\1/p' signoff/julpeakchannel.toml)
+KIT_EXTRACTED := build/extracted/kit_cells.spice
 
-.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual recovery startup crossings compare_seeds linearity_sweep clean
+.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual recovery startup crossings compare_seeds linearity_sweep kit_cells clean
 
 all: control
 
@@ -24,6 +26,13 @@ build/control/channel_control.json: rtl/channel_control.sv rtl/synth_control.ys 
 
 $(CONTROL): build/control/channel_control.json tools/control_spice.py
 	$(PYTHON) tools/control_spice.py $< $(CELLS_SPICE) $@
+
+# the kit cells used, extracted from the kit's layouts, for runs outside signoff
+kit_cells: $(KIT_EXTRACTED)
+
+$(KIT_EXTRACTED): signoff/julpeakchannel.toml
+	signoff extract signoff/julpeakchannel.toml $(KIT_CELLS) --out build/extract_work
+	@cat $(KIT_CELLS:%=build/extracted/%.spice) > $@
 
 # regenerate the whole-channel decks from their schedules
 benches:
@@ -45,10 +54,10 @@ event: deps control
 	wait $$pid; status=$$?; cat build/event.log; exit $$status
 
 # runs outside CI, recorded in the design review
-wake_kick: control
+wake_kick: control $(KIT_EXTRACTED)
 	$(PYTHON) benches/wake_kick.py
 
-tail_settling: control
+tail_settling: control $(KIT_EXTRACTED)
 	$(PYTHON) benches/tail_settling.py
 
 csa_residual:
@@ -73,9 +82,10 @@ PHASE_tt := 24.7n
 PHASE_ss := 33.1n
 PHASE_ff := 18.8n
 
-recovery startup:
+recovery startup: $(KIT_EXTRACTED)
 	@test -n "$(PHASE_$(CORNER))" || { echo "$@: no corner $(CORNER), the corners are tt, ss and ff"; exit 1; }
 	mkdir -p build/$@/$(CORNER)
+	cp $(KIT_EXTRACTED) build/$@/$(CORNER)/kit_cells.spice
 	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/$@/$(CORNER)/.spiceinit
 	$(PYTHON) -c "from julpeak import kit; print(kit.header(kit.corner('$(CORNER)')) + '.param phase=$(PHASE_$(CORNER))')" \
 		> build/$@/$(CORNER)/header.spice

@@ -30,6 +30,7 @@ RANGE_FC = (1.0, 7.0)
 FLAG_ALONE_NS = 1.0
 PROCESSES = 2  # ngspice processes that share the runs
 PENDING = "pending"  # a baseline that the baseline runs will give, so the frozen-node check waits
+OVERLOAD = ("overload", "after_overload")  # judged on their own row, overload_ok, and not in function_ok
 
 
 class Case:
@@ -45,6 +46,7 @@ class Case:
         self.frozen_pct = float("nan")
         self.exercised = False
         self.strobes = None
+        self.shift_pct = None
 
     def fail(self, text):
         self.faults.append(text)
@@ -239,18 +241,29 @@ def judge(case, logic, cases):
             case.fail("the charge did not come right after a sequence, so the case did not run")
 
     if event.case == "after_overload":
-        lone = next((c for c in cases if c.event.case == "full"), None)
         overload = next((c for c in cases if c.event.case == "overload"), None)
-        if lone is None or overload is None:
+        if overload is None:
             return
         quiet_from = overload.event.resets[-1][0] * NS + 300 * NS
         if crossing(t, wave["hit"], logic, after=quiet_from, before=t0) is not None:
             case.fail("HIT between the overload's RESET and the next charge")
-        if case.reading is not None and lone.reading is not None:
-            shift = (case.reading - lone.reading) / lone.reading * 100
-            print(f"after_overload_shift_pct = {shift:.4f}")
-            if abs(shift) > AFTER_OVERLOAD_PCT:
-                case.fail(f"7 fC after 20 fC reads {shift:+.3f}% from the lone 7 fC")
+
+
+def judge_after_overload(cases):
+    """The 7 fC event after the overload against the lone 7 fC event, once both have been judged.
+
+    A case is judged before the runs that end after it, so this waits for the whole list.
+    """
+    after = next((c for c in cases if c.event.case == "after_overload"), None)
+    lone = next((c for c in cases if c.event.case == "full"), None)
+    if after is None or lone is None:
+        return
+    if after.reading is None or lone.reading is None:
+        after.fail("no reading of the 7 fC event after the overload or of the lone one")
+        return
+    after.shift_pct = (after.reading - lone.reading) / lone.reading * 100
+    if abs(after.shift_pct) > AFTER_OVERLOAD_PCT:
+        after.fail(f"7 fC after 20 fC reads {after.shift_pct:+.3f}% from the lone 7 fC")
 
 
 def clear_edge(deck, wave, logic):
@@ -344,6 +357,7 @@ def judge_runs(decks, waves, logic, baseline):
 
     for case in cases:
         judge(case, logic, cases)
+    judge_after_overload(cases)
     return cases, flag_alone_ns
 
 
@@ -369,16 +383,34 @@ def report_lone(cases):
     return delays
 
 
+def function_cases(cases):
+    """The cases that function_ok judges: all but the overload and the event after it."""
+    return [case for case in cases if case.event.case not in OVERLOAD]
+
+
+def report_overload(cases):
+    """overload_ok: the 20 fC event caught and cleared, and the 7 fC after it read as the lone one, if all three ran."""
+    ran = [case for case in cases if case.event.case in OVERLOAD]
+    if len(ran) < len(OVERLOAD) or not any(case.event.case == "full" for case in cases):
+        print("channel: no overload_ok, because the overload run or the lone 7 fC event was not run through")
+        return
+    after = next(case for case in ran if case.event.case == "after_overload")
+    if after.shift_pct is not None:
+        print(f"after_overload_shift_pct = {after.shift_pct:.4f}")
+    print(f"overload_ok = {int(not any(case.faults for case in ran))}")
+
+
 def stop_early(cases, flag_alone_ns, remaining):
     """Report a failed case and the runs that it leaves out; function_ok is then 0."""
     report_cases(cases)
-    failed = [case.event.case for case in cases if case.faults]
+    failed = [case.event.case for case in function_cases(cases) if case.faults]
     why = f"case {', '.join(failed)} failed" if failed else f"FLAG was high for {flag_alone_ns:.3f} ns while HOLD_ON was low"
     left = [case for deck in remaining for case in ([deck] if isinstance(deck, str) else [event.case for event in deck.events])]
     print(f"channel: {why}, so function_ok is 0 and these cases were not run: {', '.join(left)}")
     delays = report_lone(cases)
     if len(delays) < len(LONE):
         print("channel: no flag_delay_ns, because a lone event was not run or gave no FLAG")
+    report_overload(cases)
     print("function_ok = 0")
 
 
@@ -403,7 +435,9 @@ def main():
             time_axis, follower = waves[-1]["time"], waves[-1]["shout"]
             peak = crossing(time_axis, waves[-1]["peak"], logic, after=charge)
             if peak is None:
-                raise MeasureError("one: no PEAK, so the staircase cannot be placed")
+                # the case fails below, and the bench stops there with function_ok = 0
+                print("channel: one gave no PEAK, so the staircase stays at the typical corner's charges", flush=True)
+                return judge_so_far()
             step_mv = (value_at(time_axis, follower, peak) - value_at(time_axis, follower, charge - NS)) * 1e3
             stairs = [index for index, queued in enumerate(queue) if queued.name.startswith("near_threshold")]
             for index in reversed(stairs):
@@ -418,16 +452,21 @@ def main():
             charge = deck.events[0].time_ns * NS
             hit = crossing(waves[-1]["time"], waves[-1]["hit"], logic, after=charge)
             if hit is None:
-                raise MeasureError("typical: no HIT, so the race case cannot be timed")
+                # the case fails below, and the bench stops there with function_ok = 0
+                print("channel: typical gave no HIT, so the race case cannot be timed", flush=True)
+                return judge_so_far()
             print(f"channel: typical HIT at {hit / NS - deck.events[0].time_ns:.1f} ns after charge, "
                   f"race edge {RACE_NS:g} ns later", flush=True)
             queue.insert(0, race_deck(hit / NS))
 
+        return judge_so_far()
+
+    def judge_so_far():
         # judge the frozen nodes only once the baseline runs have given their level
         done = {deck.name for deck in decks}
         baseline = cell_baseline(decks, waves, logic) if set(BASELINE) <= done else PENDING
         cases, flag_alone_ns = judge_runs(decks, waves, logic, baseline)
-        if any(case.faults for case in cases) or flag_alone_ns >= FLAG_ALONE_NS:
+        if any(case.faults for case in function_cases(cases)) or flag_alone_ns >= FLAG_ALONE_NS:
             verdict["failed"] = (cases, flag_alone_ns)
             return False
         return True
@@ -450,8 +489,12 @@ def main():
     print(f"flag_without_hold_ns = {flag_alone_ns:.3f}")
 
     delays = [c.flag_ns for c in cases if c.event.case in LONE and c.flag_ns is not None]
-    ok = all(not c.faults for c in cases) and exercised >= 1 and flag_alone_ns < FLAG_ALONE_NS and len(delays) == 3
+    raced = any(c.event.case == "reset_at_hit" for c in cases)
+    if not raced:
+        print("channel: the race case was not run")
+    ok = all(not c.faults for c in function_cases(cases)) and raced and exercised >= 1 and flag_alone_ns < FLAG_ALONE_NS and len(delays) == 3
     report_lone(cases)
+    report_overload(cases)
     print(f"function_ok = {int(ok)}")
 
 

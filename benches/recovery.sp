@@ -1,5 +1,6 @@
 * recovery: front end through CLAMP and the reset sequence
 .include header.spice
+.include kit_cells.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/bias.spice
 .include ../circuits/csa.spice

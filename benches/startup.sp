@@ -1,5 +1,6 @@
 * startup: front end from a supply ramp, its first reset sequence after a wait, then a charge
 .include header.spice
+.include kit_cells.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/bias.spice
 .include ../circuits/csa.spice

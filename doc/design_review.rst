@@ -57,8 +57,8 @@ First review
      - An accepted RESET clears ENABLE, HOLD_ON, PEAK, FLAG and the blanking count.
      - ``make logic`` starts the control from zeros, ones and unknown state: 3491 checks,
        no failure in each (the full run of commit 2618aa2). ``standby`` powers the channel up with the enable latch set
-       and reads 10.2623 uA drawn by VDDE and the two event bias lines at ff and 70 C after
-       the first RESET (``signoff sim standby`` on commit 0c3d00e), against 2 uA, listed in
+       and reads 10.2636 uA drawn by VDDE and the two event bias lines at ff and 70 C after
+       the first RESET (``signoff sim standby``, the kit cells extracted), against 2 uA, listed in
        ``signoff/pending``.
    * - 5
      - A RESET 10 ns after a short HIT was accepted mid-event, and a RESET held through
@@ -75,17 +75,17 @@ First review
      - serious
      - The shaper ends in an always-on follower, which drives the discriminator and the
        v2i.
-     - ``make wake_kick`` at tt on commit 664f42c: the follower moves 22.7 mV within 10 ns
-       of ENABLE, and +0.020 mV at the 1 fC peak time and +0.011 mV at the 7 fC one, against
+     - ``make wake_kick`` at tt with the kit cells extracted: the follower moves 22.7 mV within 10 ns
+       of ENABLE, and +0.021 mV at the 1 fC peak time and +0.010 mV at the 7 fC one, against
        0.05 mV. Before VOUT was parked and the follower pair's drains were held, the same run
        gave 43.8 mV, -1.9 mV at the second sample and -0.059 mV.
    * - 7
      - Samples were written while the gated bias settled.
      - moderate
      - The mirror gate lines stay biased, and each VDDE tail is gated at a series device.
-     - ``make tail_settling`` on commit 664f42c: at ss and 0 C the hold buffer's tail and
-       the v2i branch settle to 1e-4 from 4.49 Ts after ENABLE, and the output tail from
-       5.49 Ts, against 2 Ts. At ff, 70 C and 1.7 V they take 4.49, 5.49 and 3.49 Ts. The
+     - ``make tail_settling`` with the kit cells extracted: at ss and 0 C the hold buffer's
+       tail and the v2i branch settle to 1e-4 from 4.50 Ts after ENABLE, and the output tail
+       from 3.49 Ts, against 2 Ts. At ff, 70 C and 1.7 V they take 4.50, 3.50 and 3.50 Ts. The
        miss is listed in ``signoff/pending``. The blanking
        now also covers the decision on the first cell written after the wake
        (``doc/failures/first_write_settling.rst``).
@@ -424,12 +424,17 @@ given, and those named ``make`` are runs outside CI.
        2 uA.
      - serious
      - None yet. A switched chain was taken back (``standby_bias_lines.rst``).
-     - ``standby`` at ff: 10.2623 uA on commit 0c3d00e, listed in ``signoff/pending``.
+     - ``standby`` at ff with the kit cells extracted: 10.2636 uA, listed in ``signoff/pending``.
    * - 41
      - A RESET 100 us after power-up read 4.9 fC 10% low (scratch start-up deck); no documented wait.
      - moderate
      - The README asks for 1 ms.
-     - ``make startup`` at 1 ms, tt, ss, ff: no HIT after the sequence, 4.9 fC within 0.11%.
+     - ``make startup`` at 1 ms, tt, ss, ff: no HIT after the sequence, 4.9 fC within 0.07%.
+   * - 42
+     - Kit cells ran from plain netlists, without junctions or wiring; awake power read 0.841 mW.
+     - moderate
+     - Every kit cell is simulated extracted from its layout.
+     - ``power`` at tt: 0.8862 mW, listed in ``signoff/pending``.
 
 The crossings
 ~~~~~~~~~~~~~

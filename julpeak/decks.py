@@ -59,9 +59,10 @@ ARMED_REGISTERS = ("reset_sequence", "start", "enable")
 ARMED_LATCH = {"xch.xpd.xcmp.oa": "{vdd}", "xch.xpd.xcmp.ob": "0"}
 
 # storage of the kit's dfrtp_1: the slave latch follows Q, the node after it drives Q's inverter
+# The kit's netlist ends these names in #, and the cell extracted from its layout does not.
 FLOP = "sky130_fd_sc_hd__dfrtp_1"
-FLOP_SLAVE = "a_1108_47#"
-FLOP_SLAVE_BAR = "a_1283_21#"
+FLOP_SLAVE = "a_1108_47"
+FLOP_SLAVE_BAR = "a_1283_21"
 
 FIXTURE = """* supplies
 VA VDDA 0 {{vdd}}
@@ -197,25 +198,41 @@ def probe_list(names):
         raise MeasureError(f"no probe is named {error}") from None
 
 
-def check_flop(kit_text):
-    """Fail unless the kit's flop still has the storage nodes that the armed state sets."""
-    body = re.search(rf"(?ims)^\.subckt\s+{FLOP}\s.*?^\.ends", kit_text)
+def check_flop(cell_text):
+    """The slave and slave-bar nodes of the first dfrtp_1 in cell_text, as it spells them.
+
+    Fails unless they still drive Q as the armed state expects.
+    """
+    body = re.search(rf"(?ims)^\.subckt\s+{FLOP}\s.*?^\.ends", cell_text)
     if not body:
         raise MeasureError(f"the kit's cell library has no {FLOP}")
+    tokens = set(body[0].split())
+    hashed = f"{FLOP_SLAVE}#" in tokens and f"{FLOP_SLAVE_BAR}#" in tokens
+    slave, bar = (f"{FLOP_SLAVE}#", f"{FLOP_SLAVE_BAR}#") if hashed else (FLOP_SLAVE, FLOP_SLAVE_BAR)
     devices = [line.split() for line in body[0].splitlines() if line[:1].upper() == "X"]
-    drives_q = any(len(parts) > 3 and parts[2] == FLOP_SLAVE_BAR and "Q" in (parts[1], parts[3]) for parts in devices)
-    drives_bar = any(len(parts) > 3 and parts[2] == FLOP_SLAVE and FLOP_SLAVE_BAR in (parts[1], parts[3]) for parts in devices)
+    drives_q = any(len(parts) > 3 and parts[2] == bar and "Q" in (parts[1], parts[3]) for parts in devices)
+    drives_bar = any(len(parts) > 3 and parts[2] == slave and bar in (parts[1], parts[3]) for parts in devices)
     if not (drives_q and drives_bar):
-        raise MeasureError(f"{FLOP} no longer drives Q from {FLOP_SLAVE} through {FLOP_SLAVE_BAR}")
+        raise MeasureError(f"{FLOP} no longer drives Q from {slave} through {bar}")
+    return slave, bar
 
 
-def armed_ic(control_text, instance="xch.xctl"):
+def flop_nodes(netlist_text):
+    """The flop's storage nodes in the netlist that is simulated, or in the kit's when it defines no flop."""
+    if re.search(rf"(?im)^\.subckt\s+{FLOP}\s", netlist_text):
+        return check_flop(netlist_text)
+    return check_flop(kit_file(CELLS).read_text())
+
+
+def armed_ic(control_text, instance="xch.xctl", nodes=(f"{FLOP_SLAVE}#", f"{FLOP_SLAVE_BAR}#")):
     """An .ic line that powers the control up idle and armed, every register of ARMED_REGISTERS low,
     and the comparator's decision latch decided.
 
     The flops are found in the generated control netlist, which names each after its output
-    net (XQ_<port> for a port, XQ_n_<register> for an inner register).
+    net (XQ_<port> for a port, XQ_n_<register> for an inner register). nodes are the flop's
+    slave and slave-bar nodes as the simulated cell spells them (flop_nodes).
     """
+    slave, bar = nodes
     body = re.search(r"(?ims)^\.subckt\s+channel_control\s.*?^\.ends", control_text)
     if not body:
         raise MeasureError("the netlist has no channel_control")
@@ -224,7 +241,7 @@ def armed_ic(control_text, instance="xch.xctl"):
         parts = line.split()
         if parts and parts[0].upper().startswith("XQ_"):
             flops[parts[0][3:].lower()] = (parts[0].lower(), parts[-1])
-    nodes = []
+    ics = []
     for register in ARMED_REGISTERS:
         found = flops.get(register) or flops.get(f"n_{register}")
         if found is None:
@@ -232,18 +249,18 @@ def armed_ic(control_text, instance="xch.xctl"):
         name, cell = found
         if cell != FLOP:
             raise MeasureError(f"register {register} is a {cell}, and the armed state knows only {FLOP}")
-        nodes += [f"v({instance}.{name}.{FLOP_SLAVE})=0", f"v({instance}.{name}.{FLOP_SLAVE_BAR})={{vdd}}"]
+        ics += [f"v({instance}.{name}.{slave})=0", f"v({instance}.{name}.{bar})={{vdd}}"]
     if instance == "xch.xctl":
-        nodes += [f"v({node})={value}" for node, value in ARMED_LATCH.items()]
-    return ".ic " + " ".join(nodes)
+        ics += [f"v({node})={value}" for node, value in ARMED_LATCH.items()]
+    return ".ic " + " ".join(ics)
 
 
-def armed_block(control_text):
+def armed_block(netlist_text):
     return f"""* start idle and armed, every flop and latch set
 * The floating nodes start where the operating point leaves them, as after a long idle: the
 * cells empty, the cascode gate line and the comparator's memories low. The blanking of the
 * first decisions covers the cells, as it covers old cells.
-{armed_ic(control_text)}
+{armed_ic(netlist_text, nodes=flop_nodes(netlist_text))}
 """
 
 
@@ -491,8 +508,10 @@ def command_deck(title, schedules, names, header, netlist, armed, vdd):
     runs = "\n".join(run_block(schedule, probes, vdd) for schedule in schedules)
     return f"""* {title}: whole channel at one corner
 .include {header}
-.include {CELLS}
+* ngspice keeps the first definition of a subcircuit, so the kit's netlists come after the
+* corner's, whose kit cells are extracted from their layouts
 .include {netlist}
+.include {CELLS}
 .include {ROOT / 'circuits' / 'pd_core.spice'}
 .include {ROOT / 'circuits' / 'channel.spice'}
 
@@ -522,8 +541,10 @@ def wake_deck(title, header, netlist, runs, names, vdd):
         blocks.append(run_block(schedule, probe_list(names), vdd, [alter_pwl("vwk", wake)]))
     runs_text = "\n".join(blocks)
     return f"""* {title}: the channel woken by the bench
-{header}.include {CELLS}
+{header}* ngspice keeps the first definition of a subcircuit, so the kit's netlists come after the
+* extracted kit cells at the head of the netlist
 .include {netlist}
+.include {CELLS}
 
 {fixture(Schedule("idle", 0, []), WAKE_CHANNEL)}
 {armed_block(Path(netlist).read_text())}
@@ -608,7 +629,6 @@ def corner_setup():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
     # take the armed state from the control netlist that is simulated
-    check_flop(kit_file(CELLS).read_text())
     return header, netlist, armed_block(Path(netlist).read_text()), vdd
 
 

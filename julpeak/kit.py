@@ -8,6 +8,7 @@ from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONTROL = ROOT / "build" / "control" / "channel_control.spice"
+KIT_CELLS = ROOT / "build" / "extracted" / "kit_cells.spice"
 RES_CAP = {"typical": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
 
 
@@ -65,13 +66,15 @@ def header(at):
     return "\n".join(lines) + "\n"
 
 
-def netlist(folder, control=CONTROL, extra=""):
-    """Write the project's circuits, the control netlist unless control is None, and extra subcircuits into one file."""
-    parts = [f"* circuits of {ROOT.name}"]
+def netlist(folder, control=CONTROL, extra="", kit_cells=KIT_CELLS):
+    """Write the extracted kit cells, the project's circuits, the control netlist unless control is None, and extra subcircuits into one file."""
+    if control is not None and not Path(control).is_file():
+        raise MeasureError(f"{control}: no control netlist, run make control")
+    if not Path(kit_cells).is_file():
+        raise MeasureError(f"{kit_cells}: no extracted kit cells, run make kit_cells")
+    parts = [Path(kit_cells).read_text(), f"* circuits of {ROOT.name}"]
     parts += [path.read_text() for path in sorted((ROOT / "circuits").glob("*.spice"))]
     if control is not None:
-        if not Path(control).is_file():
-            raise MeasureError(f"{control}: no control netlist, run make control")
         parts.append(Path(control).read_text())
     parts.append(extra)
     path = Path(folder) / "cells.spice"

@@ -7,7 +7,9 @@ SETTLE_NS = 20.0       # first charge after the armed start
 RACE_NS = 2.0          # the race case's RESET edge comes this long after the HIT that the typical case measured
 FLAG_LIMIT_NS = 450.0  # charge to FLAG, the specification's limit
 READ_AFTER_NS = 50.0   # VOUT is read this long after FLAG
-SEQUENCE_NS = 450.0    # accepted RESET edge to the end of the reset sequence: 309 ns at tt
+# accepted RESET edge to the end of the reset sequence, with a margin: 12 phases and the
+# clock's wake-up took 324 ns at tt and 451 ns at ss with the kit cells extracted
+SEQUENCE_NS = 520.0
 CLEAR_NS = 30.0        # FLAG and HOLD_ON are judged low this long after a clearing RESET edge
 TAIL_NS = 10.0         # a run ends this long after that judgement
 AFTER_HIT_NS = 5.0     # a near-threshold step's RESET edge comes this long after HIT falls, while FLAG is low

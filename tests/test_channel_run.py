@@ -99,6 +99,40 @@ def test_early_stop_names_what_was_not_run(capsys):
     assert "flag_delay_ns" not in text.replace("no flag_delay_ns", "")
 
 
+def test_overload_is_judged_on_its_own_figure(capsys):
+    print("a failed overload run gives overload_ok = 0 and leaves function_ok's cases alone")
+    runs = {run.name: run for run in schedule.channel_decks()}
+    lone = channel_run.Case(runs["full"].events[0], 600 * NS, None)
+    twenty, after = (channel_run.Case(event, 600 * NS, None) for event in runs["overload"].events)
+    twenty.fail("no FLAG before the clearing RESET")
+    cases = [twenty, after, lone]
+    assert channel_run.function_cases(cases) == [lone]
+    capsys.readouterr()
+    channel_run.report_overload(cases)
+    assert capsys.readouterr().out.strip() == "overload_ok = 0"
+    channel_run.report_overload(cases[:2])
+    assert "no overload_ok" in capsys.readouterr().out
+    twenty.faults.clear()
+    channel_run.report_overload(cases)
+    assert capsys.readouterr().out.strip() == "overload_ok = 1"
+
+
+def test_event_after_overload_is_read_against_the_lone_one_whatever_the_order():
+    print("the 7 fC after 20 fC is compared with the lone 7 fC even when that run ended later")
+    runs = {run.name: run for run in schedule.channel_decks()}
+    lone = channel_run.Case(runs["full"].events[0], 600 * NS, None)
+    after = channel_run.Case(runs["overload"].events[1], 600 * NS, None)
+    after.reading, lone.reading = 0.2435, 0.2428
+    channel_run.judge_after_overload([after, lone])
+    assert after.shift_pct == pytest.approx(0.2883, abs=1e-4) and not after.faults
+    after.reading = 0.2460
+    channel_run.judge_after_overload([after, lone])
+    assert after.faults and "from the lone 7 fC" in after.faults[0]
+    missing = channel_run.Case(runs["overload"].events[1], 600 * NS, None)
+    channel_run.judge_after_overload([missing, lone])
+    assert missing.faults
+
+
 def caught_wave(top_mv, read_mv, stop_ns=600.0):
     """An event at 20 ns whose follower peaks at top_mv, FLAG at 200 ns, and VOUT at read_mv from then."""
     time = np.arange(0.0, stop_ns + 0.05, 0.1) * NS

@@ -71,6 +71,18 @@ def test_flop_storage_nodes_are_checked_against_the_cell():
         decks.check_flop(text.replace("dfrtp_1", "dfxtp_1"))
 
 
+def test_armed_state_takes_the_extracted_flops_node_names():
+    print("the first flop of the netlist sets the spelling: the kit's with #, the extracted cell's without")
+    kit = (CASES / "flop_cell.spice").read_text()
+    extracted = kit.replace("#", "")
+    assert decks.check_flop(kit) == ("a_1108_47#", "a_1283_21#")
+    assert decks.check_flop(extracted) == ("a_1108_47", "a_1283_21")
+    control = control_text()
+    line = decks.armed_block(extracted + control)
+    assert "v(xch.xctl.xq_enable.a_1108_47)=0" in line and "#" not in line.split(".ic", 1)[1]
+    assert "v(xch.xctl.xq_enable.a_1108_47#)=0" in decks.armed_block(control)
+
+
 @pytest.mark.parametrize("charge_fc", [1.0, 4.9, 7.0])
 def test_charge_pulse_carries_its_charge(charge_fc):
     print(f"the detector pulse of {charge_fc} fC integrates to its charge")
@@ -371,14 +383,14 @@ def test_edge_after_peak_waits_for_a_strobe_and_for_hit_to_fall():
     run = schedule.reset_after_peak()
     probes = decks.probe_list(["flag", "reset", "hit", "peak", "strobe", "sequence"])
     block = [line.strip() for line in decks.run_block(run, probes, 1.8).splitlines()]
-    order = ["stop when v(xch.peak) > 0.9", "tran 0.2n 1662n", "stop when v(xch.strobe) < 0.9",
+    order = ["stop when v(xch.peak) > 0.9", f"tran 0.2n {run.stop_ns:g}n", "stop when v(xch.strobe) < 0.9",
              "stop when v(xch.strobe) > 0.9", "stop when v(xch.hit) < 0.9", "let edgea = halted + 0.5n",
              "stop when v(xch.sequence) < 0.9", "let second = halted + 2n", "stop when v(flag) > 0.9",
              "let cleara = halted + 249.5n", "set nostepsizelimit", "unset nostepsizelimit"]
     found = [block.index(line) for line in order]
     assert found == sorted(found)
     assert block.index("let placed = 0") < found[0] < block.index("let placed = 1")
-    assert block[-7:-3] == ["if placed = 0 & halted < 1.662e-06", "delete all", "resume", "end"]
+    assert block[-7:-3] == [f"if placed = 0 & halted < {run.stop_ns * 1e-9:g}", "delete all", "resume", "end"]
     first_charge = next(line for line in block if line.startswith("alter @iq[pwl]"))
     assert "$&second" not in first_charge
     placed = [line for line in block if line.startswith("alter @iq[pwl]")][1]

@@ -49,12 +49,17 @@ def test_unknown_corner_and_missing_kit_fail(monkeypatch, tmp_path):
         kit.header(kit.corner("tt"))
 
 
-def test_netlist_needs_the_control(tmp_path):
-    print("a run that needs the control netlist fails without it")
+def test_netlist_needs_the_control_and_the_extracted_kit_cells(tmp_path):
+    print("a run fails without the control netlist or the extracted kit cells, which come first")
+    cells = tmp_path / "kit_cells.spice"
     with pytest.raises(MeasureError, match="make control"):
-        kit.netlist(tmp_path, control=tmp_path / "absent.spice")
-    path = kit.netlist(tmp_path, control=None, extra=".subckt extra A\n.ends\n")
-    assert ".subckt extra A" in path.read_text()
+        kit.netlist(tmp_path, control=tmp_path / "absent.spice", kit_cells=cells)
+    with pytest.raises(MeasureError, match="make kit_cells"):
+        kit.netlist(tmp_path, control=None, kit_cells=cells)
+    cells.write_text(".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
+    text = kit.netlist(tmp_path, control=None, extra=".subckt extra A\n.ends\n", kit_cells=cells).read_text()
+    assert ".subckt extra A" in text
+    assert text.index("sky130_fd_sc_hd__inv_1") < text.index("* circuits of")
 
 
 KIT_PATH = re.compile(r"(\S*)sky130A/")
@@ -82,3 +87,19 @@ def test_a_written_kit_path_is_found():
     print("the path check finds an install path and passes the environment's")
     assert written_kit_paths(".include /somewhere/pdk/sky130A/libs.ref/x.spice\n.include $PDK_ROOT/sky130A/y.spice")
     assert not written_kit_paths(".include $PDK_ROOT/sky130A/y.spice\nCELLS := $(PDK_ROOT)/sky130A/z.lib")
+
+
+def test_every_kit_cell_of_the_channel_is_extracted():
+    print("each kit cell in the circuits and the control is a C-extracted cell of the channel and linearity benches")
+    import tomllib
+    root = Path(__file__).resolve().parent.parent
+    config = tomllib.loads((root / "signoff" / "julpeakchannel.toml").read_text())
+    extracted = {cell["name"] for cell in config["cell"] if cell.get("parasitics") == "c" and cell.get("schematic") == ""}
+    sources = list((root / "circuits").glob("*.spice"))
+    if kit.CONTROL.is_file():
+        sources.append(kit.CONTROL)
+    used = {name for path in sources for name in re.findall(r"sky130_fd_sc_hd__\w+", path.read_text())}
+    assert used and used <= extracted, sorted(used - extracted)
+    benches = {bench["name"]: set(bench.get("cell", [])) for bench in config["bench"]}
+    for name in ("channel", "linearity"):
+        assert used <= benches[name], (name, sorted(used - benches[name]))

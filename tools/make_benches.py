@@ -81,9 +81,10 @@ POWER_STAGES = IDLE_STAGES + [
     (False, ["let run_end = halted + 10n"], "time > $&run_end"),
 ]
 
-# ENABLE is forced high from the start and the first RESET must bring VDDE back to leakage
-STANDBY_IC = """* power up with the enable latch set
-.ic v(xch.xctl.xq_enable.a_1108_47#)=1.7 v(xch.xctl.xq_enable.a_1283_21#)=0 v(xch.enable)=1.7
+# ENABLE is forced high from the start and the first RESET must bring VDDE back to leakage.
+# The node names are those of the flop extracted from its layout, which have no '#'.
+STANDBY_IC = """* power up with the enable latch set, on the node names of the flop extracted from its layout
+.ic v(xch.xctl.xq_enable.a_1108_47)=1.7 v(xch.xctl.xq_enable.a_1283_21)=0 v(xch.enable)=1.7
 """
 
 # the bias lines are read at the diode that ends each of them in its block

@@ -78,3 +78,24 @@ The phase margin in the table is the one with the reset switch closed, which is 
 The pre-trim spread also moved because the added instances change every sample's mismatch
 draw. With the old output mirror and the new instances the same 16 samples give 0.112 fC, in a
 scratch run of the trim search that is not committed.
+
+Kit cells without their capacitance
+-----------------------------------
+
+The power bench simulated the kit's standard cells from the kit's SPICE netlists, whose
+devices carry no junction areas and which have no wiring capacitance, so it read 0.8406 mW
+with VDDE at 261.90 uA and VDDD at 7.84 uA (the full run of commit a65aded). The kit cells of
+pd_core and of the control switch in every phase, and their real capacitance was missing. Every kit cell is now simulated as signoff extracts it from the kit's layout with
+Magic (``parasitics = "c"``), and ``signoff sim signoff/julpeakchannel.toml power --corner tt``
+then reads 0.8862 mW: VDDA 197.26 uA, VDDE 278.74 uA and VDDD 16.31 uA. The row stays listed
+in ``signoff/pending``. The circuit has not been changed for it yet.
+
+Two faults in the benches kept the extracted cells out of some runs and had to be mended with
+this change. The command benches' decks included the kit's netlists before the corner's
+netlist, and ngspice keeps the first definition of a subcircuit, so the kit's netlists would
+have won. signoff also gives a command bench the extracted cells only for the kit cells that
+its ``cell`` list names, so the channel and linearity benches now name every kit cell that
+the circuits and the control use. The armed start sets the control's flops on the kit
+netlist's node names, which end in ``#``, while the extracted cell names them without it. The
+armed state now takes the spelling from the first flop of the netlist that is simulated, and
+the standby deck's start uses the extracted names.

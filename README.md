@@ -32,8 +32,8 @@ first decisions of the next event, which would compare cells written before it.
 After the supplies and IREF come up, wait 1 ms before the first RESET: the CSA's DC-feedback
 gate line reaches 99% of its level only 270 to 330 us after the supplies, and until then HIT
 fires by itself. With the RESET at 1 ms no HIT followed its sequence, and 4.9 fC 50 us later
-read within 0.11% of a front end started from its operating point, at tt, ss and ff (`make
-startup CORNER=tt`, `ss` or `ff`: the front end alone, about half a minute). The benches start
+read within 0.07% of a front end started from its operating point, at tt, ss and ff (`make
+startup CORNER=tt`, `ss` or `ff`: the front end alone, about a minute). The benches start
 from a DC operating point instead.
 
 ```
@@ -71,8 +71,8 @@ IN -> CSA -> SHAPER + FOLLOWER -+-> DISCRIMINATOR -HIT-> CHANNEL_CONTROL <- RESE
 
 ## Set-up
 
-You need ngspice, Yosys with read_slang, Icarus Verilog, the sky130A kit under `$PDK_ROOT`,
-Python 3 with pip, and `signoff`, the project's sign-off command, on your path. Every deck
+You need ngspice, Yosys with read_slang, Icarus Verilog, Magic, the sky130A kit under
+`$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off command, on your path. Every deck
 takes the kit from `$PDK_ROOT`. Install the Python packages (numpy, scipy, pytest) with:
 
     make deps
@@ -83,12 +83,13 @@ takes the kit from `$PDK_ROOT`. Install the Python packages (numpy, scipy, pytes
 
 runs one 4.9 fC event through the whole channel at tt: power-up, an accepted RESET and its
 sequence, the charge at 500 ns, FLAG, and VOUT read 50 ns later. It prints a progress line
-every 20 s and each stage as it is reached. It takes about 6 minutes of one core and holds
-about 1.2 GB (5.7 minutes and 1.2 GB at commit 6b7496d), and printed:
+every 20 s and each stage as it is reached. With the kit cells extracted it took 13.4 minutes
+beside seven other ngspice runs on 8 cores (5.7 minutes of one core and 1.2 GB at commit
+6b7496d, with the kit's plain netlists), and printed:
 
-    event tt: baseline=0.90095, tflag=7.8312e-07, vread=1.0991, flag_delay_ns=283.12, vout_held_v=1.0992, vout_step_mv=198.2
+    event tt: baseline=0.90079, tflag=7.9696e-07, vread=1.099, flag_delay_ns=296.96, vout_held_v=1.099, vout_step_mv=198.18
 
-FLAG comes 283 ns after the charge, and VOUT stands 198.2 mV above the baseline for 4.9 fC.
+FLAG comes 297 ns after the charge, and VOUT stands 198.2 mV above the baseline for 4.9 fC.
 `signoff sim signoff/julpeakchannel.toml event --corner ss` (or ff) runs the same event at
 another corner, and `signoff sim signoff/julpeakchannel.toml BENCH --corner CORNER` runs any
 bench of the configuration on its own.
@@ -117,8 +118,12 @@ lower than the seven where a dropped charge set the figure (see `signoff/pending
 ## Results
 
 Figures are from the schematic, from the full run of commit a65aded (`.ci/run` on a clean
-clone). The channel's figures come from ngspice on the whole channel, with
-the control as kit cells and no layout. A row judged at several corners gives tt, then ss and
+clone). The channel's figures come from ngspice on the whole channel. Every kit cell, in the
+control and in pd_core, is simulated as signoff extracts it from the kit's own layout with
+Magic, with its junction areas and wiring capacitance (`parasitics = "c"` in
+`signoff/julpeakchannel.toml`). The project's own blocks have no layout yet. For the runs
+outside signoff, `make kit_cells` extracts the same cells into `build/extracted/`, and the
+targets that need them call it. A row judged at several corners gives tt, then ss and
 ff. Bench time is the wall time of the bench at tt in that run, with the machine fully
 loaded by the rest of CI.
 
@@ -163,8 +168,11 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 The channel bench judges every event of 1 to 7 fC in full: FLAG within 450 ns, VOUT read
 50 ns after FLAG within 3% of the follower's peak, held within 0.25% for 200 ns, the frozen
 gate within 0.05% of what was written, and FLAG and HOLD_ON low 30 ns after the clearing edge.
-The near-threshold steps and the 20 fC overload lie outside that range, so their FLAG and
-clearing are judged and their VOUT is printed only. The steps run 0.46 to 0.58 fC at tt and
+The near-threshold steps lie outside that range, so their FLAG and clearing are judged and
+their VOUT is printed only. The 20 fC overload, cleared by a 3 ns RESET 450 ns after its
+charge, and the 7 fC event 1 us after it are judged on their own row, overload_case, and not
+in function_ok. The 20 fC event must raise FLAG before that RESET, and the 7 fC event must read
+within 0.5% of the lone 7 fC one. The steps run 0.46 to 0.58 fC at tt and
 move with the follower's level at PEAK for 1 fC at other corners, so that they straddle the
 threshold there too.
 
@@ -173,10 +181,10 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 | Run | What it printed | Target |
 |---|---|---|
 | `make crossings` | 66 rows at four crossings, 20 missed or not judged, on commit 02553eb | every row |
-| `make recovery CORNER=tt` (ss, ff), commit 9d9be40 | 7 fC after 20 fC -0.109% (-0.068%, +0.087%); the follower 0.78 mV (0.87, 1.95) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
+| `make recovery CORNER=tt` (ss, ff), kit cells extracted | 7 fC after 20 fC -0.109% (-0.095%, +0.090%); the follower 0.78 mV (0.87, 1.96) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
 | `make linearity_sweep CORNER=ss` (ff) | not run yet; the linearity bench with seven charges at every corner and sample read 0.4711% (0.0963%), and 0.1929 to 0.4993% at the five samples, in the full run of commit 6b7496d on the same circuits | 1% |
-| `make wake_kick`, commit 664f42c | +0.020 mV at the 1 fC peak time, +0.011 mV at the 7 fC one | 0.05 mV |
-| `make tail_settling`, commit 664f42c | 5.49 Ts at ss and 0 C and at ff, 70 C and 1.7 V (the hold buffer's output tail) | 2 Ts |
+| `make wake_kick`, kit cells extracted | +0.021 mV at the 1 fC peak time, +0.010 mV at the 7 fC one | 0.05 mV |
+| `make tail_settling`, kit cells extracted | 4.50 Ts at ss and 0 C and at ff, 70 C and 1.7 V (the hold buffer's tail) | 2 Ts |
 | `make csa_residual` | 0.0114%, 0.0260% and 0.0362%, before commit 03c3015 | 0.05% |
 | `make compare_seeds` | 0.151 and 0.217 mV at seeds 2 and 5, none at 1, 3 and 4, on commit 85a3cbf; not rerun since | 0.15 mV |
 
