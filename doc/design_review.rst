@@ -426,10 +426,10 @@ given, and those named ``make`` are runs outside CI.
      - None yet. A switched chain was taken back (``standby_bias_lines.rst``).
      - ``standby`` at ff with the kit cells extracted: 10.2636 uA, listed in ``signoff/pending``.
    * - 41
-     - A RESET 100 us after power-up read 4.9 fC 10% low (scratch start-up deck); no documented wait.
+     - A RESET 100 us after power-up read 4.9 fC 10% low (scratch deck); readings settle 50 us after the first RESET.
      - moderate
-     - The README asks for 1 ms.
-     - ``make startup`` at 1 ms, tt, ss, ff: no HIT after the sequence, 4.9 fC within 0.07%.
+     - README: wait 1 ms, discard 50 us.
+     - ``make startup``, three corners: 4.9 fC at 50 us within 0.07%.
    * - 42
      - Kit cells ran from plain netlists, without junctions or wiring; awake power read 0.841 mW.
      - moderate

@@ -31,10 +31,13 @@ first decisions of the next event, which would compare cells written before it.
 
 After the supplies and IREF come up, wait 1 ms before the first RESET: the CSA's DC-feedback
 gate line reaches 99% of its level only 270 to 330 us after the supplies, and until then HIT
-fires by itself. With the RESET at 1 ms no HIT followed its sequence, and 4.9 fC 50 us later
-read within 0.07% of a front end started from its operating point, at tt, ss and ff (`make
-startup CORNER=tt`, `ss` or `ff`: the front end alone, about a minute). The benches start
-from a DC operating point instead.
+fires by itself. Readings then settle only about 50 us after that first RESET, so discard the
+events before then. The CSA's output still drifts after its reset, and the follower moved 4.0,
+2.5 and 5.7 mV at tt, ss and ff in the 50 us after the sequence, against 0.9, 2.2 and 0.9 mV
+from the operating point. With the RESET at 1 ms no HIT followed its sequence, and 4.9 fC 50 us
+later read within 0.07% of a front end started from its operating point, at tt, ss and ff
+(`make startup CORNER=tt`, `ss` or `ff`: the front end alone, about a minute). The benches
+start from a DC operating point instead.
 
 ```
           VTHR  TRIM[2:0]
