@@ -145,10 +145,10 @@ figure marked "scratch" comes from a deck that is not committed.
      - Each cell and the V2I output are cascoded, and every cell's outer terminal is kept
        near 0.9 V by a keep switch while it is connected to nothing else. The cascodes share
        one bias line from a replica branch in the V2I.
-     - ``readback`` in the full run of commit a65aded: at tt error 0.0092% of reading and
-       spread 0.0148 mV over four levels, each frozen in a cell in turn, against 0.05% and
-       0.05 mV, and at ff 0.0354% and 0.0306 mV. At ss the top write still rings (0.349%),
-       listed in ``signoff/pending`` (``doc/failures/write_settling_ss.rst``).
+     - ``readback`` in the full run of commit ff578c8: at tt error 0.0144% of reading and
+       spread 0.0203 mV over four levels, each frozen in a cell in turn, against 0.05% and
+       0.05 mV, and at ff 0.0393% and 0.0337 mV. At ss the top write still rings (0.1015%,
+       0.141 mV), listed in ``signoff/pending`` (``doc/failures/write_settling_ss.rst``).
    * - 13
      - VOUT started each hold from about 0.1 V and was still 190 mV low 50 ns after FLAG
        at 7 fC.
@@ -185,8 +185,9 @@ figure marked "scratch" comes from a deck that is not committed.
        three STROBEs and the channel ran at all three corners, the full run of commit 2618aa2
        took 63.9 minutes and 376 CPU-minutes, with no run killed or timed out. With the
        interlock's case run early, the full run of commit 3452c87 took 53.5 minutes and
-       352 CPU-minutes. That misses the 30 minutes and the CPU budget of about 200
-       CPU-minutes, listed in ``signoff/pending`` (``doc/failures/ci_time.rst``).
+       352 CPU-minutes. With every corner and the kit cells extracted, the full run of commit
+       ff578c8 took 95.5 minutes and 617 CPU-minutes. That misses the 30 minutes and the CPU
+       budget of about 200 CPU-minutes, listed in ``signoff/pending`` (``doc/failures/ci_time.rst``).
    * - 16
      - With the write gate removed, RUN still stopped the next write, so
        ``write_gate_removed`` was a fault that no row could show.
@@ -194,14 +195,14 @@ figure marked "scratch" comes from a deck that is not committed.
      - ``decision_inverted`` hands the PEAK latch the inverted decision, a real slip aimed
        at function_typical. ``write_gate_removed`` is aimed at ``droop``, a 2-minute run at
        ff, and stays listed as a miss there.
-     - ``decision_inverted`` is caught by function_typical: the three lone events froze
-       before the follower's peak, FLAG 120 to 146 ns after the charge and VOUT 6 to 13%
-       low (signoff run, the fault at tt). ``reset_during_hit`` is caught too: the event
-       under a RESET edge while HIT was high raised no FLAG. Once the clock ran on to FLAG,
+     - ``decision_inverted`` is caught by function_typical: the lone 1 fC event raised no
+       FLAG before its clearing RESET (the full run of commit ff578c8, the fault at tt).
+       ``reset_during_hit`` is caught too: the event under a RESET edge while HIT was high
+       raised no FLAG. Once the clock ran on to FLAG,
        ``write_gate_removed`` failed the channel bench at tt (a patched copy of commit
        f9d80e0, the lone 1 fC event read 206.79 mV against a follower peak of 40.76 mV),
-       but ``droop`` at ff gave 0.635% of full scale against 0.066% unpatched, inside the 1%
-       limit (the full run of commit 3452c87), so it stays listed in ``signoff/pending``.
+       but ``droop`` at ff gave 0.0236% of full scale against 0.0681% unpatched, inside the
+       1% limit (the full run of commit ff578c8), so it stays listed in ``signoff/pending``.
    * - 17
      - The read-back loop's gain carries the V2I's gm times the VI load, 1.3 to 2.2 over
        the range, so a buffer compensated as a follower could lose most of its margin.
@@ -209,26 +210,28 @@ figure marked "scratch" comes from a deck that is not committed.
      - The input pair is degenerated for the read-back's gain, and ``buffer_loop`` runs
        the zero, where the buffer follows, and the read-back at the 1 and 7 fC levels.
      - ``buffer_loop``: 75.5 degrees at tt, 78.0 at ss and 68.4 at ff (the full run of
-       commit 6b7496d, on the auto-zeroed buffer of finding 39).
+       commit ff578c8, on the auto-zeroed buffer of finding 39).
    * - 18
      - The droop budget ignored the read-back's gain of about 3 from the frozen gate to
        VOUT.
      - serious
      - The frozen cell must leak under 30 pA at ff and 70 C, or its storage must grow.
-     - ``droop`` at ff and 70 C: 0.018% of full scale over 5 us (signoff run).
+     - ``droop`` at ff and 70 C: 0.0681% of full scale over 5 us (the full run of commit ff578c8).
    * - 19
      - The comparator's sub-phases might not fit a tick at ff, where Ts was about 15 ns.
      - serious
-     - The body timer of the phase clock grew from 280 to 360 kOhm, so Ts is 24.7 ns at
-       tt, 0.18 of the peaking time.
-     - ``clock_start`` at tt: Ts = 24.7 ns, the first N1 11.1 ns after ENABLE (signoff sim). ``compare`` at ff, as in finding 11.
+     - The body timer of the phase clock grew from 280 to 360 kOhm, so Ts is 26 ns at
+       tt, 0.19 of the peaking time.
+     - ``clock_start``: Ts = 25.95 ns at tt, 35.40 ns at ss and 19.61 ns at ff with the kit
+       cells extracted (the full run of commit ff578c8). ``compare`` at ff, as in finding 11.
    * - 20
      - The power margin was 16 uA, and the cascodes and the new comparator add to it.
      - serious
      - The current came out of the always-on front end: the CSA's input branch went from about 165 to 120 uA and its folding sinks from 60 to 19 uA, and the four front-end reference lines were halved. VDDA fell from 270 to 197 uA (``doc/failures/awake_power.rst``).
-     - ``power`` at tt: 0.8392 mW, VDDA 197.26 uA, VDDE 261.60 uA and VDDD 7.39 uA
-       (the full run of commit 2618aa2). An earlier run gave VDDE 242.0 uA and VDDD 4.6 uA, before the
-       comparator, the cells' idle load and the control's FLAG count were changed.
+     - ``power`` at tt: 0.8392 mW with the kit's plain netlists, VDDA 197.26 uA, VDDE
+       261.60 uA and VDDD 7.39 uA (the full run of commit 2618aa2). With every kit cell
+       extracted from its layout it reads 0.8862 mW, VDDE 278.74 uA and VDDD 16.31 uA (the
+       full run of commit ff578c8), listed in ``signoff/pending`` (finding 42).
    * - 21
      - VOUT's start error at PEAK: PEAK latches 1 to 2.5 Ts after the true peak, and VI sat
        below VBL while cells were written.
@@ -268,8 +271,8 @@ Project review of the plan
        for the first five STROBEs after ENABLE, so the decisions that read a cell written
        before the event are never latched (four STROBEs before finding 39).
      - ``blanking`` writes the old cells of the two events from two ramps, so they differ
-       by 13.9 mV and -4.9 mV, and PEAK comes 41.7 ns after the follower's maximum in
-       both (blank_ok = 1, the full run of commit 6b7496d). It is a row of the project's
+       by 0.17 mV and -3.62 mV, and PEAK comes 50.8 ns after the follower's maximum in
+       both (blank_ok = 1, the full run of commit ff578c8). It is a row of the project's
        own, ``blanking_both_orders``.
    * - 25
      - CSA stability was checked only with the reset switch open. With it closed the
@@ -277,15 +280,15 @@ Project review of the plan
      - moderate
      - The reset switch is W=2 with a W=1 dummy, and OUT carries 2 pF through a switch
        while the reset switch is closed (``overload_recovery_corners.rst``).
-     - ``csa_loop`` runs both states and prints the lower margin: 112.7 degrees open and
-       82.3 degrees closed at tt, 80.8 closed at ss and 78.9 at ff (the full run of commit 2618aa2).
+     - ``csa_loop`` runs both states and prints the lower margin, that with the switch
+       closed: 82.3 degrees at tt, 80.8 at ss and 78.9 at ff (the full run of commit ff578c8).
    * - 26
      - Power was averaged over a window in which the clock stops at PEAK.
      - moderate
      - None needed in the circuit.
      - ``power`` averages VDDA, VDDE and VDDD over whole phases, from the end of wake-up
        (the third STROBE) to the STROBE that latched PEAK, with the hold buffer on:
-       0.821 mW at tt.
+       0.8862 mW at tt (the full run of commit ff578c8).
 
 Review of the corners
 ---------------------
@@ -315,8 +318,10 @@ given, and those named ``make`` are runs outside CI.
      - ``readback`` now times its staircase from the clock. ``signoff sim`` on commit
        33013ac: 0.0144% and 0.0131 mV at tt, 0.0407% and 0.0976 mV at ff, 0.312% and 0.434 mV
        at ss, where the top write (287 mV) still rings with a period near 13 ns. A wider gate
-       switch settled it (0.018%) but bent the line at tt and ff, so it was taken back. The
-       ss and ff misses stand in ``signoff/pending``. the full run of commit 2618aa2 gave the same figures.
+       switch settled it (0.018%) but bent the line at tt and ff, so it was taken back. With
+       the kit cells extracted the full run of commit ff578c8 gave 0.0144% and 0.0203 mV at
+       tt, 0.0393% and 0.0337 mV at ff, and 0.1015% and 0.141 mV at ss, where the miss stands
+       in ``signoff/pending``.
    * - 28
      - VOUT rang and was 1.8% low 50 ns after FLAG at ss for 7 fC.
      - serious
@@ -326,8 +331,9 @@ given, and those named ``make`` are runs outside CI.
        the baseline (``make event`` on commit b173a81, 5.0 minutes, 1.2 GB). At ff 200.79 ns
        on commit 9d9be40. The linearity bench, read 50 ns after FLAG, gives 0.5975% of
        reading at tt, 0.4978% at ss and 0.4130% at ff (the full run of commit 2618aa2).
-       With five STROBEs: FLAG 283.12 ns and VOUT 198.2 mV (``make event`` on commit
-       6b7496d), and 0.5397%, 0.4711% and 0.0963% (the full run of commit 6b7496d).
+       With five STROBEs and the kit cells extracted: FLAG 296.96 ns and VOUT 198.18 mV
+       (``make event`` on commit a4c160e), and 0.2661%, 0.1928% and 0.1091% (the full run of
+       commit ff578c8, four charges at ss and ff).
    * - 29
      - The comparator found no threshold at ff or ss, and at ff the latch seemed to decide
        against 13 mV.
@@ -340,9 +346,10 @@ given, and those named ``make`` are runs outside CI.
        offset 0.0156 mV and gain mismatch 0.041% at tt, 0.127 mV and 0.032% at ff. At ss
        the thresholds are -0.11 mV at 40 mV and -0.2 mV at 150 mV and out of reach at
        290 mV, because the write of the next cell moves the cells' cascode line while the
-       comparator reads (``compare_ss_level.rst``), listed in ``signoff/pending``. In
-       the full run of commit 2618aa2 the ss thresholds were -0.2 mV at 150 mV and -0.5625 mV at 290 mV, where
-       the two pairs of cells lay 0.6 mV apart and neither found its own threshold.
+       comparator reads (``compare_ss_level.rst``). With the kit cells extracted the bench
+       finds its thresholds at ss too: offset 0.0657 mV and gain mismatch 0.2233% against
+       0.2%, listed in ``signoff/pending``, and 0.0094 mV and 0.041% at tt, 0.0598 mV and
+       0.043% at ff (the full run of commit ff578c8).
    * - 30
      - Runs started armed from an operating point left the decision latch at its balance
        point.
@@ -351,7 +358,8 @@ given, and those named ``make`` are runs outside CI.
        (``armed_start_state.rst``). The linearity bench counts a charge without FLAG as 100%
        of reading and stops there.
      - ``peak_error_mismatch`` prints a figure at each of its 5 samples, and every charge
-       raised FLAG: 0.2891, 0.6257, 0.1753, 0.4571 and 0.3203% of reading (the full run of commit 2618aa2).
+       raised FLAG: 0.1108, 0.3981, 0.6702, 0.3269 and 0.5703% of reading, four charges
+       each (the full run of commit ff578c8).
    * - 31
      - Under mismatch sample 1 the comparator's threshold was about 0.9 mV off.
      - moderate
@@ -367,9 +375,9 @@ given, and those named ``make`` are runs outside CI.
      - pd_core holds the sequence until the open write ends, so the last write is a whole
        phase (``sequence_end_write.rst``).
      - ``blanking`` at tt: old cells 13.052 and -8.811 mV apart, against 13.866 and
-       -35.090 mV with the glitch (``signoff sim``, commits 26feabd and a6d9fa4), and 13.682
-       and -9.910 mV with PEAK 41.4 and 41.3 ns after the follower's maximum in
-       the full run of commit 2618aa2.
+       -35.090 mV with the glitch (``signoff sim``, commits 26feabd and a6d9fa4), and 0.17
+       and -3.62 mV with PEAK 50.8 ns after the follower's maximum in both, with the kit
+       cells extracted (the full run of commit ff578c8).
    * - 33
      - Decks and scripts named the kit by the machine's path.
      - moderate
@@ -381,7 +389,7 @@ given, and those named ``make`` are runs outside CI.
      - The output cascode is a high-threshold PMOS, W=64 and L=1.5, with its gate at VSS
        (``v2i_vi_sensitivity.rst``).
      - ``v2i`` at tt, ss and ff: 0.0097, 0.0122 and 0.0120% per 0.1 V (``signoff sim``,
-       commit 33013ac, and the same in the full run of commit 2618aa2). At ff, 70 C and 1.7 V it gives 0.0334%,
+       commit 33013ac, and the same in the full run of commit ff578c8). At ff, 70 C and 1.7 V it gives 0.0334%,
        against 0.02, listed with the crossings.
    * - 35
      - A RESET between PEAK and a delayed FLAG left FLAG's count running through the
@@ -391,34 +399,38 @@ given, and those named ``make`` are runs outside CI.
        blanking counts from the first STROBE after ENABLE (``delayed_flag_clear.rst``).
      - ``make logic``: an edge one STROBE after PEAK and HIT 1 ns after the sequence, 3491
        checks from each start, no failure. The channel bench's ``reset_after_peak`` and
-       ``after_sequence`` cases passed at tt, ss and ff (the full run of commit 2618aa2).
+       ``after_sequence`` cases passed at tt and ss (the full run of commit ff578c8), and at
+       ff in the full run of commit 2618aa2, before the bench came to stop at ff at the 1 fC
+       case.
    * - 36
      - Two STROBEs after PEAK left about 23 ns at ff to settle a start 2 to 5.5% low.
      - serious
      - Three STROBEs, and five since the hold starts from VBL (finding 39).
      - As finding 28. ``flag_delay`` was 234.46 ns at tt, 309.57 ns at ss and 202.61 ns at ff
-       with three STROBEs (the full run of commit 2618aa2), and is 308.25 ns at tt and
-       375.99 ns at ss with five, with no figure at ff (the full run of commit 6b7496d).
+       with three STROBEs (the full run of commit 2618aa2), and is 324.51 ns at tt and
+       404.69 ns at ss with five and the kit cells extracted, with no figure at ff (the full
+       run of commit ff578c8).
    * - 37
      - The comparator's targets were three times its share of the 0.5% stretch.
      - moderate
      - 0.15 mV and 0.2% stay the targets for the 1% limit, and 0.05 mV and 0.05% are printed
        as stretch rows.
-     - ``compare_offset_stretch`` and ``compare_gain_mismatch_stretch``: 0.0156 mV and
-       0.041% at tt, 0.127 mV and 0.032% at ff, no figure at ss (the full run of commit 2618aa2).
+     - ``compare_offset_stretch`` and ``compare_gain_mismatch_stretch``: 0.0094 mV and
+       0.041% at tt, 0.0657 mV and 0.2233% at ss, 0.0598 mV and 0.043% at ff (the full run
+       of commit ff578c8).
    * - 38
      - A leakage target of 100 pA broke the droop budget.
      - moderate
      - 10 pA at ff and 70 C.
-     - ``droop`` at ff and 70 C: 0.0657% of full scale over 5 us (the full run of commit 2618aa2). The
+     - ``droop`` at ff and 70 C: 0.0681% of full scale over 5 us (the full run of commit ff578c8). The
        channel bench's frozen-node check.
    * - 39
      - The buffer's offset held VI off VBL, and the load's current read 1 fC 2.1% off at a
        mismatch sample.
      - serious
      - The buffer auto-zeroes while BLANK is high (``readback_buffer_offset.rst``).
-     - ``readback_offset`` at tt: 1.023% (commit 811ddee), 0.0480% (the full run of
-       commit 6b7496d).
+     - ``readback_offset`` at tt: 1.023% (commit 811ddee), 0.0542% (the full run of
+       commit ff578c8).
    * - 40
      - Between photons the bias fed 5 uA into each sleeping block's diode, 10.26 uA against
        2 uA.
@@ -434,7 +446,7 @@ given, and those named ``make`` are runs outside CI.
      - Kit cells ran from plain netlists, without junctions or wiring; awake power read 0.841 mW.
      - moderate
      - Every kit cell is simulated extracted from its layout.
-     - ``power`` at tt: 0.8862 mW, listed in ``signoff/pending``.
+     - ``power`` at tt: 0.8862 mW (the full run of commit ff578c8), listed in ``signoff/pending``.
 
 The crossings
 ~~~~~~~~~~~~~

@@ -351,6 +351,12 @@ The full runs of the current circuits:
      - 672 minutes (``time``), 679 minutes (the machine's busy time)
      - 83.2 minutes
      - 11.6 minutes
+   * - commit ff578c8, the kit cells extracted, on an AMD EPYC machine beside one other
+       ngspice run
+     - 95.5 minutes, SIGNOFF OPEN
+     - 617 minutes (``time``)
+     - 84.8 minutes
+     - 10.5 minutes
 
 In the runs of commits 2618aa2 and 3452c87, the channel bench took 29 to 38 minutes at each
 corner and the linearity bench 14 to 25 minutes at each corner and sample, all side by side.

@@ -105,22 +105,23 @@ builds the control's cell netlist, then runs pytest, the Icarus reset test of th
 `signoff run` on `signoff/julpeakchannel.toml`. Only a `signoff` run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which CI prints. `.ci/run` installs what it needs, runs `make test` with
-an empty home, and prints `signoff/pending`. On this machine `.ci/run` on a clean clone of commit
-a65aded ended SIGNOFF OPEN in 95.0 minutes on 8 cores and took 679 CPU-minutes (the machine's
-busy time), with no run killed or timed out. That is longer than the 30 minutes that CI aims at
-and the CPU budget of about 200 CPU-minutes. The channel bench at tt and ss (58.9 and 56.2
-minutes on two ngspice processes), the linearity bench (45.2 minutes at tt, 20.8 to 29.9
-minutes at ss, ff and each sample), the read-back, read-back offset and compare benches (22 to
-30 minutes each) and the fault reruns (11.6 minutes) are most of it. To save time, the
-linearity bench reads seven charges (1 to 7 fC) at tt and four (1, 3, 5 and 7 fC) at ss, ff and
-the mismatch samples, and the read-back benches read four levels at every corner.
+an empty home, and prints `signoff/pending`. `.ci/run` on a clean clone of commit ff578c8
+ended SIGNOFF OPEN in 95.5 minutes on 8 cores (AMD EPYC) and took 617 CPU-minutes, with no run
+killed or timed out. One other ngspice run shared the machine for the whole of it. That is
+longer than the 30 minutes that CI aims at and the CPU budget of about 200 CPU-minutes. The
+channel bench at tt and ss (59.1 and 56.7 minutes on two ngspice processes), the linearity
+bench (45.0 minutes at tt, 23.6 to 25.8 minutes at ss, ff and each sample), the read-back,
+read-back offset and compare benches (24 to 33 minutes each) and the fault reruns (10.5
+minutes) are most of it. To save time, the linearity bench reads seven charges (1 to 7 fC) at
+tt and four (1, 3, 5 and 7 fC) at ss, ff and the mismatch samples, and the read-back benches
+read four levels at every corner.
 `make linearity_sweep CORNER=ss` runs all seven charges at one corner. The four charges read
 lower than the seven where a dropped charge set the figure (see `signoff/pending`).
 `doc/failures/ci_time.rst` records what was tried.
 
 ## Results
 
-Figures are from the schematic, from the full run of commit a65aded (`.ci/run` on a clean
+Figures are from the schematic, from the full run of commit ff578c8 (`.ci/run` on a clean
 clone). The channel's figures come from ngspice on the whole channel. Every kit cell, in the
 control and in pd_core, is simulated as signoff extracts it from the kit's own layout with
 Magic, with its junction areas and wiring capacitance (`parasitics = "c"` in
@@ -132,29 +133,30 @@ loaded by the rest of CI.
 
 | Row | Figure | Limit | Met | Bench time at tt |
 |---|---|---|---|---|
-| function_typical | every case of the channel bench passed, 3 of 5 near-threshold steps put the RESET edge between HIT and FLAG | 1 | yes | 58.9 min, 13 runs on two processes |
-| function_corners | every case passed at tt and ss, with 3 and 4 of 5 near-threshold steps exercised; at ff the 1 fC event read 45.55 mV against a follower peak of 47.27 mV and the bench stopped there | 1 | no at ff | 56.2 min at ss, 10.8 at ff |
-| flag_delay | 308.25 and 375.99 ns, worst of 1.0, 4.9 and 7.0 fC, no figure at ff | 450 ns | no figure at ff | (channel) |
-| peak_error | 0.5397% of reading for seven charges, 0.4164 and 0.0515% for four | 1% | yes | 45.2 min, 7 charges |
-| peak_error_mismatch | 0.0926, 0.2108, 0.3857, 0.2405 and 0.2744% at 5 samples, four charges each, every charge flagged | 1% | yes | 20.8 to 27.4 min a sample |
-| enc | 174.1 electrons at 70 C, 171.2 at ss | 300 | yes | 9 s |
-| threshold | 0.4543 to 0.5426 fC over 16 samples, trimmed | 0.4 to 0.6 fC | yes | 1.1 to 2.0 min a sample |
+| function_typical | every case of the channel bench passed, 3 of 5 near-threshold steps put the RESET edge between HIT and FLAG | 1 | yes | 59.1 min, 13 runs on two processes |
+| function_corners | every case passed at tt and ss, with 3 and 4 of 5 near-threshold steps exercised; at ff the 1 fC event read 46.50 mV against a follower peak of 48.49 mV and the bench stopped there | 1 | no at ff | 56.7 min at ss, 8.1 at ff |
+| flag_delay | 324.51 and 404.69 ns, worst of 1.0, 4.9 and 7.0 fC, no figure at ff | 450 ns | no figure at ff | (channel) |
+| overload_case | 20 fC raised FLAG 292.7 ns after its charge at tt and the 7 fC after it read -0.0019% from the lone one; at ss the clearing RESET came between PEAK and FLAG and dropped the 20 fC event (the 7 fC after it -0.40%); no figure at ff | 1 | no at ss and ff | (channel) |
+| peak_error | 0.2661% of reading for seven charges, 0.1928 and 0.1091% for four | 1% | yes | 45.0 min, 7 charges |
+| peak_error_mismatch | 0.1108, 0.3981, 0.6702, 0.3269 and 0.5703% at 5 samples, four charges each, every charge flagged | 1% | yes | 23.6 to 25.6 min a sample |
+| enc | 174.1 electrons at 70 C, 171.2 at ss | 300 | yes | 12 s |
+| threshold | 0.4543 to 0.5426 fC over 16 samples, trimmed | 0.4 to 0.6 fC | yes | 0.9 to 1.5 min a sample |
 | threshold_pretrim_spread | 0.092 fC sigma at the mid code | printed | | (trim) |
-| droop | 0.0685% of full scale at ff and 70 C, the row's only corner | 1% | yes | 12.4 min at ff |
-| power_awake | 0.8406 mW (VDDA 197.26 uA, VDDE 261.90 uA, VDDD 7.84 uA) | 0.85 mW | yes | 9.6 min |
-| standby | 10.2623 uA at ff and 70 C, the row's only corner: VDDE 0.3223 uA and the event bias lines 4.9696 and 4.9704 uA (`signoff sim standby` on commit 0c3d00e) | 2 uA | no | 8.0 min at ff |
-| csa_stability | 82.3, 80.8 and 78.9 degrees, reset switch closed | 60 | yes | 11 s |
-| buffer_stability | 75.5, 78.0 and 68.4 degrees, lowest of the zero and the read-back at 1 and 7 fC | 60 | yes | 5 s |
-| clock_startup | started, Ts 24.76, 33.21 and 18.85 ns | 1 | yes | 9.0 min |
-| readback_error | 0.0092, 0.3488 and 0.0354% of reading, four levels | 0.05% | no at ss | 27.6 min |
-| readback_spread | 0.0148, 0.4732 and 0.0306 mV | 0.05 mV | no at ss | (readback) |
-| readback_offset | 0.0480% of reading for the 41 mV level with the read pair's reference-side threshold 12 mV high | 1% | yes | 28.2 min |
-| compare_offset | 0.0156 mV, no figure at ss, 0.127 mV | 0.15 mV | no at ss | 22.4 min |
-| compare_gain_mismatch | 0.041%, no figure at ss, 0.032% | 0.2% | no at ss | (compare) |
+| droop | 0.0681% of full scale at ff and 70 C, the row's only corner | 1% | yes | 15.6 min at ff |
+| power_awake | 0.8862 mW (VDDA 197.26 uA, VDDE 278.74 uA, VDDD 16.31 uA) | 0.85 mW | no | 10.7 min |
+| standby | 10.2636 uA at ff and 70 C, the row's only corner: VDDE 0.3236 uA and the event bias lines 4.9696 and 4.9704 uA | 2 uA | no | 9.2 min at ff |
+| csa_stability | 82.3, 80.8 and 78.9 degrees, reset switch closed | 60 | yes | 12 s |
+| buffer_stability | 75.5, 78.0 and 68.4 degrees, lowest of the zero and the read-back at 1 and 7 fC | 60 | yes | 6 s |
+| clock_startup | started, Ts 25.95, 35.40 and 19.61 ns | 1 | yes | 9.0 min |
+| readback_error | 0.0144, 0.1015 and 0.0393% of reading, four levels | 0.05% | no at ss | 31.8 min |
+| readback_spread | 0.0203, 0.1410 and 0.0337 mV | 0.05 mV | no at ss | (readback) |
+| readback_offset | 0.0542% of reading for the 41 mV level with the read pair's reference-side threshold 12 mV high | 1% | yes | 30.6 min |
+| compare_offset | 0.0094, 0.0657 and 0.0598 mV | 0.15 mV | yes | 25.1 min |
+| compare_gain_mismatch | 0.041, 0.2233 and 0.043% | 0.2% | no at ss | (compare) |
 | compare_offset_stretch | as compare_offset | 0.05 mV | no at ss and ff | (compare) |
 | compare_gain_mismatch_stretch | as compare_gain_mismatch | 0.05% | no at ss | (compare) |
-| v2i_vi_sensitivity | 0.0097, 0.0122 and 0.0120% for 0.1 V | 0.02 | yes | 18 s |
-| blanking_both_orders | PEAK 41.7 and 41.7 ns after the follower's maximum with the old cells 13.9 and -4.9 mV apart | 1 | yes | 16.7 min |
+| v2i_vi_sensitivity | 0.0097, 0.0122 and 0.0120% for 0.1 V | 0.02 | yes | 12 s |
+| blanking_both_orders | PEAK 50.8 and 50.8 ns after the follower's maximum with the old cells 0.17 and -3.62 mV apart | 1 | yes | 17.8 min |
 | model_agreement, logic_bench, logic_routing, logic_setup_slack, logic_hold_slack | not built | | no | |
 
 The readback, compare, v2i and blanking rows are the project's own. The stretch rows are
@@ -164,9 +166,9 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 
 | Fault | Slip | Result |
 |---|---|---|
-| `decision_inverted` | the PEAK latch takes the inverted decision | caught by function_typical: the 4.9 fC event of the interlock case read 193.03 mV against a follower peak of 200.90 mV, and the bench stopped there |
+| `decision_inverted` | the PEAK latch takes the inverted decision | caught by function_typical: the lone 1 fC event raised no FLAG before its clearing RESET, and the bench stopped there |
 | `reset_during_hit` | the control accepts a RESET edge while HIT is high | caught by function_typical: the event under a RESET edge while HIT was high raised no FLAG, and the bench stopped there |
-| `write_gate_removed` | PEAK no longer gates the cell's write | not caught by droop, which read 0.0291% of full scale on the patched copy, inside the 1% limit; listed |
+| `write_gate_removed` | PEAK no longer gates the cell's write | not caught by droop, which read 0.0236% of full scale on the patched copy, inside the 1% limit; listed |
 
 The channel bench judges every event of 1 to 7 fC in full: FLAG within 450 ns, VOUT read
 50 ns after FLAG within 3% of the follower's peak, held within 0.25% for 200 ns, the frozen
@@ -175,7 +177,7 @@ The near-threshold steps lie outside that range, so their FLAG and clearing are 
 their VOUT is printed only. The 20 fC overload, cleared by a 3 ns RESET 450 ns after its
 charge, and the 7 fC event 1 us after it are judged on their own row, overload_case, and not
 in function_ok. The 20 fC event must raise FLAG before that RESET, and the 7 fC event must read
-within 0.5% of the lone 7 fC one. The steps run 0.46 to 0.58 fC at tt and
+within 0.5% of the lone 7 fC one. The steps run 0.47 to 0.60 fC at tt and
 move with the follower's level at PEAK for 1 fC at other corners, so that they straddle the
 threshold there too.
 
@@ -185,7 +187,7 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 |---|---|---|
 | `make crossings` | 66 rows at four crossings, 20 missed or not judged, on commit 02553eb | every row |
 | `make recovery CORNER=tt` (ss, ff), kit cells extracted | 7 fC after 20 fC -0.109% (-0.095%, +0.090%); the follower 0.78 mV (0.87, 1.96) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
-| `make linearity_sweep CORNER=ss` (ff) | not run yet; the linearity bench with seven charges at every corner and sample read 0.4711% (0.0963%), and 0.1929 to 0.4993% at the five samples, in the full run of commit 6b7496d on the same circuits | 1% |
+| `make linearity_sweep CORNER=ss` (ff) | not run yet; the linearity bench with seven charges at every corner and sample read 0.4711% (0.0963%), and 0.1929 to 0.4993% at the five samples, in the full run of commit 6b7496d with the kit's plain netlists | 1% |
 | `make wake_kick`, kit cells extracted | +0.021 mV at the 1 fC peak time, +0.010 mV at the 7 fC one | 0.05 mV |
 | `make tail_settling`, kit cells extracted | 4.50 Ts at ss and 0 C and at ff, 70 C and 1.7 V (the hold buffer's tail) | 2 Ts |
 | `make csa_residual` | 0.0114%, 0.0260% and 0.0362%, before commit 03c3015 | 0.05% |
@@ -199,25 +201,28 @@ with RESET pulsed and held high: 3778 checks each, no failure.
 Every unmet row and every part that is not built yet is listed in `signoff/pending`, which
 CI prints. The main ones:
 
-- At ff the lone 1 fC event reads 3.6% under the follower's peak in the channel bench, against
-  3% (the full run of commit 6b7496d): since the hold buffer waits near VBL instead of
-  following, PEAK latches two phases later there (`doc/failures/readback_buffer_offset.rst`).
+- With every kit cell carrying its layout's capacitance, the awake power at tt reads
+  0.8862 mW against 0.85 mW (`doc/failures/awake_power.rst`).
+- At ff the lone 1 fC event reads 4.1% under the follower's peak in the channel bench, against
+  3%: since the hold buffer waits near VBL instead of following, PEAK latches two phases later
+  there (`doc/failures/readback_buffer_offset.rst`).
 - Between photons the bias block still feeds both event lines, so the event-powered blocks draw
   10.26 uA at ff against 2 uA. A switched chain with a keep-alive current met the row but was
   taken back (`doc/failures/standby_bias_lines.rst`).
 - At ss, 0 C and 1.7 V the top write of the cells still rings, so the read-back misses its
-  rows there, and the next cell's write moves the cells' cascode line while the comparator
-  reads, so the compare bench finds no threshold at 290 mV.
+  rows there, and the comparator's gain mismatch reads 0.2233% against 0.2%.
+- At ss the 20 fC overload's clearing RESET comes between PEAK and FLAG and drops the event
+  (`doc/failures/overload_flag_ss.rst`).
 - The comparator's offset under mismatch is not cancelled by construction (0.151 and
   0.217 mV at two of five seeds and out of the bench's reach at three, `make compare_seeds`
   on commit 85a3cbf).
-- After a reset sequence with no charge, the follower is still up to 1.95 mV off its rest
+- After a reset sequence with no charge, the follower is still up to 1.96 mV off its rest
   when the next charge comes.
 - The crossings missed the rows listed in `doc/design_review.rst`.
 - pd_core is not drawn, the model, the configuration logic and its flow are not built, and
   the leaf blocks are SPICE subcircuits, not xschem schematics.
-- CI takes longer than its 30 minutes and its CPU budget (73.4 minutes and 432 CPU-minutes in the run
-  above), and on a slower machine it fails on time-outs.
+- CI takes longer than its 30 minutes and its CPU budget (95.5 minutes and 617 CPU-minutes in
+  the run above), and on a 2-core machine it could not finish within 120 minutes.
 
 ## Files
 
