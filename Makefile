@@ -77,10 +77,11 @@ compare_seeds: control
 
 # the front end alone at one corner: make recovery CORNER=ss
 # recovery: through CLAMP and the reset sequence; startup: from a supply ramp to its first RESET
+# the phase is the clock's Ts at each corner with the kit cells extracted (clock_start)
 CORNER ?= tt
-PHASE_tt := 24.7n
-PHASE_ss := 33.1n
-PHASE_ff := 18.8n
+PHASE_tt := 25.95n
+PHASE_ss := 35.40n
+PHASE_ff := 19.61n
 
 recovery startup: $(KIT_EXTRACTED)
 	@test -n "$(PHASE_$(CORNER))" || { echo "$@: no corner $(CORNER), the corners are tt, ss and ff"; exit 1; }

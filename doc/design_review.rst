@@ -441,7 +441,7 @@ given, and those named ``make`` are runs outside CI.
      - A RESET 100 us after power-up read 4.9 fC 10% low (scratch deck); readings settle 50 us after the first RESET.
      - moderate
      - README: wait 1 ms, discard 50 us.
-     - ``make startup``, three corners: 4.9 fC at 50 us within 0.07%.
+     - ``make startup``, three corners: 4.9 fC at 50 us within 0.1%.
    * - 42
      - Kit cells ran from plain netlists, without junctions or wiring; awake power read 0.841 mW.
      - moderate

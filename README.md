@@ -32,10 +32,10 @@ first decisions of the next event, which would compare cells written before it.
 After the supplies and IREF come up, wait 1 ms before the first RESET: the CSA's DC-feedback
 gate line reaches 99% of its level only 270 to 330 us after the supplies, and until then HIT
 fires by itself. Readings then settle only about 50 us after that first RESET, so discard the
-events before then. The CSA's output still drifts after its reset, and the follower moved 4.0,
-2.5 and 5.7 mV at tt, ss and ff in the 50 us after the sequence, against 0.9, 2.2 and 0.9 mV
+events before then. The CSA's output still drifts after its reset, and the follower moved 3.9,
+2.4 and 5.7 mV at tt, ss and ff in the 50 us after the sequence, against 0.8, 2.1 and 0.8 mV
 from the operating point. With the RESET at 1 ms no HIT followed its sequence, and 4.9 fC 50 us
-later read within 0.07% of a front end started from its operating point, at tt, ss and ff
+later read within 0.1% of a front end started from its operating point, at tt, ss and ff
 (`make startup CORNER=tt`, `ss` or `ff`: the front end alone, about a minute). The benches
 start from a DC operating point instead.
 
@@ -186,7 +186,7 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 | Run | What it printed | Target |
 |---|---|---|
 | `make crossings` | 66 rows at four crossings, 20 missed or not judged, on commit 02553eb | every row |
-| `make recovery CORNER=tt` (ss, ff), kit cells extracted | 7 fC after 20 fC -0.109% (-0.095%, +0.090%); the follower 0.78 mV (0.87, 1.96) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
+| `make recovery CORNER=tt` (ss, ff), kit cells extracted, phases of the extracted clock | 7 fC after 20 fC -0.092% (-0.046%, +0.088%); the follower 0.72 mV (0.73, 1.83) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
 | `make linearity_sweep CORNER=ss` (ff) | not run yet; the linearity bench with seven charges at every corner and sample read 0.4711% (0.0963%), and 0.1929 to 0.4993% at the five samples, in the full run of commit 6b7496d with the kit's plain netlists | 1% |
 | `make wake_kick`, kit cells extracted | +0.021 mV at the 1 fC peak time, +0.010 mV at the 7 fC one | 0.05 mV |
 | `make tail_settling`, kit cells extracted | 4.50 Ts at ss and 0 C and at ff, 70 C and 1.7 V (the hold buffer's tail) | 2 Ts |
@@ -216,7 +216,7 @@ CI prints. The main ones:
 - The comparator's offset under mismatch is not cancelled by construction (0.151 and
   0.217 mV at two of five seeds and out of the bench's reach at three, `make compare_seeds`
   on commit 85a3cbf).
-- After a reset sequence with no charge, the follower is still up to 1.96 mV off its rest
+- After a reset sequence with no charge, the follower is still up to 1.83 mV off its rest
   when the next charge comes.
 - The crossings missed the rows listed in `doc/design_review.rst`.
 - pd_core is not drawn, the model, the configuration logic and its flow are not built, and
