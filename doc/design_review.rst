@@ -229,9 +229,10 @@ figure marked "scratch" comes from a deck that is not committed.
      - serious
      - The current came out of the always-on front end: the CSA's input branch went from about 165 to 120 uA and its folding sinks from 60 to 19 uA, and the four front-end reference lines were halved. VDDA fell from 270 to 197 uA (``doc/failures/awake_power.rst``).
      - ``power`` at tt: 0.8392 mW with the kit's plain netlists, VDDA 197.26 uA, VDDE
-       261.60 uA and VDDD 7.39 uA (the full run of commit 2618aa2). With every kit cell
-       extracted from its layout it reads 0.8862 mW, VDDE 278.74 uA and VDDD 16.31 uA (the
-       full run of commit ff578c8), listed in ``signoff/pending`` (finding 42).
+       261.60 uA and VDDD 7.39 uA (the full run of commit 2618aa2). With the kit cells
+       extracted from their layouts it reads 0.8862 mW, VDDE 278.74 uA and VDDD 16.31 uA (the
+       full run of commit ff578c8), and 0.9104 mW with every one of them extracted (a scratch
+       run), listed in ``signoff/pending`` (finding 42).
    * - 21
      - VOUT's start error at PEAK: PEAK latches 1 to 2.5 Ts after the true peak, and VI sat
        below VBL while cells were written.
@@ -296,7 +297,9 @@ Review of the corners
 The channel of commit 55be574 was run at ss and ff with more nodes saved, and the revised plan
 was reviewed once more. Findings 27 to 33 come from those runs and 34 to 38 from the review of
 the revised plan. Finding 39 comes from a mismatch sample of the whole channel, finding 40 from the standby bench, and finding 41 from a start-up run of the front end. Figures named ``signoff sim`` are one bench at one corner on the commit
-given, and those named ``make`` are runs outside CI.
+given, and those named ``make`` are runs outside CI. Where a figure is given with the kit
+cells extracted, the deck benches still ran the 21 kinds of kit cell inside the control, the
+phase clock and the comparator from the kit's schematic netlists (see the README's Results).
 
 .. list-table::
    :header-rows: 1
@@ -443,10 +446,10 @@ given, and those named ``make`` are runs outside CI.
      - README: wait 1 ms, discard 50 us.
      - ``make startup``, three corners: 4.9 fC at 50 us within 0.1%.
    * - 42
-     - Kit cells ran from plain netlists, without junctions or wiring; awake power read 0.841 mW.
+     - Kit cells ran from plain netlists without junctions or wiring; power read 0.841 mW.
      - moderate
-     - Every kit cell is simulated extracted from its layout.
-     - ``power`` at tt: 0.8862 mW (the full run of commit ff578c8), listed in ``signoff/pending``.
+     - Kit cells are simulated extracted from their layouts; the deck benches still miss 21 kinds.
+     - ``power`` at tt: 0.8862 mW (full run, ff578c8), 0.9104 mW all extracted (scratch).
 
 The crossings
 ~~~~~~~~~~~~~

@@ -85,10 +85,61 @@ Kit cells without their capacitance
 The power bench simulated the kit's standard cells from the kit's SPICE netlists, whose
 devices carry no junction areas and which have no wiring capacitance, so it read 0.8406 mW
 with VDDE at 261.90 uA and VDDD at 7.84 uA (the full run of commit a65aded). The kit cells of
-pd_core and of the control switch in every phase, and their real capacitance was missing. Every kit cell is now simulated as signoff extracts it from the kit's layout with
-Magic (``parasitics = "c"``), and ``signoff sim signoff/julpeakchannel.toml power --corner tt``
-then reads 0.8862 mW: VDDA 197.26 uA, VDDE 278.74 uA and VDDD 16.31 uA. The row stays listed
-in ``signoff/pending``. The circuit has not been changed for it yet.
+pd_core and of the control switch in every phase, and their real capacitance was missing. The
+kit cells are now simulated as signoff extracts them from the kit's layouts with Magic
+(``parasitics = "c"``), and ``signoff sim signoff/julpeakchannel.toml power --corner tt`` then
+reads 0.8862 mW: VDDA 197.26 uA, VDDE 278.74 uA and VDDD 16.31 uA. The row stays listed in
+``signoff/pending``. The circuit has not been changed for it yet.
+
+That figure still runs 21 kinds of kit cell from the kit's schematic netlists. signoff gives a
+deck bench the extracted netlists only of the kit cells that the deck instantiates (13 or 14
+kinds, those that pd_core and the channel place themselves), and it refuses a deck's cell
+list that names others. The kit cells inside the control, the phase clock and the comparator
+come with signoff's netlists of those blocks, from the kit's own netlist: 36 of 59 instances
+in the control, 15 of 38 in the phase clock and 5 of 13 in the comparator. A scratch copy of
+the power deck of commit e2b076b with every kit cell extracted read 0.9104 mW (VDDA 197.26,
+VDDE 291.58 and VDDD 16.92 uA), 33.5 uA over the limit. The command benches (channel,
+linearity, trim) name every kit cell and get all of them extracted.
+
+Where the awake current goes
+----------------------------
+
+The same scratch deck, with a zero-volt source in series with each block's supply, gave these
+currents over the power window at tt (26.1 ns a phase). The sources themselves moved VDDE by
+-0.76 uA, and the sums match each supply within 0.8 uA.
+
+==================================================  ======  ========
+Block                                               Supply  uA
+==================================================  ======  ========
+csa                                                 VDDA    131.40
+bias, 10 uA of it for the event-powered lines       VDDA    22.13
+discriminator                                       VDDA    21.61
+shaper                                              VDDA    17.12
+IREF from the testbench                             VDDA    5.00
+phase_clock, flops clocked every tick or phase      VDDE    39.76
+phase_clock, oscillator latch and buffers           VDDE    17.86
+phase_clock, RC timers                              VDDE    14.03
+phase_clock, output decode                          VDDE    11.03
+comparator, the connected cell's current in XMR     VDDE    27.60
+comparator, stages, latch, park diode, kit cells    VDDE    30.61
+v2i mirror and cascode bias                         VDDE    51.82
+delay cells, keep loads and logic                   VDDE    34.32
+pd_core's kit cells (connect, park, read, wake)     VDDE    19.56
+hold_buffer                                         VDDE    44.81
+channel_control, 17 flops and the gates             VDDD    17.62
+==================================================  ======  ========
+
+In the control, 14 flops take every STROBE, about 0.92 uA each at 26 ns a phase (43 fJ, as the
+kit's Liberty gives for the dfrtp_1 clock pin). The sequence count and its two decodes are held
+cleared while no sequence runs, and the FLAG count until PEAK, yet they are clocked. A scratch
+copy of the control that clocked the sequence count and its decodes with STROBE and the
+sequence request, and the FLAG count with STROBE and PEAK, read 0.8647 mW at tt in ``signoff
+sim power`` (VDDD 6.0 uA against 16.31 uA). Its control reset test failed from the all-ones
+start: the test forces the registers to one after time zero, and with the clock gated no edge
+came while the FLAG count's clear was steady, so the model kept the forced ones until PEAK,
+where the kit's flop clears on the level. It is not committed. In the phase clock the flops
+clocked every tick take 33.5 uA, and the cells' stored currents (about 92 uA with the keep
+loads) and the hold buffer's output stage (35 uA) are the largest analog shares.
 
 Two faults in the benches kept the extracted cells out of some runs and had to be mended with
 this change. The command benches' decks included the kit's netlists before the corner's

@@ -86,8 +86,8 @@ takes the kit from `$PDK_ROOT`. Install the Python packages (numpy, scipy, pytes
 
 runs one 4.9 fC event through the whole channel at tt: power-up, an accepted RESET and its
 sequence, the charge at 500 ns, FLAG, and VOUT read 50 ns later. It prints a progress line
-every 20 s and each stage as it is reached. With the kit cells extracted it took 13.4 minutes
-beside seven other ngspice runs on 8 cores (5.7 minutes of one core and 1.2 GB at commit
+every 20 s and each stage as it is reached. With the kit cells that pd_core and the channel
+instantiate extracted (see Results), it took 13.4 minutes beside seven other ngspice runs on 8 cores (5.7 minutes of one core and 1.2 GB at commit
 6b7496d, with the kit's plain netlists), and printed:
 
     event tt: baseline=0.90079, tflag=7.9696e-07, vread=1.099, flag_delay_ns=296.96, vout_held_v=1.099, vout_step_mv=198.18
@@ -122,13 +122,20 @@ lower than the seven where a dropped charge set the figure (see `signoff/pending
 ## Results
 
 Figures are from the schematic, from the full run of commit ff578c8 (`.ci/run` on a clean
-clone). The channel's figures come from ngspice on the whole channel. Every kit cell, in the
-control and in pd_core, is simulated as signoff extracts it from the kit's own layout with
-Magic, with its junction areas and wiring capacitance (`parasitics = "c"` in
-`signoff/julpeakchannel.toml`). The project's own blocks have no layout yet. For the runs
-outside signoff, `make kit_cells` extracts the same cells into `build/extracted/`, and the
-targets that need them call it. A row judged at several corners gives tt, then ss and
-ff. Bench time is the wall time of the bench at tt in that run, with the machine fully
+clone). The channel's figures come from ngspice on the whole channel. The kit cells are
+simulated as signoff extracts them from the kit's own layouts with Magic, with their junction
+areas and wiring capacitance (`parasitics = "c"` in `signoff/julpeakchannel.toml`), but not
+all of them in every bench. The channel, linearity and trim benches, and the targets `make
+wake_kick`, `tail_settling`, `recovery` and `startup`, simulate every kit cell extracted. The
+deck benches (power, standby, droop, blanking, readback, readback_offset, compare,
+clock_start and event) get the extracted netlists only of the 13 or 14 kit cells that pd_core
+and the channel instantiate themselves, because signoff takes a deck's cell list only from
+the cells that the deck instantiates. The kit cells inside the control, the phase clock and
+the comparator (21 kinds) run there from the kit's schematic netlists. With every kit cell
+extracted, the power deck read 0.9104 mW at tt in a scratch run, against the 0.8862 mW below.
+The project's own blocks have no layout yet. For the runs outside signoff, `make kit_cells`
+extracts the cells into `build/extracted/`, and the targets that need them call it. A row
+judged at several corners gives tt, then ss and ff. Bench time is the wall time of the bench at tt in that run, with the machine fully
 loaded by the rest of CI.
 
 | Row | Figure | Limit | Met | Bench time at tt |
@@ -201,8 +208,12 @@ with RESET pulsed and held high: 3778 checks each, no failure.
 Every unmet row and every part that is not built yet is listed in `signoff/pending`, which
 CI prints. The main ones:
 
-- With every kit cell carrying its layout's capacitance, the awake power at tt reads
-  0.8862 mW against 0.85 mW (`doc/failures/awake_power.rst`).
+- With the kit cells carrying their layouts' capacitance, the awake power at tt reads
+  0.8862 mW against 0.85 mW, and 0.9104 mW in a scratch run with every kit cell extracted
+  (`doc/failures/awake_power.rst`).
+- The deck benches still run the kit cells inside the control, the phase clock and the
+  comparator from the kit's schematic netlists, because signoff extracts for a deck only the
+  cells that it instantiates.
 - At ff the lone 1 fC event reads 4.1% under the follower's peak in the channel bench, against
   3%: since the hold buffer waits near VBL instead of following, PEAK latches two phases later
   there (`doc/failures/readback_buffer_offset.rst`).
