@@ -137,7 +137,10 @@ sequence request, and the FLAG count with STROBE and PEAK, read 0.8647 mW at tt 
 sim power`` (VDDD 6.0 uA against 16.31 uA). Its control reset test failed from the all-ones
 start: the test forces the registers to one after time zero, and with the clock gated no edge
 came while the FLAG count's clear was steady, so the model kept the forced ones until PEAK,
-where the kit's flop clears on the level. It is not committed. In the phase clock the flops
+where the kit's flop clears on the level. A second copy also clocks each count while it holds
+anything but zero, so a state left under a steady clear is cleared on the next STROBE as
+before. It passed the reset test (3697 checks from each start, no failure) and read 0.8641 mW
+(VDDD 5.83 uA, VDDE 276.95 uA). Neither is committed, and neither meets 0.85 mW alone. In the phase clock the flops
 clocked every tick take 33.5 uA, and the cells' stored currents (about 92 uA with the keep
 loads) and the hold buffer's output stage (35 uA) are the largest analog shares.
 
