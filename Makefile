@@ -7,7 +7,7 @@ CONTROL := build/control/channel_control.spice
 KIT_CELLS := $(shell sed -n 's/^name = "\(sky130_fd_sc_hd__[a-z0-9_]*\)"$$/\1/p' signoff/julpeakchannel.toml)
 KIT_EXTRACTED := build/extracted/kit_cells.spice
 
-.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual recovery startup crossings compare_seeds linearity_sweep kit_cells clean
+.PHONY: all deps control benches event test pytest logic signoff wake_kick tail_settling csa_residual recovery startup crossings compare_seeds linearity_sweep kit_cells power_extracted clean
 
 all: control
 
@@ -93,6 +93,18 @@ recovery startup: $(KIT_EXTRACTED)
 	@cd build/$@/$(CORNER) && ngspice -b ../../../benches/$@.sp > $@.log 2>&1; status=$$?; \
 		grep -E '^($@:|[a-z0-9_]+ = )' $@.log; \
 		if grep -qE '^[a-z0-9_]+ = *$$' $@.log; then echo "$@: a figure came out empty, see build/$@/$(CORNER)/$@.log"; exit 1; fi; exit $$status
+
+# the power deck at tt with every kit cell extracted, where signoff extracts only those that the deck places
+POWER_RUN := build/power_extracted
+power_extracted: control $(KIT_EXTRACTED)
+	mkdir -p $(POWER_RUN)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > $(POWER_RUN)/.spiceinit
+	$(PYTHON) -c "from julpeak import kit; print(kit.header(kit.corner('tt'))); kit.netlist('$(POWER_RUN)')" > $(POWER_RUN)/header.spice
+	sed -e '/^\.include \.\.\/circuits\//d' \
+		-e 's|^\.include .*sky130_fd_sc_hd\.spice$$|.include header.spice\n.include cells.spice\n.include $(CELLS_SPICE)|' \
+		benches/power.sp > $(POWER_RUN)/power.sp
+	cd $(POWER_RUN) && ngspice -b power.sp > power.log 2>&1
+	SIGNOFF_DIR=$(POWER_RUN) SIGNOFF_VDD=1.8 $(PYTHON) benches/power_post.py
 
 # reset test of the control logic in Icarus
 logic:

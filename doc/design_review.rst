@@ -231,8 +231,8 @@ figure marked "scratch" comes from a deck that is not committed.
      - ``power`` at tt: 0.8392 mW with the kit's plain netlists, VDDA 197.26 uA, VDDE
        261.60 uA and VDDD 7.39 uA (the full run of commit 2618aa2). With the kit cells
        extracted from their layouts it reads 0.8862 mW, VDDE 278.74 uA and VDDD 16.31 uA (the
-       full run of commit ff578c8), and 0.9104 mW with every one of them extracted (a scratch
-       run), listed in ``signoff/pending`` (finding 42).
+       full run of commit ff578c8), and 0.9104 mW with every one of them extracted (``make
+       power_extracted``), listed in ``signoff/pending`` (finding 42).
    * - 21
      - VOUT's start error at PEAK: PEAK latches 1 to 2.5 Ts after the true peak, and VI sat
        below VBL while cells were written.
@@ -449,7 +449,7 @@ phase clock and the comparator from the kit's schematic netlists (see the README
      - Kit cells ran from plain netlists without junctions or wiring; power read 0.841 mW.
      - moderate
      - Kit cells are simulated extracted from their layouts; the deck benches still miss 21 kinds.
-     - ``power`` at tt: 0.8862 mW (full run, ff578c8), 0.9104 mW all extracted (scratch).
+     - ``power`` at tt: 0.8862 mW (full run, ff578c8), 0.9104 mW all extracted (``make power_extracted``).
 
 The crossings
 ~~~~~~~~~~~~~

@@ -96,15 +96,16 @@ deck bench the extracted netlists only of the kit cells that the deck instantiat
 kinds, those that pd_core and the channel place themselves), and it refuses a deck's cell
 list that names others. The kit cells inside the control, the phase clock and the comparator
 come with signoff's netlists of those blocks, from the kit's own netlist: 36 of 59 instances
-in the control, 15 of 38 in the phase clock and 5 of 13 in the comparator. A scratch copy of
-the power deck of commit e2b076b with every kit cell extracted read 0.9104 mW (VDDA 197.26,
-VDDE 291.58 and VDDD 16.92 uA), 33.5 uA over the limit. The command benches (channel,
-linearity, trim) name every kit cell and get all of them extracted.
+in the control, 15 of 38 in the phase clock and 5 of 13 in the comparator. ``make
+power_extracted`` runs the power deck at tt with every kit cell extracted and placed ahead of
+the kit's netlists, and read 0.9104 mW (VDDA 197.26, VDDE 291.58 and VDDD 16.92 uA), 33.5 uA
+over the limit, on commit f9d9321. The command benches (channel, linearity, trim) name every
+kit cell and get all of them extracted.
 
 Where the awake current goes
 ----------------------------
 
-The same scratch deck, with a zero-volt source in series with each block's supply, gave these
+A scratch copy of that deck, with a zero-volt source in series with each block's supply, gave these
 currents over the power window at tt (26.1 ns a phase). The sources themselves moved VDDE by
 -0.76 uA, and the sums match each supply within 0.8 uA.
 

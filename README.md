@@ -132,7 +132,8 @@ clock_start and event) get the extracted netlists only of the 13 or 14 kit cells
 and the channel instantiate themselves, because signoff takes a deck's cell list only from
 the cells that the deck instantiates. The kit cells inside the control, the phase clock and
 the comparator (21 kinds) run there from the kit's schematic netlists. With every kit cell
-extracted, the power deck read 0.9104 mW at tt in a scratch run, against the 0.8862 mW below.
+extracted, the power deck reads 0.9104 mW at tt (`make power_extracted`, about 6 minutes),
+against the 0.8862 mW below.
 The project's own blocks have no layout yet. For the runs outside signoff, `make kit_cells`
 extracts the cells into `build/extracted/`, and the targets that need them call it. A row
 judged at several corners gives tt, then ss and ff. Bench time is the wall time of the bench at tt in that run, with the machine fully
@@ -209,8 +210,8 @@ Every unmet row and every part that is not built yet is listed in `signoff/pendi
 CI prints. The main ones:
 
 - With the kit cells carrying their layouts' capacitance, the awake power at tt reads
-  0.8862 mW against 0.85 mW, and 0.9104 mW in a scratch run with every kit cell extracted
-  (`doc/failures/awake_power.rst`).
+  0.8862 mW against 0.85 mW, and 0.9104 mW with every kit cell extracted (`make
+  power_extracted`, `doc/failures/awake_power.rst`).
 - The deck benches still run the kit cells inside the control, the phase clock and the
   comparator from the kit's schematic netlists, because signoff extracts for a deck only the
   cells that it instantiates.
