@@ -58,7 +58,7 @@ First review
      - ``make logic`` starts the control from zeros, ones and unknown state: 3491 checks,
        no failure in each (the full run of commit 2618aa2). ``standby`` powers the channel up with the enable latch set
        and reads 10.2636 uA drawn by VDDE and the two event bias lines at ff and 70 C after
-       the first RESET (``signoff sim standby``, the kit cells extracted), against 2 uA, listed in
+       the first RESET (the full run of commit ff578c8, the kit cells extracted), against 2 uA, listed in
        ``signoff/pending``.
    * - 5
      - A RESET 10 ns after a short HIT was accepted mid-event, and a RESET held through
@@ -75,7 +75,7 @@ First review
      - serious
      - The shaper ends in an always-on follower, which drives the discriminator and the
        v2i.
-     - ``make wake_kick`` at tt with the kit cells extracted: the follower moves 22.7 mV within 10 ns
+     - ``make wake_kick`` at tt on commit a4c160e, the kit cells extracted: the follower moves 22.7 mV within 10 ns
        of ENABLE, and +0.021 mV at the 1 fC peak time and +0.010 mV at the 7 fC one, against
        0.05 mV. Before VOUT was parked and the follower pair's drains were held, the same run
        gave 43.8 mV, -1.9 mV at the second sample and -0.059 mV.
@@ -83,7 +83,7 @@ First review
      - Samples were written while the gated bias settled.
      - moderate
      - The mirror gate lines stay biased, and each VDDE tail is gated at a series device.
-     - ``make tail_settling`` with the kit cells extracted: at ss and 0 C the hold buffer's
+     - ``make tail_settling`` on commit a4c160e, the kit cells extracted: at ss and 0 C the hold buffer's
        tail and the v2i branch settle to 1e-4 from 4.50 Ts after ENABLE, and the output tail
        from 3.49 Ts, against 2 Ts. At ff, 70 C and 1.7 V they take 4.50, 3.50 and 3.50 Ts. The
        miss is listed in ``signoff/pending``. The blanking
@@ -296,7 +296,7 @@ Review of the corners
 
 The channel of commit 55be574 was run at ss and ff with more nodes saved, and the revised plan
 was reviewed once more. Findings 27 to 33 come from those runs and 34 to 38 from the review of
-the revised plan. Finding 39 comes from a mismatch sample of the whole channel, finding 40 from the standby bench, and finding 41 from a start-up run of the front end. Figures named ``signoff sim`` are one bench at one corner on the commit
+the revised plan. Finding 39 comes from a mismatch sample of the whole channel, finding 40 from the standby bench, finding 41 from a start-up run of the front end, and findings 42 and 43 from the full runs with the kit cells extracted. Figures named ``signoff sim`` are one bench at one corner on the commit
 given, and those named ``make`` are runs outside CI. Where a figure is given with the kit
 cells extracted, the deck benches still ran the 21 kinds of kit cell inside the control, the
 phase clock and the comparator from the kit's schematic netlists (see the README's Results).
@@ -439,17 +439,22 @@ phase clock and the comparator from the kit's schematic netlists (see the README
        2 uA.
      - serious
      - None yet. A switched chain was taken back (``standby_bias_lines.rst``).
-     - ``standby`` at ff with the kit cells extracted: 10.2636 uA, listed in ``signoff/pending``.
+     - ``standby`` at ff, the kit cells extracted: 10.2636 uA (the full run of commit ff578c8), listed in ``signoff/pending``.
    * - 41
      - A RESET 100 us after power-up read 4.9 fC 10% low (scratch deck); readings settle 50 us after the first RESET.
      - moderate
      - README: wait 1 ms, discard 50 us.
-     - ``make startup``, three corners: 4.9 fC at 50 us within 0.1%.
+     - ``make startup``, three corners, commit 544bb59: 4.9 fC at 50 us within 0.1%.
    * - 42
      - Kit cells ran from plain netlists without junctions or wiring; power read 0.841 mW.
      - moderate
      - Kit cells are simulated extracted from their layouts; the deck benches still miss 21 kinds.
      - ``power`` at tt: 0.8862 mW (full run, ff578c8), 0.9104 mW all extracted (``make power_extracted``).
+   * - 43
+     - At ss the 20 fC overload's RESET at 450 ns fell between PEAK and FLAG, dropping the event.
+     - moderate
+     - Judged on its own row, ``overload_case``; circuit unchanged.
+     - ``channel`` at ss (full run, ff578c8): function_ok 1, overload_ok 0; listed.
 
 The crossings
 ~~~~~~~~~~~~~

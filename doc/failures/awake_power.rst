@@ -105,7 +105,7 @@ kit cell and get all of them extracted.
 Where the awake current goes
 ----------------------------
 
-A scratch copy of that deck, with a zero-volt source in series with each block's supply, gave these
+A scratch copy of that deck on commit e2b076b, with a zero-volt source in series with each block's supply, gave these
 currents over the power window at tt (26.1 ns a phase). The sources themselves moved VDDE by
 -0.76 uA, and the sums match each supply within 0.8 uA.
 
@@ -133,7 +133,7 @@ channel_control, 17 flops and the gates             VDDD    17.62
 In the control, 14 flops take every STROBE, about 0.92 uA each at 26 ns a phase (43 fJ, as the
 kit's Liberty gives for the dfrtp_1 clock pin). The sequence count and its two decodes are held
 cleared while no sequence runs, and the FLAG count until PEAK, yet they are clocked. A scratch
-copy of the control that clocked the sequence count and its decodes with STROBE and the
+copy of the control of commit 9684578 that clocked the sequence count and its decodes with STROBE and the
 sequence request, and the FLAG count with STROBE and PEAK, read 0.8647 mW at tt in ``signoff
 sim power`` (VDDD 6.0 uA against 16.31 uA). Its control reset test failed from the all-ones
 start: the test forces the registers to one after time zero, and with the clock gated no edge

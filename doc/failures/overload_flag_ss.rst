@@ -6,7 +6,8 @@ The channel bench's overload case puts 20 fC on the detector, clears it with a 3
 case expects the 20 fC event's FLAG before that RESET.
 
 With every kit cell simulated as extracted from its layout, ``signoff sim
-signoff/julpeakchannel.toml channel --corner ss`` gave no FLAG for the 20 fC event. HIT rose
+signoff/julpeakchannel.toml channel --corner ss`` on the tree of commit e2b076b, and the full
+run of commit ff578c8, gave no FLAG for the 20 fC event. HIT rose
 19.4 ns after the charge and PEAK 308.4 ns after it. The follower stood 565 mV above VBL at
 its maximum, 135 ns after the charge and more than twice the 7 fC level, and then fell by only
 about 0.5 mV per ns, so PEAK came 173 ns after the maximum (56 ns for the lone 7 fC event).

@@ -36,7 +36,7 @@ events before then. The CSA's output still drifts after its reset, and the follo
 2.4 and 5.7 mV at tt, ss and ff in the 50 us after the sequence, against 0.8, 2.1 and 0.8 mV
 from the operating point. With the RESET at 1 ms no HIT followed its sequence, and 4.9 fC 50 us
 later read within 0.1% of a front end started from its operating point, at tt, ss and ff
-(`make startup CORNER=tt`, `ss` or `ff`: the front end alone, about a minute). The benches
+(`make startup CORNER=tt`, `ss` or `ff` on commit 544bb59: the front end alone, about a minute). The benches
 start from a DC operating point instead.
 
 ```
@@ -87,7 +87,7 @@ takes the kit from `$PDK_ROOT`. Install the Python packages (numpy, scipy, pytes
 runs one 4.9 fC event through the whole channel at tt: power-up, an accepted RESET and its
 sequence, the charge at 500 ns, FLAG, and VOUT read 50 ns later. It prints a progress line
 every 20 s and each stage as it is reached. With the kit cells that pd_core and the channel
-instantiate extracted (see Results), it took 13.4 minutes beside seven other ngspice runs on 8 cores (5.7 minutes of one core and 1.2 GB at commit
+instantiate extracted (see Results), on commit a4c160e, it took 13.4 minutes beside seven other ngspice runs on 8 cores (5.7 minutes of one core and 1.2 GB at commit
 6b7496d, with the kit's plain netlists), and printed:
 
     event tt: baseline=0.90079, tflag=7.9696e-07, vread=1.099, flag_delay_ns=296.96, vout_held_v=1.099, vout_step_mv=198.18
@@ -194,10 +194,10 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 | Run | What it printed | Target |
 |---|---|---|
 | `make crossings` | 66 rows at four crossings, 20 missed or not judged, on commit 02553eb | every row |
-| `make recovery CORNER=tt` (ss, ff), kit cells extracted, phases of the extracted clock | 7 fC after 20 fC -0.092% (-0.046%, +0.088%); the follower 0.72 mV (0.73, 1.83) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
+| `make recovery CORNER=tt` (ss, ff), commit 544bb59, kit cells extracted, phases of the extracted clock | 7 fC after 20 fC -0.092% (-0.046%, +0.088%); the follower 0.72 mV (0.73, 1.83) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
 | `make linearity_sweep CORNER=ss` (ff) | not run yet; the linearity bench with seven charges at every corner and sample read 0.4711% (0.0963%), and 0.1929 to 0.4993% at the five samples, in the full run of commit 6b7496d with the kit's plain netlists | 1% |
-| `make wake_kick`, kit cells extracted | +0.021 mV at the 1 fC peak time, +0.010 mV at the 7 fC one | 0.05 mV |
-| `make tail_settling`, kit cells extracted | 4.50 Ts at ss and 0 C and at ff, 70 C and 1.7 V (the hold buffer's tail) | 2 Ts |
+| `make wake_kick`, commit a4c160e, kit cells extracted | +0.021 mV at the 1 fC peak time, +0.010 mV at the 7 fC one | 0.05 mV |
+| `make tail_settling`, commit a4c160e, kit cells extracted | 4.50 Ts at ss and 0 C and at ff, 70 C and 1.7 V (the hold buffer's tail) | 2 Ts |
 | `make csa_residual` | 0.0114%, 0.0260% and 0.0362%, before commit 03c3015 | 0.05% |
 | `make compare_seeds` | 0.151 and 0.217 mV at seeds 2 and 5, none at 1, 3 and 4, on commit 85a3cbf; not rerun since | 0.15 mV |
 
