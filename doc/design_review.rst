@@ -57,9 +57,9 @@ First review
      - An accepted RESET clears ENABLE, HOLD_ON, PEAK, FLAG and the blanking count.
      - ``make logic`` starts the control from zeros, ones and unknown state: 3491 checks,
        no failure in each (the full run of commit 2618aa2). ``standby`` powers the channel up with the enable latch set
-       and reads 1.1611 uA drawn by VDDE and the two event bias lines at ff and 70 C after
-       the first RESET (``signoff sim standby`` on commit 1e8b909, the kit cells extracted),
-       against 2 uA.
+       and reads 10.2636 uA drawn by VDDE and the two event bias lines at ff and 70 C after
+       the first RESET (the full run of commit ff578c8, the kit cells extracted), against 2 uA, listed in
+       ``signoff/pending``.
    * - 5
      - A RESET 10 ns after a short HIT was accepted mid-event, and a RESET held through
        an event erased it.
@@ -75,18 +75,17 @@ First review
      - serious
      - The shaper ends in an always-on follower, which drives the discriminator and the
        v2i.
-     - ``make wake_kick`` at tt on commit 1e8b909, the kit cells extracted: the follower moves 22.7 mV within 10 ns
-       of ENABLE, and +0.043 mV at the 1 fC peak time and +0.038 mV at the 7 fC one, against
+     - ``make wake_kick`` at tt on commit a4c160e, the kit cells extracted: the follower moves 22.7 mV within 10 ns
+       of ENABLE, and +0.021 mV at the 1 fC peak time and +0.010 mV at the 7 fC one, against
        0.05 mV. Before VOUT was parked and the follower pair's drains were held, the same run
        gave 43.8 mV, -1.9 mV at the second sample and -0.059 mV.
    * - 7
      - Samples were written while the gated bias settled.
      - moderate
-     - The mirror gate lines wait at a keep-alive current (finding 40), and each VDDE tail is
-       gated at a series device.
-     - ``make tail_settling`` on commit 1e8b909, the kit cells extracted: at ss and 0 C the hold buffer's
+     - The mirror gate lines stay biased, and each VDDE tail is gated at a series device.
+     - ``make tail_settling`` on commit a4c160e, the kit cells extracted: at ss and 0 C the hold buffer's
        tail and the v2i branch settle to 1e-4 from 4.50 Ts after ENABLE, and the output tail
-       from 3.50 Ts, against 2 Ts. At ff, 70 C and 1.7 V they take 4.51, 5.52 and 3.52 Ts. The
+       from 3.49 Ts, against 2 Ts. At ff, 70 C and 1.7 V they take 4.50, 3.50 and 3.50 Ts. The
        miss is listed in ``signoff/pending``. The blanking
        now also covers the decision on the first cell written after the wake
        (``doc/failures/first_write_settling.rst``).
@@ -439,13 +438,13 @@ phase clock and the comparator from the kit's schematic netlists (see the README
      - Between photons the bias fed 5 uA into each sleeping block's diode, 10.26 uA against
        2 uA.
      - serious
-     - The event lines run from a switched chain with a keep-alive current (``standby_bias_lines.rst``).
-     - ``standby`` at ff: 10.2636 uA (full run, ff578c8), 1.1611 uA (``signoff sim``, 1e8b909).
+     - None yet. A switched chain was taken back (``standby_bias_lines.rst``).
+     - ``standby`` at ff, the kit cells extracted: 10.2636 uA (the full run of commit ff578c8), listed in ``signoff/pending``.
    * - 41
      - A RESET 100 us after power-up read 4.9 fC 10% low (scratch deck); readings settle 50 us after the first RESET.
      - moderate
      - README: wait 1 ms, discard 50 us.
-     - ``make startup``, three corners, commit 1e8b909: 4.9 fC at 50 us within 0.11%.
+     - ``make startup``, three corners, commit 544bb59: 4.9 fC at 50 us within 0.1%.
    * - 42
      - Kit cells ran from plain netlists without junctions or wiring; power read 0.841 mW.
      - moderate

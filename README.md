@@ -25,12 +25,6 @@ the cell's threshold and the v2i's gain cancel. The stored offset keeps VI on VB
 read-back load carries no current from the buffer's mismatch. You read VOUT 50 ns after
 FLAG.
 
-The bias block feeds pd_core and the hold buffer from a mirror chain of its own, which runs
-at 5 uA a line while HOLD_EN is high. Between events a keep-alive device holds each line at
-about 0.4 uA, so the mirror gates of the sleeping blocks wait near their level and wake within
-the blanked phases. The front end takes its reference through a 1 us filter, so the chain's
-wake does not reach its bias.
-
 A rising edge of RESET while HIT is low starts a sequence of 12 phases that closes the CSA's
 reset switch for 4, clamps the shaper for the rest, clears FLAG and pd_core, and blanks the
 first decisions of the next event, which would compare cells written before it.
@@ -38,11 +32,11 @@ first decisions of the next event, which would compare cells written before it.
 After the supplies and IREF come up, wait 1 ms before the first RESET: the CSA's DC-feedback
 gate line reaches 99% of its level only 270 to 330 us after the supplies, and until then HIT
 fires by itself. Readings then settle only about 50 us after that first RESET, so discard the
-events before then. The CSA's output still drifts after its reset, and the follower moved 4.0,
-2.5 and 5.7 mV at tt, ss and ff in the 50 us after the sequence, against 0.8, 2.1 and 0.8 mV
+events before then. The CSA's output still drifts after its reset, and the follower moved 3.9,
+2.4 and 5.7 mV at tt, ss and ff in the 50 us after the sequence, against 0.8, 2.1 and 0.8 mV
 from the operating point. With the RESET at 1 ms no HIT followed its sequence, and 4.9 fC 50 us
-later read within 0.11% of a front end started from its operating point, at tt, ss and ff
-(`make startup CORNER=tt`, `ss` or `ff` on commit 1e8b909: the front end alone, about a minute). The benches
+later read within 0.1% of a front end started from its operating point, at tt, ss and ff
+(`make startup CORNER=tt`, `ss` or `ff` on commit 544bb59: the front end alone, about a minute). The benches
 start from a DC operating point instead.
 
 ```
@@ -93,12 +87,12 @@ takes the kit from `$PDK_ROOT`. Install the Python packages (numpy, scipy, pytes
 runs one 4.9 fC event through the whole channel at tt: power-up, an accepted RESET and its
 sequence, the charge at 500 ns, FLAG, and VOUT read 50 ns later. It prints a progress line
 every 20 s and each stage as it is reached. With the kit cells that pd_core and the channel
-instantiate extracted (see Results), on commit 1e8b909, it took 6.2 minutes beside one other
-ngspice run on 8 cores (13.4 minutes beside seven others on commit a4c160e), and printed:
+instantiate extracted (see Results), on commit a4c160e, it took 13.4 minutes beside seven other ngspice runs on 8 cores (5.7 minutes of one core and 1.2 GB at commit
+6b7496d, with the kit's plain netlists), and printed:
 
-    event tt: baseline=0.901, tflag=7.9753e-07, vread=1.0995, flag_delay_ns=297.53, vout_held_v=1.0995, vout_step_mv=198.5
+    event tt: baseline=0.90079, tflag=7.9696e-07, vread=1.099, flag_delay_ns=296.96, vout_held_v=1.099, vout_step_mv=198.18
 
-FLAG comes 298 ns after the charge, and VOUT stands 198.5 mV above the baseline for 4.9 fC.
+FLAG comes 297 ns after the charge, and VOUT stands 198.2 mV above the baseline for 4.9 fC.
 `signoff sim signoff/julpeakchannel.toml event --corner ss` (or ff) runs the same event at
 another corner, and `signoff sim signoff/julpeakchannel.toml BENCH --corner CORNER` runs any
 bench of the configuration on its own.
@@ -200,10 +194,10 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 | Run | What it printed | Target |
 |---|---|---|
 | `make crossings` | 66 rows at four crossings, 20 missed or not judged, on commit 02553eb | every row |
-| `make recovery CORNER=tt` (ss, ff), commit 1e8b909, kit cells extracted, phases of the extracted clock | 7 fC after 20 fC -0.093% (-0.046%, +0.087%); the follower 0.72 mV (0.73, 1.83) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
+| `make recovery CORNER=tt` (ss, ff), commit 544bb59, kit cells extracted, phases of the extracted clock | 7 fC after 20 fC -0.092% (-0.046%, +0.088%); the follower 0.72 mV (0.73, 1.83) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
 | `make linearity_sweep CORNER=ss` (ff) | not run yet; the linearity bench with seven charges at every corner and sample read 0.4711% (0.0963%), and 0.1929 to 0.4993% at the five samples, in the full run of commit 6b7496d with the kit's plain netlists | 1% |
-| `make wake_kick`, commit 1e8b909, kit cells extracted | +0.043 mV at the 1 fC peak time, +0.038 mV at the 7 fC one | 0.05 mV |
-| `make tail_settling`, commit 1e8b909, kit cells extracted | 4.50 Ts at ss and 0 C (the hold buffer's tail and the v2i branch), 5.52 Ts at ff, 70 C and 1.7 V (the hold buffer's output tail) | 2 Ts |
+| `make wake_kick`, commit a4c160e, kit cells extracted | +0.021 mV at the 1 fC peak time, +0.010 mV at the 7 fC one | 0.05 mV |
+| `make tail_settling`, commit a4c160e, kit cells extracted | 4.50 Ts at ss and 0 C and at ff, 70 C and 1.7 V (the hold buffer's tail) | 2 Ts |
 | `make csa_residual` | 0.0114%, 0.0260% and 0.0362%, before commit 03c3015 | 0.05% |
 | `make compare_seeds` | 0.151 and 0.217 mV at seeds 2 and 5, none at 1, 3 and 4, on commit 85a3cbf; not rerun since | 0.15 mV |
 
@@ -224,6 +218,9 @@ CI prints. The main ones:
 - At ff the lone 1 fC event reads 4.1% under the follower's peak in the channel bench, against
   3%: since the hold buffer waits near VBL instead of following, PEAK latches two phases later
   there (`doc/failures/readback_buffer_offset.rst`).
+- Between photons the bias block still feeds both event lines, so the event-powered blocks draw
+  10.26 uA at ff against 2 uA. A switched chain with a keep-alive current met the row but was
+  taken back (`doc/failures/standby_bias_lines.rst`).
 - At ss, 0 C and 1.7 V the top write of the cells still rings, so the read-back misses its
   rows there, and the comparator's gain mismatch reads 0.2233% against 0.2%.
 - At ss the 20 fC overload's clearing RESET comes between PEAK and FLAG and drops the event
