@@ -14,7 +14,7 @@ XIHI 0 0 0 VDDD VDDD HIGH sky130_fd_sc_hd__inv_1
 * open copy: switch open, shaper running
 IREFO VDDA IREFOS 5u
 RREFO IREFOS IREFO 1k
-XBO VDDA 0 IREFO 0 VDDA IBCO IBSO IBDO IBTO IBPO IBHO bias
+XBO VDDA 0 IREFO IBCO IBSO IBDO IBTO IBPO IBHO bias
 CDETO INO 0 1p
 XCO VDDA 0 IBCO GATEO INO OUTO LOW csa_core
 XSO VDDA 0 IBSO VBL OUTO SHO LOW shaper
@@ -23,7 +23,7 @@ CLO SHO 0 40f
 * closed copy: switch closed, shaper clamped
 IREFC VDDA IREFCS 5u
 RREFC IREFCS IREFC 1k
-XBC VDDA 0 IREFC 0 VDDA IBCC IBSC IBDC IBTC IBPC IBHC bias
+XBC VDDA 0 IREFC IBCC IBSC IBDC IBTC IBPC IBHC bias
 CDETC INC 0 1p
 XCC VDDA 0 IBCC GATEC INC OUTC HIGH csa_core
 XSC VDDA 0 IBSC VBL OUTC SHC HIGH shaper
@@ -32,7 +32,7 @@ CLC SHC 0 40f
 * unbroken csa cell, the reference for the probed copies' operating point
 IREFR VDDA IREFRS 5u
 RREFR IREFRS IREFR 1k
-XBR VDDA 0 IREFR 0 VDDA IBCR IBSR IBDR IBTR IBPR IBHR bias
+XBR VDDA 0 IREFR IBCR IBSR IBDR IBTR IBPR IBHR bias
 CDETR INR 0 1p
 XCR VDDA 0 IBCR INR OUTR LOW csa
 XSR VDDA 0 IBSR VBL OUTR SHR LOW shaper

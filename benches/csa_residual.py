@@ -43,7 +43,7 @@ XIRS VDDD 0 0 VDDD VDDD RST sky130_fd_sc_hd__inv_1
 XICL VDDD 0 0 VDDD VDDD CLAMP sky130_fd_sc_hd__inv_1
 
 * front end with its follower load: the discriminator at mid trim code and the v2i input switch
-XBIAS VDDA 0 IREF 0 VDDA IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB bias
+XBIAS VDDA 0 IREF IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB bias
 XCSA VDDA 0 IB_CSA IN CSAOUT RST csa
 XSHA VDDA 0 IB_SHA VBL CSAOUT SHOUT CLAMP shaper
 XDIS VDDA 0 IB_DIS SHOUT VTHR TRIMP TRIMN HIT discriminator

@@ -22,7 +22,7 @@ XIRST VDDD 0 0 VDDD VDDD RST sky130_fd_sc_hd__inv_1
 XICL VDDD 0 0 VDDD VDDD CLAMP sky130_fd_sc_hd__inv_1
 
 * channel front end
-XBIAS VDDA 0 IREF 0 VDDA IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB bias
+XBIAS VDDA 0 IREF IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB bias
 XCSA VDDA 0 IB_CSA IN OUT RST csa
 XSHA VDDA 0 IB_SHA VBL OUT SHOUT CLAMP shaper
 

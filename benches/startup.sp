@@ -38,7 +38,7 @@ XICL CLAMPB 0 0 VDDD VDDD CLAMP sky130_fd_sc_hd__inv_1
 
 * front end with the channel's loads on the follower: the discriminator at mid trim code and the
 * asleep v2i, whose input switch passes SHOUT to its gate; the hold buffer does not load SHOUT
-XBIAS VDDA 0 IREF 0 VDDA IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB bias
+XBIAS VDDA 0 IREF IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB bias
 XCSA VDDA 0 IB_CSA IN CSAOUT CSA_RESET csa
 XSHA VDDA 0 IB_SHA VBL CSAOUT SHOUT CLAMP shaper
 XDIS VDDA 0 IB_DIS SHOUT VTHR TRIMP TRIMN HIT discriminator

@@ -26,7 +26,7 @@ CDET IN 0 1p
 IQ IN 0 PWL(0 0 10n 0 10.1n 0.5u 12n 0.5u 12.1n 0)
 
 * front end
-XBIAS VDDA 0 IREF 0 VDDA IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB bias
+XBIAS VDDA 0 IREF IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB bias
 XCSA VDDA 0 IB_CSA IN CSAOUT RST csa
 XSHA VDDA 0 IB_SHA VBL CSAOUT SHOUT CLAMP shaper
 XDIS VDDA 0 IB_DIS SHOUT VTHR TRIMP TRIMN HIT discriminator

@@ -1,8 +1,8 @@
 * channel: julpeakchannel readout channel
 .subckt channel VDDA VDDE VDDD VSS IN IREF VBL VTHR TRIM2 TRIM1 TRIM0 RESET FLAG VOUT
 
-* bias, whose event lines wake with the hold buffer
-XBIAS VDDA VSS IREF HOLD_EN HOLD_ENB IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB bias
+* bias
+XBIAS VDDA VSS IREF IB_CSA IB_SHA IB_DIS IB_TRIM IB_PD IB_HB bias
 
 * front end
 XCSA VDDA VSS IB_CSA IN CSAOUT CSA_RESET csa
