@@ -99,10 +99,10 @@ First review
    * - 9
      - A weak-inversion DC feedback made the CSA nonlinear.
      - moderate
-     - The feedback is three 20 um devices in series, biased from a replica fed at
-       about 5 nA, near 2 GOhm at tt.
-     - ``make csa_residual``: 0.0114% at tt, 0.0260% at ss and 0.0362% at ff, against
-       0.05%.
+     - The feedback is six W=0.5 L=15 devices in series, biased from a replica fed at
+       about 13 nA, near 1.5 GOhm at tt.
+     - ``make csa_residual`` on commit 53c947e: 0.0087% at tt, 0.0273% at ss and 0.0354% at
+       ff, against 0.05%.
    * - 10
      - FLAG rose before VOUT had settled.
      - moderate
@@ -438,8 +438,8 @@ phase clock and the comparator from the kit's schematic netlists (see the README
      - Between photons the bias fed 5 uA into each sleeping block's diode, 10.26 uA against
        2 uA.
      - serious
-     - None yet. A switched chain was taken back (``standby_bias_lines.rst``).
-     - ``standby`` at ff, the kit cells extracted: 10.2636 uA (the full run of commit ff578c8), listed in ``signoff/pending``.
+     - None; a switched chain met it twice, taken back (``standby_bias_lines.rst``).
+     - ``standby`` at ff: 10.2636 uA (full run, ff578c8); listed.
    * - 41
      - A RESET 100 us after power-up read 4.9 fC 10% low (scratch deck); readings settle 50 us after the first RESET.
      - moderate

@@ -154,3 +154,41 @@ the circuits and the control use. The armed start sets the control's flops on th
 netlist's node names, which end in ``#``, while the extracted cell names them without it. The
 armed state now takes the spelling from the first flop of the netlist that is simulated, and
 the standby deck's start uses the extracted names.
+
+A third scratch try
+-------------------
+
+The plan gives pd_core 160 uA awake, the control 5 uA and the CSA 180 uA. With the kit cells
+extracted pd_core draws about 247 uA and the control 17 uA, and the CSA 131 uA. A scratch copy
+of commit 92093ba, not committed, took current from both places that are quickest to change.
+That commit's event bias lines were switched (``standby_bias_lines.rst``, taken back in commit
+53c947e), and its chain takes 2.5 uA more from VDDA while awake than the circuit now.
+
+- The control passes STROBE to each count only while it can move or holds anything but its
+  rest state, through an enable that a latch takes while STROBE is low and holds while it is
+  high, so a gated STROBE is never cut short and never rises inside a STROBE. Yosys maps the
+  latches to ``dlxtn_1``, and the control then also uses ``a31o_1``, ``mux2i_1`` and
+  ``o31ai_1``. ``make logic`` passed, 3778 checks from each start and no failure.
+- The CSA's input-branch sources gave up a quarter of their width, about 120 uA to 90 uA.
+
+``make power_extracted`` at tt, every kit cell extracted (commit 1e8b909 is the circuit of commit
+92093ba):
+
+================================================  =======  =======  ======  =========
+Copy                                              VDDA uA  VDDE uA  VDDD    mW
+================================================  =======  =======  ======  =========
+commit 1e8b909                                    199.75   292.78   17.03   0.9172
+sources 4 x 14 um                                 182.19   291.46   16.60   0.8824
+three of the four 16.5 um sources                 169.95   291.25   16.49   0.8598
+three sources and the gated control               169.95   289.67   8.95    0.8434
+================================================  =======  =======  ======  =========
+
+With four 12.5 um sources (50 um, as the three of 16.5 um) ``signoff sim noise`` gave 189.0
+electrons at tt and 70 C and 185.2 at ss (174.18 and 171.23 before), the peaking time 148.8 ns
+at tt against 138.6 ns and the follower gain 39.43 against 40.59 mV/fC, ``signoff sim
+csa_loop`` 87.2, 87.2 and 84.0 degrees, and ``signoff sim trim`` at tt 0.5123 fC at its best
+code. ``make csa_residual`` gave 0.0197%, 0.0197% and 0.0619% at tt, ss and ff, against the
+design review's 0.05% and 0.0087%, 0.0273% and 0.0354% on commit 53c947e: at ff the 7 fC
+follower peak falls 0.011% under the line. The copy meets the power row with 7 uW to spare but
+misses the CSA's residual at ff, so it is a failed attempt as it stands. The channel, linearity
+and recovery benches were not run on it.

@@ -79,5 +79,46 @@ at tt and the linearity bench at ff and at one sample stopped before their last 
 stops a bench at its time-out. That run was stopped before its verdict. Its linearity runs took
 about 370 s a charge, against 24.2 minutes for seven charges at tt in the full run of commit
 6b7496d, which points at the circuit of commit 16ddb1e simulating more slowly. The reason is not
-traced yet. Commits 2f09f6b and the two before it take the
-attempt back, and the standby row stays listed in ``signoff/pending``.
+traced yet. Commits 2f09f6b and the two before it took the
+attempt back, and the standby row stayed listed in ``signoff/pending``.
+
+Landed again and taken back again
+---------------------------------
+
+Commit 1e8b909 brought the chain back unchanged, with the front-end benches' bias copies tied
+asleep. Both reasons for taking it back first had gone: with the kit cells extracted the 20 fC
+overload at ss misses without the chain too (the full run of commit ff578c8) and has its own
+row, ``overload_case``; and side by side on this machine the chain cost no simulation time (the
+event deck at tt 368 s on commit 708f37e and 373 s with the chain, the linearity bench at ff
+820 s and 768 s, both trees at once, no mismatch). The slower runs of commit 1b42bd3 compared
+trees run on another machine, and are not reproduced.
+
+Its ``.ci/run`` on a clean clone of commit 92093ba (80.9 minutes, 502 CPU-minutes) met the
+standby row with 1.1611 uA at ff (VDDE 0.3234, IB_PD 0.4188 and IB_HB 0.4189 uA). It also met
+function_corners and flag_delay at ff, where the lone 1 fC event read 46.08 mV with FLAG 270.9
+ns after the charge, and overload_case at ff. Power read 0.8904 mW at tt (0.8862 mW before),
+for the chain's 2.5 uA while awake. The run failed on peak_error_mismatch: 1.0934% of reading
+at mismatch sample 5 at tt, against 1% and the 0.1108 to 0.6702% that the five samples read
+before. Sample 5 read 40.304, 119.617, 200.945 and 281.431 mV at 1, 3, 5 and 7 fC, and the
+3 fC reading lay 0.72 mV under the line fitted through all four.
+
+A rerun of that sample's 1 and 3 fC events with the cells' nodes saved (the sample's own header
+and netlist, ngspice in the same compatibility mode, not committed) gave the same readings and
+showed where the 3 fC error was born. The cells were written with the follower at 115.256,
+121.056 and 121.295 mV at 92.5, 120.2 and 147.7 ns after the charge, so the sample at 147.7 ns
+was the largest by 0.24 mV. PEAK latched at 170.4 ns, in the compare of the 120.2 ns cell
+(cell 3) against the 147.7 ns cell (cell 1): the later and larger sample was judged the
+smaller, and cell 3 was frozen. Whether the comparator's offset did it, or cell 1 stored less
+current than cell 3 for a higher input, was not traced. VOUT then read 119.617 mV, 1.44 mV
+under the 121.056 mV that cell 3 was written with, where the same cell frozen at 1 fC read
+40.304 mV against 40.478 mV written (0.17 mV under). Under this draw both the decision and the
+read-back of cell 3 are off by far more than the error budget's 0.10% and 0.05%. The chain adds devices ahead of pd_core
+in the netlist, so every later device takes another mismatch draw: sample 5 is a new draw of
+the comparator and the cells, and the row's margin under mismatch (the comparator's offset is
+not cancelled by construction, ``comparator_mismatch_offset.rst``, and the read-back under
+mismatch is not run, ``signoff/pending``) did not hold for it.
+
+The specification fails CI on a row once met and then missed, and the chain may not cost a row
+that holds, so commit 53c947e takes it back again, with its documents (commit 32cf751). The
+standby row stays listed, after four attempts. The chain can come back once the comparator's
+decision and the cells' read-back hold under mismatch.

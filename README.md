@@ -198,7 +198,7 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 | `make linearity_sweep CORNER=ss` (ff) | not run yet; the linearity bench with seven charges at every corner and sample read 0.4711% (0.0963%), and 0.1929 to 0.4993% at the five samples, in the full run of commit 6b7496d with the kit's plain netlists | 1% |
 | `make wake_kick`, commit a4c160e, kit cells extracted | +0.021 mV at the 1 fC peak time, +0.010 mV at the 7 fC one | 0.05 mV |
 | `make tail_settling`, commit a4c160e, kit cells extracted | 4.50 Ts at ss and 0 C and at ff, 70 C and 1.7 V (the hold buffer's tail) | 2 Ts |
-| `make csa_residual` | 0.0114%, 0.0260% and 0.0362%, before commit 03c3015 | 0.05% |
+| `make csa_residual`, commit 53c947e | 0.0087%, 0.0273% and 0.0354% | 0.05% |
 | `make compare_seeds` | 0.151 and 0.217 mV at seeds 2 and 5, none at 1, 3 and 4, on commit 85a3cbf; not rerun since | 0.15 mV |
 
 `make logic` runs the reset test of the control from all zeros, all ones and unknown state,
@@ -220,7 +220,8 @@ CI prints. The main ones:
   there (`doc/failures/readback_buffer_offset.rst`).
 - Between photons the bias block still feeds both event lines, so the event-powered blocks draw
   10.26 uA at ff against 2 uA. A switched chain with a keep-alive current met the row but was
-  taken back (`doc/failures/standby_bias_lines.rst`).
+  taken back twice, the second time because its new devices redrew the mismatch samples and
+  one of them then missed the stored-peak row (`doc/failures/standby_bias_lines.rst`).
 - At ss, 0 C and 1.7 V the top write of the cells still rings, so the read-back misses its
   rows there, and the comparator's gain mismatch reads 0.2233% against 0.2%.
 - At ss the 20 fC overload's clearing RESET comes between PEAK and FLAG and drops the event
