@@ -357,6 +357,11 @@ The full runs of the current circuits:
      - 617 minutes (``time``)
      - 84.8 minutes
      - 10.5 minutes
+   * - commit 5792368, the circuits of commit ff578c8, the same machine with nothing beside
+     - 63.0 minutes, SIGNOFF OPEN
+     - 454 minutes (``time``)
+     - 55.0 minutes
+     - 7.8 minutes
 
 In the runs of commits 2618aa2 and 3452c87, the channel bench took 29 to 38 minutes at each
 corner and the linearity bench 14 to 25 minutes at each corner and sample, all side by side.

@@ -105,14 +105,14 @@ builds the control's cell netlist, then runs pytest, the Icarus reset test of th
 `signoff run` on `signoff/julpeakchannel.toml`. Only a `signoff` run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, which CI prints. `.ci/run` installs what it needs, runs `make test` with
-an empty home, and prints `signoff/pending`. `.ci/run` on a clean clone of commit ff578c8
-ended SIGNOFF OPEN in 95.5 minutes on 8 cores (AMD EPYC) and took 617 CPU-minutes, with no run
-killed or timed out. One other ngspice run shared the machine for the whole of it. That is
-longer than the 30 minutes that CI aims at and the CPU budget of about 200 CPU-minutes. The
-channel bench at tt and ss (59.1 and 56.7 minutes on two ngspice processes), the linearity
-bench (45.0 minutes at tt, 23.6 to 25.8 minutes at ss, ff and each sample), the read-back,
-read-back offset and compare benches (24 to 33 minutes each) and the fault reruns (10.5
-minutes) are most of it. To save time, the linearity bench reads seven charges (1 to 7 fC) at
+an empty home, and prints `signoff/pending`. `.ci/run` on a clean clone of commit 5792368,
+whose circuits are those of commit ff578c8, ended SIGNOFF OPEN in 63.0 minutes on 8 cores (AMD
+EPYC) and took 454 CPU-minutes, with no run killed or timed out and nothing else on the
+machine. That is longer than the 30 minutes that CI aims at and the CPU budget of about 200
+CPU-minutes. The channel bench at tt and ss (40.8 and 39.7 minutes on two ngspice processes),
+the linearity bench (31.6 minutes at tt, 14.8 to 21.6 minutes at ss, ff and each sample), the
+read-back, read-back offset and compare benches (13 to 19 minutes each) and the fault reruns
+(7.8 minutes) are most of it. To save time, the linearity bench reads seven charges (1 to 7 fC) at
 tt and four (1, 3, 5 and 7 fC) at ss, ff and the mismatch samples, and the read-back benches
 read four levels at every corner.
 `make linearity_sweep CORNER=ss` runs all seven charges at one corner. The four charges read
@@ -122,7 +122,8 @@ lower than the seven where a dropped charge set the figure (see `signoff/pending
 ## Results
 
 Figures are from the schematic, from the full run of commit ff578c8 (`.ci/run` on a clean
-clone). The channel's figures come from ngspice on the whole channel. The kit cells are
+clone). The full run of commit 5792368, whose circuits are the same, printed the same
+figures. The channel's figures come from ngspice on the whole channel. The kit cells are
 simulated as signoff extracts them from the kit's own layouts with Magic, with their junction
 areas and wiring capacitance (`parasitics = "c"` in `signoff/julpeakchannel.toml`), but not
 all of them in every bench. The channel, linearity and trim benches, and the targets `make
@@ -234,7 +235,7 @@ CI prints. The main ones:
 - The crossings missed the rows listed in `doc/design_review.rst`.
 - pd_core is not drawn, the model, the configuration logic and its flow are not built, and
   the leaf blocks are SPICE subcircuits, not xschem schematics.
-- CI takes longer than its 30 minutes and its CPU budget (95.5 minutes and 617 CPU-minutes in
+- CI takes longer than its 30 minutes and its CPU budget (63.0 minutes and 454 CPU-minutes in
   the run above), and on a 2-core machine it could not finish within 120 minutes.
 
 ## Files
