@@ -108,8 +108,10 @@ showed where the 3 fC error was born. The cells were written with the follower a
 121.056 and 121.295 mV at 92.5, 120.2 and 147.7 ns after the charge, so the sample at 147.7 ns
 was the largest by 0.24 mV. PEAK latched at 170.4 ns, in the compare of the 120.2 ns cell
 (cell 3) against the 147.7 ns cell (cell 1): the later and larger sample was judged the
-smaller, and cell 3 was frozen. Whether the comparator's offset did it, or cell 1 stored less
-current than cell 3 for a higher input, was not traced. VOUT then read 119.617 mV, 1.44 mV
+smaller, and cell 3 was frozen. A third rerun with the memory devices' currents saved found
+cell 1 holding 21.985 uA and cell 3 21.939 uA 15 ns after their writes, so cell 1 held the
+larger current, and the comparator decided against a difference of 0.046 uA, about 0.6 mV at
+the follower (cell 1's two writes give 0.0745 uA/mV). VOUT then read 119.617 mV, 1.44 mV
 under the 121.056 mV that cell 3 was written with, where the same cell frozen at 1 fC read
 40.304 mV against 40.478 mV written (0.17 mV under). Under this draw both the decision and the
 read-back of cell 3 are off by far more than the error budget's 0.10% and 0.05%. The chain adds devices ahead of pd_core
