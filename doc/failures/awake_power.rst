@@ -171,24 +171,24 @@ That commit's event bias lines were switched (``standby_bias_lines.rst``, taken 
   ``o31ai_1``. ``make logic`` passed, 3778 checks from each start and no failure.
 - The CSA's input-branch sources gave up a quarter of their width, about 120 uA to 90 uA.
 
-``make power_extracted`` at tt, every kit cell extracted (commit 1e8b909 is the circuit of commit
-92093ba):
+``make power_extracted`` at tt, every kit cell extracted (commit 1e8b909 is the circuit of
+commit 92093ba):
 
-================================================  =======  =======  ======  =========
-Copy                                              VDDA uA  VDDE uA  VDDD    mW
-================================================  =======  =======  ======  =========
-commit 1e8b909                                    199.75   292.78   17.03   0.9172
-sources 4 x 14 um                                 182.19   291.46   16.60   0.8824
-three of the four 16.5 um sources                 169.95   291.25   16.49   0.8598
-three sources and the gated control               169.95   289.67   8.95    0.8434
-================================================  =======  =======  ======  =========
+================================================  =======  =======  =======  =========
+Copy                                              VDDA uA  VDDE uA  VDDD uA  mW
+================================================  =======  =======  =======  =========
+commit 1e8b909                                    199.75   292.78   17.03    0.9172
+sources 4 x 14 um                                 182.19   291.46   16.60    0.8824
+three of the four 16.5 um sources                 169.95   291.25   16.49    0.8598
+three sources and the gated control               169.95   289.67   8.95     0.8434
+================================================  =======  =======  =======  =========
 
 With four 12.5 um sources (50 um, as the three of 16.5 um) ``signoff sim noise`` gave 189.0
 electrons at tt and 70 C and 185.2 at ss (174.18 and 171.23 before), the peaking time 148.8 ns
 at tt against 138.6 ns and the follower gain 39.43 against 40.59 mV/fC, ``signoff sim
-csa_loop`` 87.2, 87.2 and 84.0 degrees, and ``signoff sim trim`` at tt 0.5123 fC at its best
-code. ``make csa_residual`` gave 0.0197%, 0.0197% and 0.0619% at tt, ss and ff, against the
-design review's 0.05% and 0.0087%, 0.0273% and 0.0354% on commit 53c947e: at ff the 7 fC
-follower peak falls 0.011% under the line. The copy meets the power row with 7 uW to spare but
-misses the CSA's residual at ff, so it is a failed attempt as it stands. The channel, linearity
-and recovery benches were not run on it.
+csa_loop`` 87.2, 87.2 and 84.0 degrees, and ``signoff sim trim`` at tt without mismatch 0.5123
+fC at its best code. ``make csa_residual`` gave 0.0197%, 0.0197% and 0.0619% at tt, ss and ff,
+against the design review's 0.05% and 0.0087%, 0.0273% and 0.0354% on commit 53c947e: at ff the
+7 fC follower peak falls 0.011% under the line. The copy meets the power row with 7 uW to spare
+but misses the CSA's residual at ff, so it is a failed attempt as it stands. The channel,
+linearity and recovery benches were not run on it.

@@ -90,8 +90,9 @@ asleep. Both reasons for taking it back first had gone: with the kit cells extra
 overload at ss misses without the chain too (the full run of commit ff578c8) and has its own
 row, ``overload_case``; and side by side on this machine the chain cost no simulation time (the
 event deck at tt 368 s on commit 708f37e and 373 s with the chain, the linearity bench at ff
-820 s and 768 s, both trees at once, no mismatch). The slower runs of commit 1b42bd3 compared
-trees run on another machine, and are not reproduced.
+820 s and 768 s, both trees at once, no mismatch). The slower runs of commit 1b42bd3 ran on
+the earlier machine and were compared with a full run of another tree; they are not
+reproduced.
 
 Its ``.ci/run`` on a clean clone of commit 92093ba (80.9 minutes, 502 CPU-minutes) met the
 standby row with 1.1611 uA at ff (VDDE 0.3234, IB_PD 0.4188 and IB_HB 0.4189 uA). It also met
@@ -106,19 +107,19 @@ A rerun of that sample's 1 and 3 fC events with the cells' nodes saved (the samp
 and netlist, ngspice in the same compatibility mode, not committed) gave the same readings and
 showed where the 3 fC error was born. The cells were written with the follower at 115.256,
 121.056 and 121.295 mV at 92.5, 120.2 and 147.7 ns after the charge, so the sample at 147.7 ns
-was the largest by 0.24 mV. PEAK latched at 170.4 ns, in the compare of the 120.2 ns cell
-(cell 3) against the 147.7 ns cell (cell 1): the later and larger sample was judged the
-smaller, and cell 3 was frozen. A third rerun with the memory devices' currents saved found
-cell 1 holding 21.985 uA and cell 3 21.939 uA 15 ns after their writes, so cell 1 held the
-larger current, and the comparator decided against a difference of 0.046 uA, about 0.6 mV at
-the follower (cell 1's two writes give 0.0745 uA/mV). VOUT then read 119.617 mV, 1.44 mV
-under the 121.056 mV that cell 3 was written with, where the same cell frozen at 1 fC read
-40.304 mV against 40.478 mV written (0.17 mV under). Under this draw both the decision and the
-read-back of cell 3 are off by far more than the error budget's 0.10% and 0.05%. The chain adds devices ahead of pd_core
-in the netlist, so every later device takes another mismatch draw: sample 5 is a new draw of
-the comparator and the cells, and the row's margin under mismatch (the comparator's offset is
-not cancelled by construction, ``comparator_mismatch_offset.rst``, and the read-back under
-mismatch is not run, ``signoff/pending``) did not hold for it.
+was the largest by 0.24 mV. PEAK latched at 170.4 ns, in the compare of the 120.2 ns cell (cell
+3) against the 147.7 ns cell (cell 1): the later and larger sample was judged the smaller, and
+cell 3 was frozen. A third rerun with the memory devices' currents saved found cell 1 holding
+21.985 uA and cell 3 21.939 uA 15 ns after their writes, so cell 1 held the larger current, and
+the comparator decided against a difference of 0.046 uA, about 0.6 mV at the follower (cell 1's
+two writes give 0.0745 uA/mV). VOUT then read 119.617 mV, 1.44 mV under the 121.056 mV that
+cell 3 was written with, where the same cell frozen at 1 fC read 40.304 mV against 40.478 mV
+written (0.17 mV under). Under this draw both the decision and the read-back of cell 3 are off
+by far more than the error budget's 0.10% and 0.05%. The chain adds devices ahead of pd_core in
+the netlist, so every later device takes another mismatch draw: sample 5 is a new draw of the
+comparator and the cells, and the row's margin under mismatch (the comparator's offset is not
+cancelled by construction, ``comparator_mismatch_offset.rst``, and the read-back under mismatch
+is not run, ``signoff/pending``) did not hold for it.
 
 The specification fails CI on a row once met and then missed, and the chain may not cost a row
 that holds, so commit 53c947e takes it back again, with its documents (commit 32cf751). The
