@@ -21,15 +21,15 @@ XCFP VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.5
 XCFP2 VDDA VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ as XCFP
 
 * input branch
-XM1A D1 GATE VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 4 x 30 um near weak inversion, 25 uA each
+XM1A D1 GATE VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 4 x 30 um in weak inversion, about 18 uA each
 XM1B D1 GATE VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ as XM1A
 XM1C D1 GATE VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ as XM1A
 XM1D D1 GATE VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ as XM1A
 XM6 X VBCF D1 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ input cascode, takes the input drains off the folding node
-XM2A X VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=16.5 L=1 ad=4.785 as=4.785 pd=33.58 ps=33.58  $ 4 x 16.5 um, 33 units of XMP0: about 120 uA
-XM2B X VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=16.5 L=1 ad=4.785 as=4.785 pd=33.58 ps=33.58  $ as XM2A
-XM2C X VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=16.5 L=1 ad=4.785 as=4.785 pd=33.58 ps=33.58  $ as XM2A
-XM2D X VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=16.5 L=1 ad=4.785 as=4.785 pd=33.58 ps=33.58  $ as XM2A
+XM2A X VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=12.5 L=1 ad=3.625 as=3.625 pd=25.58 ps=25.58  $ 4 x 12.5 um, 25 units of XMP0: about 90 uA, 70 of it in XM1 for the awake power
+XM2B X VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=12.5 L=1 ad=3.625 as=3.625 pd=25.58 ps=25.58  $ as XM2A
+XM2C X VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=12.5 L=1 ad=3.625 as=3.625 pd=25.58 ps=25.58  $ as XM2A
+XM2D X VBPF VDDA VDDA sky130_fd_pr__pfet_01v8 W=12.5 L=1 ad=3.625 as=3.625 pd=25.58 ps=25.58  $ as XM2A
 
 * input cascode gate
 * The diodes' noise reaches the output through the drain conductance of XM1, so their line is

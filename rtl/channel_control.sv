@@ -31,6 +31,12 @@ module channel_control (
     logic [2:0]              blank_count;
     logic                    flag_clear;
     logic [FLAG_STROBES-1:0] flag_count;
+    logic                    sequence_on;
+    logic                    blank_on;
+    logic                    flag_on;
+    logic                    sequence_strobe;
+    logic                    blank_strobe;
+    logic                    flag_strobe;
 
     // accept RESET edges only while HIT is low
     // done clears request, and request low clears the count and done in turn, so the clear lasts
@@ -50,10 +56,26 @@ module channel_control (
         else if (!hit)
             start <= 1'b1;
 
+    // pass STROBE to each count only while the count can move or holds anything but its rest
+    // Each enable is taken by a latch that is open while STROBE is low and closed while it is
+    // high, so a passed STROBE is never cut short and no edge rises inside a STROBE. A count that
+    // sits cleared or full takes no clock, which saves the flops' clock power on every phase. A
+    // state left under a steady clear still gets the next STROBE and is cleared as before.
+    always_latch
+        if (!strobe) begin
+            sequence_on = request || count != '0 || switch_open || done;
+            blank_on    = blank_count != BLANK_PHASES[2:0];
+            flag_on     = peak || flag_count != '0;
+        end
+
+    assign sequence_strobe = strobe && sequence_on;
+    assign blank_strobe    = strobe && blank_on;
+    assign flag_strobe     = strobe && flag_on;
+
     // count the sequence on STROBE from the accepted edge
     assign count_clear = start || !request;
 
-    always_ff @(posedge strobe or posedge count_clear)
+    always_ff @(posedge sequence_strobe or posedge count_clear)
         if (count_clear)
             count <= '0;
         else if (count != SEQUENCE_PHASES[3:0])
@@ -61,7 +83,7 @@ module channel_control (
 
     // register the decoded counts
     // Several count bits change on one STROBE, so a decode of the count itself can glitch.
-    always_ff @(posedge strobe or posedge count_clear)
+    always_ff @(posedge sequence_strobe or posedge count_clear)
         if (count_clear) begin
             switch_open <= 1'b0;
             done        <= 1'b0;
@@ -85,7 +107,7 @@ module channel_control (
     // buffer zeroes its offset while BLANK is high, and its wake needs the fourth and fifth.
     assign blank_clear = !enable || request;
 
-    always_ff @(posedge strobe or posedge blank_clear)
+    always_ff @(posedge blank_strobe or posedge blank_clear)
         if (blank_clear)
             blank_count <= '0;
         else if (blank_count != BLANK_PHASES[2:0])
@@ -95,7 +117,7 @@ module channel_control (
     // The count is a thermometer, so that one bit moves on each STROBE and FLAG cannot glitch.
     assign flag_clear = !peak || !enable || request;
 
-    always_ff @(posedge strobe or posedge flag_clear)
+    always_ff @(posedge flag_strobe or posedge flag_clear)
         if (flag_clear)
             flag_count <= '0;
         else
