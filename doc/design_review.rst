@@ -102,7 +102,8 @@ First review
      - The feedback is six W=0.5 L=15 devices in series, biased from a replica fed at
        about 13 nA, near 1.5 GOhm at tt.
      - ``make csa_residual`` on commit 53c947e: 0.0087% at tt, 0.0273% at ss and 0.0354% at
-       ff, against 0.05%.
+       ff, against 0.05%. With the input branch at about 90 uA (finding 44, commit 8960459)
+       0.0197%, 0.0197% and 0.0619%, over at ff and listed.
    * - 10
      - FLAG rose before VOUT had settled.
      - moderate
@@ -227,7 +228,7 @@ figure marked "scratch" comes from a deck that is not committed.
    * - 20
      - The power margin was 16 uA, and the cascodes and the new comparator add to it.
      - serious
-     - The current came out of the always-on front end: the CSA's input branch went from about 165 to 120 uA and its folding sinks from 60 to 19 uA, and the four front-end reference lines were halved. VDDA fell from 270 to 197 uA (``doc/failures/awake_power.rst``).
+     - The current came out of the always-on front end: the CSA's input branch went from about 165 to 120 uA and its folding sinks from 60 to 19 uA, and the four front-end reference lines were halved. VDDA fell from 270 to 197 uA (``doc/failures/awake_power.rst``). Finding 44 took the branch to about 90 uA.
      - ``power`` at tt: 0.8392 mW with the kit's plain netlists, VDDA 197.26 uA, VDDE
        261.60 uA and VDDD 7.39 uA (the full run of commit 2618aa2). With the kit cells
        extracted from their layouts it reads 0.8862 mW, VDDE 278.74 uA and VDDD 16.31 uA (the
@@ -444,12 +445,17 @@ phase clock and the comparator from the kit's schematic netlists (see the README
      - A RESET 100 us after power-up read 4.9 fC 10% low (scratch deck); readings settle 50 us after the first RESET.
      - moderate
      - README: wait 1 ms, discard 50 us.
-     - ``make startup``, three corners, commit 544bb59: 4.9 fC at 50 us within 0.1%.
+     - ``make startup``, three corners: within 0.1% on commit 544bb59; -0.146% at tt on commit 8960459 (finding 44), listed.
    * - 42
      - Kit cells ran from plain netlists without junctions or wiring; power read 0.841 mW.
      - moderate
      - Kit cells are simulated extracted from their layouts; the deck benches still miss 21 kinds.
-     - ``power`` at tt: 0.8862 mW (full run, ff578c8), 0.9104 mW all extracted (``make power_extracted``).
+     - ``power`` at tt: 0.8862 mW (full run, ff578c8), 0.9104 mW all extracted (``make power_extracted``); see finding 44.
+   * - 44
+     - With every kit cell extracted the power read 0.9104 mW. The control clocked 14 flops on every STROBE, and the CSA drew 131 uA.
+     - serious
+     - Latched enables pass STROBE to each count only while it can move. The CSA's input branch fell to about 90 uA.
+     - ``make power_extracted``: 0.8410 mW (commit 8960459). ``blanking`` found its sequence a phase short, mended. Residual and recovery worse, listed.
    * - 43
      - At ss the 20 fC overload's RESET at 450 ns fell between PEAK and FLAG, dropping the event.
      - moderate

@@ -60,10 +60,12 @@ module channel_control (
     // Each enable is taken by a latch that is open while STROBE is low and closed while it is
     // high, so a passed STROBE is never cut short and no edge rises inside a STROBE. A count that
     // sits cleared or full takes no clock, which saves the flops' clock power on every phase. A
-    // state left under a steady clear still gets the next STROBE and is cleared as before.
+    // state left under a steady clear still gets the next STROBE and is cleared as before. The
+    // sequence count gets no STROBE while the accepted edge is marked: the gated edge lags the
+    // STROBE that clears the mark, and would otherwise step the count one phase early.
     always_latch
         if (!strobe) begin
-            sequence_on = request || count != '0 || switch_open || done;
+            sequence_on = (request && !start) || count != '0 || switch_open || done;
             blank_on    = blank_count != BLANK_PHASES[2:0];
             flag_on     = peak || flag_count != '0;
         end

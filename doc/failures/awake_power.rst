@@ -88,8 +88,8 @@ with VDDE at 261.90 uA and VDDD at 7.84 uA (the full run of commit a65aded). The
 pd_core and of the control switch in every phase, and their real capacitance was missing. The
 kit cells are now simulated as signoff extracts them from the kit's layouts with Magic
 (``parasitics = "c"``), and ``signoff sim signoff/julpeakchannel.toml power --corner tt`` then
-reads 0.8862 mW: VDDA 197.26 uA, VDDE 278.74 uA and VDDD 16.31 uA. The row stays listed in
-``signoff/pending``. The circuit has not been changed for it yet.
+reads 0.8862 mW: VDDA 197.26 uA, VDDE 278.74 uA and VDDD 16.31 uA. The row was listed in
+``signoff/pending`` until the repair at the end of this note.
 
 That figure still runs 21 kinds of kit cell from the kit's schematic netlists. signoff gives a
 deck bench the extracted netlists only of the kit cells that the deck instantiates (13 or 14
@@ -192,3 +192,85 @@ against the design review's 0.05% and 0.0087%, 0.0273% and 0.0354% on commit 53c
 7 fC follower peak falls 0.011% under the line. The copy meets the power row with 7 uW to spare
 but misses the CSA's residual at ff, so it is a failed attempt as it stands. The channel,
 linearity and recovery benches were not run on it.
+
+The repair
+----------
+
+The third try landed in commit 8960459 on the circuit without the switched bias lines. The
+control's latched enables are as described above, and the CSA's input-branch sources are four
+of 12.5 um. The input devices now carry about 70 uA of the branch's 90 uA, and the folding
+sinks keep their 19 uA.
+
+==================================================  =======  =======  =======  =========
+Run at tt                                           VDDA uA  VDDE uA  VDDD uA  mW
+==================================================  =======  =======  =======  =========
+``make power_extracted``, commit f9d9321            197.26   291.58   16.92    0.9104
+``make power_extracted``, commit 8960459            169.16   289.14   8.91     0.8410
+``signoff sim power``, full run of commit ff578c8   197.26   278.74   16.31    0.8862
+``signoff sim power``, commit 8960459               169.16   275.54   8.24     0.8153
+==================================================  =======  =======  =======  =========
+
+The limit is 0.85 mW, so the channel meets it with 9 uW to spare when every kit cell is
+extracted. The power deck stops at PEAK, so it gives no figure for the window from HIT to
+FLAG.
+
+The smaller branch costs the front end some speed and noise. These figures come from single
+runs of ``signoff sim BENCH --corner CORNER --samples 0`` and of the make targets named, on
+commit 8960459 and on commit a221287, whose circuits are those of commit ff578c8. The phase
+margins before are from the full run of commit ff578c8, and the residual before from commit
+53c947e, which has the same circuits.
+
+====================================  ======================  ======================
+Figure                                Before                  After
+====================================  ======================  ======================
+ENC, tt and 70 C (``noise``)          174.11 electrons        188.90 electrons
+follower gain, tt and 70 C            40.59 mV/fC             39.43 mV/fC
+peaking time, tt and 70 C             138.55 ns               148.75 ns
+``csa_loop``, tt, ss and ff           82.3, 80.8, 78.9 deg    87.2, 87.2, 84.0 deg
+``make csa_residual``, tt, ss, ff     0.0087, 0.0273,         0.0197, 0.0197,
+                                      0.0354%                 0.0619%
+``make recovery``, follower after a   0.72, 0.73, 1.83 mV     1.89, 1.96, 3.22 mV
+sequence with no charge, tt, ss, ff
+``make recovery``, 7 fC there         0.18, 0.45, 0.41%       0.65, 1.28, 0.69%
+``make recovery``, 7 fC after 20 fC   -0.092, -0.046,         -0.046, -0.077,
+                                      +0.088%                 +0.31%
+``make startup``, 4.9 fC 50 us after  -0.095, +0.009,         -0.146, -0.096,
+the first RESET, tt, ss, ff           +0.061%                 -0.077%
+``channel`` at ff, lone 1 fC          46.50 against           44.69 against
+                                      48.49 mV (full run)     47.09 mV
+====================================  ======================  ======================
+
+The ENC stays well inside its 300 electrons. The residual at ff misses the 0.05% that the
+design review gives the CSA and shaper out of the 1% of the stored-peak row. At ff the 1 fC
+follower peak lies 0.028 mV under the fitted line and the 7 fC one 0.035 mV under it. The
+channel's 1 fC case at ff was already missed (4.1% against 3%) and now reads 5.1%.
+
+The recovery after a reset sequence is slower. With the reset switch closed the CSA output
+sits at IN, about 4 mV under its rest, and it climbs back after the switch opens. A scratch
+copy of the recovery deck at tt with the CSA's nodes saved, not committed, shows that IN comes
+back from the switch's release with a time constant near 100 ns in both circuits. The output
+still rose 2.8 mV from CLAMP's fall to the next charge, against 0.95 mV with the 120 uA branch,
+and the shaper passes that motion. The target for this is the project's own (``front_end_recovery`` in
+``signoff/pending``), and it was missed before the repair too. The reading 50 us after the
+first RESET now misses the design review's 0.1% at tt (``startup_settling``).
+
+A sequence one phase short
+--------------------------
+
+The full run of commit 8960459 failed ``blanking_both_orders`` at tt (blank_ok = 0), met
+before. Both PEAKs still latched after the follower's maximum (50.06 and 50.82 ns), but the
+second event's old cells stood in the same order as the first event's (0.15 and 9.81 mV), so
+the bench no longer tested both orders. A scratch copy of the blanking deck with the control's
+nodes saved, not committed, showed why. The STROBE that clears the mark of the accepted RESET
+edge also reached the sequence count, through its latched enable and AND gate, about 0.3 ns
+later. By then the count's clear had already let go, so the count took its first step on that
+STROBE, one phase early. Every reset sequence was 11 phases long, and the CSA's reset switch
+opened after 3. The Icarus reset test passed because its model has no gate delays.
+
+The sequence count's enable now also needs the mark to be clear, so the STROBE that clears it
+never reaches the count, whatever the delays. The control then also uses ``or4_1``.
+
+The power row is a limit of the specification, and the residual share and the recovery and
+start-up targets are budgets of this design, so the repair stands and the misses are listed in
+``signoff/pending``.
+

@@ -32,12 +32,13 @@ first decisions of the next event, which would compare cells written before it.
 After the supplies and IREF come up, wait 1 ms before the first RESET: the CSA's DC-feedback
 gate line reaches 99% of its level only 270 to 330 us after the supplies, and until then HIT
 fires by itself. Readings then settle only about 50 us after that first RESET, so discard the
-events before then. The CSA's output still drifts after its reset, and the follower moved 3.9,
-2.4 and 5.7 mV at tt, ss and ff in the 50 us after the sequence, against 0.8, 2.1 and 0.8 mV
-from the operating point. With the RESET at 1 ms no HIT followed its sequence, and 4.9 fC 50 us
-later read within 0.1% of a front end started from its operating point, at tt, ss and ff
-(`make startup CORNER=tt`, `ss` or `ff` on commit 544bb59: the front end alone, about a minute). The benches
-start from a DC operating point instead.
+events before then. The CSA's output still drifts after its reset, and the follower moved 0.21,
+0.53 and -1.50 mV at tt, ss and ff in the 50 us after the sequence, against -2.48, -5.23 and
+-1.79 mV from the operating point. With the RESET at 1 ms no HIT followed its sequence, and
+4.9 fC 50 us later read -0.146%, -0.096% and -0.077% off a front end started from its
+operating point, at tt, ss and ff, so tt misses the 0.1% that the design review asks for
+(`make startup CORNER=tt`, `ss` or `ff` on commit 8960459: the front end alone, about a
+minute). The benches start from a DC operating point instead.
 
 ```
           VTHR  TRIM[2:0]
@@ -133,8 +134,8 @@ clock_start and event) get the extracted netlists only of the 13 or 14 kit cells
 and the channel instantiate themselves, because signoff takes a deck's cell list only from
 the cells that the deck instantiates. The kit cells inside the control, the phase clock and
 the comparator (21 kinds) run there from the kit's schematic netlists. With every kit cell
-extracted, the power deck reads 0.9104 mW at tt (`make power_extracted`, about 6 minutes),
-against the 0.8862 mW below.
+extracted, the power deck reads 0.8410 mW at tt (`make power_extracted` on commit 8960459,
+about 8 minutes), against 0.8153 mW from `signoff sim power` on the same commit.
 The project's own blocks have no layout yet. For the runs outside signoff, `make kit_cells`
 extracts the cells into `build/extracted/`, and the targets that need them call it. A row
 judged at several corners gives tt, then ss and ff. Bench time is the wall time of the bench at tt in that run, with the machine fully
@@ -195,11 +196,11 @@ Runs outside CI are recorded in `doc/design_review.rst`:
 | Run | What it printed | Target |
 |---|---|---|
 | `make crossings` | 66 rows at four crossings, 20 missed or not judged, on commit 02553eb | every row |
-| `make recovery CORNER=tt` (ss, ff), commit 544bb59, kit cells extracted, phases of the extracted clock | 7 fC after 20 fC -0.092% (-0.046%, +0.088%); the follower 0.72 mV (0.73, 1.83) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
+| `make recovery CORNER=tt` (ss, ff), commit 8960459, kit cells extracted, phases of the extracted clock | 7 fC after 20 fC -0.046% (-0.077%, +0.31%); the follower 1.89 mV (1.96, 3.22) up before a charge after a sequence with no charge | 0.1%, 0.05 mV |
 | `make linearity_sweep CORNER=ss` (ff) | not run yet; the linearity bench with seven charges at every corner and sample read 0.4711% (0.0963%), and 0.1929 to 0.4993% at the five samples, in the full run of commit 6b7496d with the kit's plain netlists | 1% |
 | `make wake_kick`, commit a4c160e, kit cells extracted | +0.021 mV at the 1 fC peak time, +0.010 mV at the 7 fC one | 0.05 mV |
 | `make tail_settling`, commit a4c160e, kit cells extracted | 4.50 Ts at ss and 0 C and at ff, 70 C and 1.7 V (the hold buffer's tail) | 2 Ts |
-| `make csa_residual`, commit 53c947e | 0.0087%, 0.0273% and 0.0354% | 0.05% |
+| `make csa_residual`, commit 8960459 | 0.0197%, 0.0197% and 0.0619% (0.0087%, 0.0273% and 0.0354% on commit 53c947e, before the CSA's input branch was cut for the power) | 0.05% |
 | `make compare_seeds` | 0.151 and 0.217 mV at seeds 2 and 5, none at 1, 3 and 4, on commit 85a3cbf; not rerun since | 0.15 mV |
 
 `make logic` runs the reset test of the control from all zeros, all ones and unknown state,
@@ -210,13 +211,10 @@ with RESET pulsed and held high: 3778 checks each, no failure.
 Every unmet row and every part that is not built yet is listed in `signoff/pending`, which
 CI prints. The main ones:
 
-- With the kit cells carrying their layouts' capacitance, the awake power at tt reads
-  0.8862 mW against 0.85 mW, and 0.9104 mW with every kit cell extracted (`make
-  power_extracted`, `doc/failures/awake_power.rst`).
 - The deck benches still run the kit cells inside the control, the phase clock and the
   comparator from the kit's schematic netlists, because signoff extracts for a deck only the
   cells that it instantiates.
-- At ff the lone 1 fC event reads 4.1% under the follower's peak in the channel bench, against
+- At ff the lone 1 fC event reads 5.1% under the follower's peak in the channel bench, against
   3%: since the hold buffer waits near VBL instead of following, PEAK latches two phases later
   there (`doc/failures/readback_buffer_offset.rst`).
 - Between photons the bias block still feeds both event lines, so the event-powered blocks draw
@@ -230,8 +228,10 @@ CI prints. The main ones:
 - The comparator's offset under mismatch is not cancelled by construction (0.151 and
   0.217 mV at two of five seeds and out of the bench's reach at three, `make compare_seeds`
   on commit 85a3cbf).
-- After a reset sequence with no charge, the follower is still up to 1.83 mV off its rest
-  when the next charge comes.
+- After a reset sequence with no charge, the follower is still up to 3.22 mV off its rest
+  when the next charge comes. The CSA's input branch was cut to about 90 uA for the awake
+  power, which made this worse (1.83 mV before) and put the CSA's residual at ff over its
+  0.05% share (0.0619%, `doc/failures/awake_power.rst`).
 - The crossings missed the rows listed in `doc/design_review.rst`.
 - pd_core is not drawn, the model, the configuration logic and its flow are not built, and
   the leaf blocks are SPICE subcircuits, not xschem schematics.
