@@ -455,7 +455,7 @@ phase clock and the comparator from the kit's schematic netlists (see the README
      - With every kit cell extracted the power read 0.9104 mW. The control clocked 14 flops on every STROBE, and the CSA drew 131 uA.
      - serious
      - Latched enables pass STROBE to each count only while it can move. The CSA's input branch fell to about 90 uA.
-     - ``make power_extracted``: 0.8410 mW (commit 8960459). ``blanking`` found its sequence a phase short, mended. Residual and recovery worse, listed.
+     - ``make power_extracted``: 0.8383 mW (commit 7b01412). ``blanking`` found the sequence a phase short in 8960459, mended. Residual and recovery worse, listed.
    * - 43
      - At ss the 20 fC overload's RESET at 450 ns fell between PEAK and FLAG, dropping the event.
      - moderate

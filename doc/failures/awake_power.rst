@@ -206,17 +206,19 @@ Run at tt                                           VDDA uA  VDDE uA  VDDD uA  m
 ==================================================  =======  =======  =======  =========
 ``make power_extracted``, commit f9d9321            197.26   291.58   16.92    0.9104
 ``make power_extracted``, commit 8960459            169.16   289.14   8.91     0.8410
+``make power_extracted``, commit 7b01412            169.16   289.34   7.22     0.8383
 ``signoff sim power``, full run of commit ff578c8   197.26   278.74   16.31    0.8862
 ``signoff sim power``, commit 8960459               169.16   275.54   8.24     0.8153
 ==================================================  =======  =======  =======  =========
 
-The limit is 0.85 mW, so the channel meets it with 9 uW to spare when every kit cell is
-extracted. The power deck stops at PEAK, so it gives no figure for the window from HIT to
+The limit is 0.85 mW, so the channel meets it with 12 uW to spare when every kit cell is
+extracted (commit 7b01412, which mends the sequence count below). The power deck stops at PEAK, so it gives no figure for the window from HIT to
 FLAG.
 
 The smaller branch costs the front end some speed and noise. These figures come from single
 runs of ``signoff sim BENCH --corner CORNER --samples 0`` and of the make targets named, on
-commit 8960459 and on commit a221287, whose circuits are those of commit ff578c8. The phase
+commit 8960459, whose front end is that of commit 7b01412, and on commit a221287, whose
+circuits are those of commit ff578c8. The channel figures are from full runs. The phase
 margins before are from the full run of commit ff578c8, and the residual before from commit
 53c947e, which has the same circuits.
 
@@ -236,14 +238,15 @@ sequence with no charge, tt, ss, ff
                                       +0.088%                 +0.31%
 ``make startup``, 4.9 fC 50 us after  -0.095, +0.009,         -0.146, -0.096,
 the first RESET, tt, ss, ff           +0.061%                 -0.077%
-``channel`` at ff, lone 1 fC          46.50 against           44.69 against
-                                      48.49 mV (full run)     47.09 mV
+``channel`` at ff, lone 1 fC          46.50 against           44.60 against
+                                      48.49 mV (full run)     46.26 mV (full run)
 ====================================  ======================  ======================
 
 The ENC stays well inside its 300 electrons. The residual at ff misses the 0.05% that the
 design review gives the CSA and shaper out of the 1% of the stored-peak row. At ff the 1 fC
 follower peak lies 0.028 mV under the fitted line and the 7 fC one 0.035 mV under it. The
-channel's 1 fC case at ff was already missed (4.1% against 3%) and now reads 5.1%.
+channel's 1 fC case at ff was already missed (4.1% against 3%) and now reads 3.6% in the full
+run of commit 7b01412.
 
 The recovery after a reset sequence is slower. With the reset switch closed the CSA output
 sits at IN, about 4 mV under its rest, and it climbs back after the switch opens. A scratch
@@ -268,7 +271,11 @@ STROBE, one phase early. Every reset sequence was 11 phases long, and the CSA's 
 opened after 3. The Icarus reset test passed because its model has no gate delays.
 
 The sequence count's enable now also needs the mark to be clear, so the STROBE that clears it
-never reaches the count, whatever the delays. The control then also uses ``or4_1``.
+never reaches the count, whatever the delays. The control then also uses ``or4_1``. In the
+same scratch deck on commit 7b01412 the count first steps on the second STROBE after each
+RESET edge, the switch opens 4 phases later and SEQUENCE falls on the thirteenth STROBE.
+``signoff sim blanking`` at tt then gives 0.187 and -3.4494 mV and blank_ok = 1, and ``make
+power_extracted`` gives 0.8383 mW (VDDA 169.16, VDDE 289.34 and VDDD 7.22 uA).
 
 The power row is a limit of the specification, and the residual share and the recovery and
 start-up targets are budgets of this design, so the repair stands and the misses are listed in

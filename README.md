@@ -119,6 +119,9 @@ read four levels at every corner.
 `make linearity_sweep CORNER=ss` runs all seven charges at one corner. The four charges read
 lower than the seven where a dropped charge set the figure (see `signoff/pending`).
 `doc/failures/ci_time.rst` records what was tried.
+`.ci/run` on a clean clone of commit 7b01412 (the power repair) ended SIGNOFF OPEN in 109.4
+minutes and 751 CPU-minutes (time), with another run of the blanking deck beside it for part of
+the time. Rows that the table gives without a commit are from the full run of commit ff578c8.
 
 ## Results
 
@@ -134,8 +137,8 @@ clock_start and event) get the extracted netlists only of the 13 or 14 kit cells
 and the channel instantiate themselves, because signoff takes a deck's cell list only from
 the cells that the deck instantiates. The kit cells inside the control, the phase clock and
 the comparator (21 kinds) run there from the kit's schematic netlists. With every kit cell
-extracted, the power deck reads 0.8410 mW at tt (`make power_extracted` on commit 8960459,
-about 8 minutes), against 0.8153 mW from `signoff sim power` on the same commit.
+extracted, the power deck reads 0.8383 mW at tt (`make power_extracted` on commit 7b01412,
+about 8 minutes).
 The project's own blocks have no layout yet. For the runs outside signoff, `make kit_cells`
 extracts the cells into `build/extracted/`, and the targets that need them call it. A row
 judged at several corners gives tt, then ss and ff. Bench time is the wall time of the bench at tt in that run, with the machine fully
@@ -147,15 +150,15 @@ loaded by the rest of CI.
 | function_corners | every case passed at tt and ss, with 3 and 4 of 5 near-threshold steps exercised; at ff the 1 fC event read 46.50 mV against a follower peak of 48.49 mV and the bench stopped there | 1 | no at ff | 56.7 min at ss, 8.1 at ff |
 | flag_delay | 324.51 and 404.69 ns, worst of 1.0, 4.9 and 7.0 fC, no figure at ff | 450 ns | no figure at ff | (channel) |
 | overload_case | 20 fC raised FLAG 292.7 ns after its charge at tt and the 7 fC after it read -0.0019% from the lone one; at ss the clearing RESET came between PEAK and FLAG and dropped the 20 fC event (the 7 fC after it -0.40%); no figure at ff | 1 | no at ss and ff | (channel) |
-| peak_error | 0.2661% of reading for seven charges, 0.1928 and 0.1091% for four | 1% | yes | 45.0 min, 7 charges |
-| peak_error_mismatch | 0.1108, 0.3981, 0.6702, 0.3269 and 0.5703% at 5 samples, four charges each, every charge flagged | 1% | yes | 23.6 to 25.6 min a sample |
-| enc | 174.1 electrons at 70 C, 171.2 at ss | 300 | yes | 12 s |
+| peak_error | 0.3107% of reading for seven charges, 0.1873 and 0.3474% for four, full run of commit 7b01412 | 1% | yes | 45.0 min, 7 charges |
+| peak_error_mismatch | 0.4188, 0.4373, 0.2221, 0.3228 and 0.1525% at 5 samples, four charges each, every charge flagged, full run of commit 7b01412 | 1% | yes | 23.6 to 25.6 min a sample |
+| enc | 188.9 electrons at 70 C, 185.1 at ss, full run of commit 7b01412 | 300 | yes | 12 s |
 | threshold | 0.4543 to 0.5426 fC over 16 samples, trimmed | 0.4 to 0.6 fC | yes | 0.9 to 1.5 min a sample |
 | threshold_pretrim_spread | 0.092 fC sigma at the mid code | printed | | (trim) |
 | droop | 0.0681% of full scale at ff and 70 C, the row's only corner | 1% | yes | 15.6 min at ff |
-| power_awake | 0.8862 mW (VDDA 197.26 uA, VDDE 278.74 uA, VDDD 16.31 uA) | 0.85 mW | no | 10.7 min |
+| power_awake | 0.8149 mW (VDDA 169.16 uA, VDDE 276.54 uA, VDDD 7.02 uA), full run of commit 7b01412 | 0.85 mW | yes | (7b01412) |
 | standby | 10.2636 uA at ff and 70 C, the row's only corner: VDDE 0.3236 uA and the event bias lines 4.9696 and 4.9704 uA | 2 uA | no | 9.2 min at ff |
-| csa_stability | 82.3, 80.8 and 78.9 degrees, reset switch closed | 60 | yes | 12 s |
+| csa_stability | 87.2, 87.2 and 84.0 degrees, reset switch closed, full run of commit 7b01412 | 60 | yes | 12 s |
 | buffer_stability | 75.5, 78.0 and 68.4 degrees, lowest of the zero and the read-back at 1 and 7 fC | 60 | yes | 6 s |
 | clock_startup | started, Ts 25.95, 35.40 and 19.61 ns | 1 | yes | 9.0 min |
 | readback_error | 0.0144, 0.1015 and 0.0393% of reading, four levels | 0.05% | no at ss | 31.8 min |
@@ -214,7 +217,7 @@ CI prints. The main ones:
 - The deck benches still run the kit cells inside the control, the phase clock and the
   comparator from the kit's schematic netlists, because signoff extracts for a deck only the
   cells that it instantiates.
-- At ff the lone 1 fC event reads 5.1% under the follower's peak in the channel bench, against
+- At ff the lone 1 fC event reads 3.6% under the follower's peak in the channel bench, against
   3%: since the hold buffer waits near VBL instead of following, PEAK latches two phases later
   there (`doc/failures/readback_buffer_offset.rst`).
 - Between photons the bias block still feeds both event lines, so the event-powered blocks draw
