@@ -147,9 +147,9 @@ loaded by the rest of CI.
 | Row | Figure | Limit | Met | Bench time at tt |
 |---|---|---|---|---|
 | function_typical | every case of the channel bench passed, 3 of 5 near-threshold steps put the RESET edge between HIT and FLAG | 1 | yes | 59.1 min, 13 runs on two processes |
-| function_corners | every case passed at tt and ss, with 3 and 4 of 5 near-threshold steps exercised; at ff the 1 fC event read 46.50 mV against a follower peak of 48.49 mV and the bench stopped there | 1 | no at ff | 56.7 min at ss, 8.1 at ff |
-| flag_delay | 324.51 and 404.69 ns, worst of 1.0, 4.9 and 7.0 fC, no figure at ff | 450 ns | no figure at ff | (channel) |
-| overload_case | 20 fC raised FLAG 292.7 ns after its charge at tt and the 7 fC after it read -0.0019% from the lone one; at ss the clearing RESET came between PEAK and FLAG and dropped the 20 fC event (the 7 fC after it -0.40%); no figure at ff | 1 | no at ss and ff | (channel) |
+| function_corners | every case passed at tt and ss, with 3 and 4 of 5 near-threshold steps exercised; at ff the 1 fC event read 44.60 mV against a follower peak of 46.26 mV and the bench stopped there, full run of commit 7b01412 | 1 | no at ff | 56.7 min at ss, 8.1 at ff |
+| flag_delay | 328.28 and 409.87 ns, worst of 1.0, 4.9 and 7.0 fC, no figure at ff, full run of commit 7b01412 | 450 ns | no figure at ff | (channel) |
+| overload_case | 20 fC raised FLAG 293.7 ns after its charge at tt and the 7 fC after it read +0.1134% from the lone one; at ss the clearing RESET came between PEAK and FLAG and dropped the 20 fC event (the 7 fC after it -0.1332%); no figure at ff; full run of commit 7b01412 | 1 | no at ss and ff | (channel) |
 | peak_error | 0.3107% of reading for seven charges, 0.1873 and 0.3474% for four, full run of commit 7b01412 | 1% | yes | 45.0 min, 7 charges |
 | peak_error_mismatch | 0.4188, 0.4373, 0.2221, 0.3228 and 0.1525% at 5 samples, four charges each, every charge flagged, full run of commit 7b01412 | 1% | yes | 23.6 to 25.6 min a sample |
 | enc | 188.9 electrons at 70 C, 185.1 at ss, full run of commit 7b01412 | 300 | yes | 12 s |
